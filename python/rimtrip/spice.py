@@ -1,0 +1,66 @@
+"""Running ngspice on the kit from the project's own scripts."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
+STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+
+
+def corner_header(process, temp, vdd, stdcells=False):
+    """Model lines of a corner, as a deck outside the sign-off runs needs them."""
+    passive = PASSIVES[process]
+    lines = [
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{passive}",
+        f".lib {MODELS}/cornerCAP.lib cap_{passive}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ]
+    if stdcells:
+        lines.append(f".include {STDCELLS}")
+    return "\n".join(lines)
+
+
+def write_spiceinit(workdir):
+    """The kit's compiled models, loaded the way its own .spiceinit does."""
+    lines = ["set ngbehavior=hsa", "set num_threads=1"]
+    lines += [f"osdi '{OSDI / name}'" for name in ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    Path(workdir, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+FATAL = re.compile(r"^(Error|ERROR)\b|Simulation interrupted|Timestep too small|"
+                   r"doAnalyses: TRAN:  Timestep too small|no simulations run", re.M)
+
+
+def run_ngspice(deck, workdir, name="run.sp", timeout=1800):
+    """Runs one deck in batch mode in workdir and returns its log.
+
+    Raises RuntimeError when ngspice is missing, exits non-zero, times out or
+    prints an error, because a run that failed must never read as a result.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(workdir)
+    (workdir / name).write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", name], cwd=workdir, capture_output=True,
+                                text=True, timeout=timeout)
+    except FileNotFoundError as error:
+        raise RuntimeError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise RuntimeError(f"ngspice timed out after {timeout} s in {workdir}") from error
+    log = result.stdout + result.stderr
+    (workdir / (name + ".log")).write_text(log)
+    if result.returncode != 0 or FATAL.search(log):
+        tail = "\n".join(log.splitlines()[-15:])
+        raise RuntimeError(f"ngspice failed in {workdir}:\n{tail}")
+    return log
