@@ -1,0 +1,151 @@
+module rimtrip_sequencer (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       fast,
+  input  logic       single,
+  input  logic [3:0] trim,
+  input  logic [4:0] code,
+  output logic       busy,
+  output logic [4:0] pairs,
+  output logic       truncated,
+  output logic       sel_ramp,
+  output logic       ramp_on,
+  output logic       ramp_reset,
+  output logic       ramp_step,
+  output logic       ramp_fast,
+  output logic [3:0] ramp_trim,
+  output logic       hist_clear,
+  output logic       hist_count,
+  output logic [5:0] hist_bin
+);
+
+  localparam int ResetCycles = 32;
+  localparam int StepDelay = 2;
+  localparam int WindowStart = 8;
+  localparam int ZeroRun = 8;
+  localparam int FastTimeout = 384;
+  localparam int SlowTimeout = 1536;
+  localparam int FullPairs = 16;
+
+  typedef enum logic [1:0] {
+    Idle,
+    Settle,
+    Run
+  } state_t;
+
+  state_t      state;
+  logic [10:0] count;
+  logic        shifted;
+  logic        single_run;
+  logic [2:0]  zeros;
+  logic        sample_valid, sample_last;
+  logic        code_valid, code_last;
+  logic        window_valid, window_last;
+  logic [10:0] timeout;
+  logic        zero_close;
+  logic        window_close;
+
+  // In Run, count is the index of the sample taken at the coming edge, counted
+  // from the release edge as sample 0. A sample's flags travel two stages, so
+  // they meet its code as it leaves the encoder register.
+  assign timeout = ramp_fast ? 11'(FastTimeout) : 11'(SlowTimeout);
+  assign sample_valid = state == Run && count >= 11'(WindowStart) && count < timeout;
+  assign sample_last = count == timeout - 11'd1;
+
+  assign zero_close = window_valid && code == 5'd0 && zeros == 3'(ZeroRun - 1);
+  assign window_close = window_valid && (zero_close || window_last);
+
+  assign hist_clear = state == Idle && start;
+  assign hist_count = window_valid;
+  assign hist_bin = {shifted, code};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= Idle;
+      count <= '0;
+      shifted <= 1'b0;
+      single_run <= 1'b0;
+      zeros <= '0;
+      code_valid <= 1'b0;
+      code_last <= 1'b0;
+      window_valid <= 1'b0;
+      window_last <= 1'b0;
+      busy <= 1'b0;
+      sel_ramp <= 1'b0;
+      pairs <= '0;
+      truncated <= 1'b0;
+      ramp_on <= 1'b0;
+      ramp_reset <= 1'b1;
+      ramp_step <= 1'b0;
+      ramp_fast <= 1'b0;
+      ramp_trim <= '0;
+    end else begin
+      code_valid <= sample_valid;
+      code_last <= sample_last;
+      window_valid <= code_valid;
+      window_last <= code_last;
+      if (window_valid)
+        zeros <= (code == 5'd0) ? zeros + 3'd1 : 3'd0;
+
+      case (state)
+        Idle: begin
+          if (start) begin
+            state <= Settle;
+            count <= 11'd1;
+            shifted <= 1'b0;
+            single_run <= single;
+            ramp_fast <= fast;
+            ramp_trim <= trim;
+            busy <= 1'b1;
+            sel_ramp <= 1'b1;
+            pairs <= '0;
+            truncated <= 1'b0;
+          end
+        end
+
+        Settle: begin
+          count <= count + 11'd1;
+          if (count == 11'(ResetCycles)) begin
+            state <= Run;
+            count <= 11'd1;
+            ramp_reset <= 1'b0;
+            ramp_on <= 1'b1;
+          end
+        end
+
+        Run: begin
+          count <= count + 11'd1;
+          if (shifted && count == 11'(StepDelay))
+            ramp_step <= 1'b1;
+
+          // samples already in the pipeline belong to the closed window
+          if (window_close) begin
+            count <= 11'd1;
+            zeros <= '0;
+            code_valid <= 1'b0;
+            window_valid <= 1'b0;
+            ramp_reset <= 1'b1;
+            ramp_on <= 1'b0;
+            ramp_step <= 1'b0;
+            shifted <= !shifted;
+            if (!zero_close)
+              truncated <= 1'b1;
+            if (shifted)
+              pairs <= pairs + 5'd1;
+            if (shifted && (single_run || pairs == 5'(FullPairs - 1))) begin
+              state <= Idle;
+              busy <= 1'b0;
+              sel_ramp <= 1'b0;
+            end else begin
+              state <= Settle;
+            end
+          end
+        end
+
+        default: state <= Idle;
+      endcase
+    end
+  end
+
+endmodule
