@@ -1,0 +1,91 @@
+* rimtrip_ramp
+* junction areas: as = ad = w * 0.34u, ps = pd = 2 * (w + 0.34u) for one finger
+.subckt rimtrip_ramp vdd vss refp ramp ramp_on ramp_reset ramp_step ramp_fast trim0 trim1 trim2 trim3
+
+* control buffers
+xion on_b ramp_on vdd vss sg13g2_inv_1
+xirst rst_b ramp_reset vdd vss sg13g2_inv_2
+xifast fast_b ramp_fast vdd vss sg13g2_inv_1
+xistep step_b ramp_step vdd vss sg13g2_inv_1
+xit0 trim0_b trim0 vdd vss sg13g2_inv_1
+xit1 trim1_b trim1 vdd vss sg13g2_inv_1
+xit2 trim2_b trim2 vdd vss sg13g2_inv_1
+xit3 trim3_b trim3 vdd vss sg13g2_inv_1
+
+* ramp capacitor, 4 x 2.5 pF; top plate on the ramp so the bottom-plate parasitic sits on vss
+xc1 ramp vss cap_cmim w=40.8u l=40.8u
+xc2 ramp vss cap_cmim w=40.8u l=40.8u
+xc3 ramp vss cap_cmim w=40.8u l=40.8u
+xc4 ramp vss cap_cmim w=40.8u l=40.8u
+
+* reset to vdd
+* thick oxide keeps leakage at ff 85 C near 0.1 nA (0.005 % of the slow ramp current);
+* w 40u settles 10 pF from 0.5 V to vdd well inside 32 cycles at ss (about 190 uA saturated)
+xmrst ramp rst_b vdd vdd sg13_hv_pmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.7u pd=80.7u
+
+* step capacitor for alpha
+* 0.3 pF of 10.3 pF moves the ramp by about 29 mV (2 LSB) when its bottom plate goes to refp.
+* Its bottom plate is held by a switch through the whole ramp, so the sink current never flows through it.
+xcs ramp stepbot cap_cmim w=14.1u l=14.1u
+xmsp stepbot step_b refp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsn stepbot step_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* reference current from refp
+* about 2 uA: (1.0 V - 0.33 V) / 330 kOhm; rhigh 1360 Ohm/sq, 243 squares
+xrref refp dref vss rhigh w=0.5u l=121.5u
+* diode legs of the sink's unit device, 4 in fast mode and 16 in slow mode, so slow gives a quarter
+xmref dref dref vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
+xmref2 dslow dref vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=12
+xmslow dref fast_b dslow vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* time-varying sink bias
+* During reset the sink gate sits on dhi, which gives about 1.75 times the final current; after release it
+* settles to dref through rf and cf, so the sink current falls along the same curve of time in
+* both ramps. This is the deliberate nonlinearity. The sink runs against the reset switch in
+* reset and while parked (about 17 uA fast, 20 uW), which is the price of a prompt start.
+xrhi refp dhi vss rhigh w=0.5u l=134u
+xmhi dhi dhi vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
+xmhi2 dhslow dhi vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=6
+xmhslow dhi fast_b dhslow vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpre dhi on_b gsink vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmon dref ramp_on gfilt vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* rf 400 kOhm and cf 0.5 pF give 200 ns fast; the slow setting adds 1.2 MOhm for 800 ns
+xrf gfilt gmid vss rhigh w=0.5u l=147u
+xrf2 gmid gsink vss rhigh w=0.5u l=441u
+xmrf gmid ramp_fast gsink vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcf gsink vss cap_cmim w=18.3u l=18.3u
+
+* cascode bias
+* 1 uA in w 0.4u at L 2u is 50 times the density of a cascode unit, about 5.5 n Ut of sink headroom
+xrcb refp vcas vss rhigh w=0.5u l=165u
+xmcb vcas vcas vss vss sg13_lv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xccb vcas vss cap_cmim w=25.8u l=25.8u
+
+* trim switches on the cascode gates: an nmos pass from vcas and a pull-down
+xmt0p cg0 trim0 vcas vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmt0n cg0 trim0_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmt1p cg1 trim1 vcas vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmt1n cg1 trim1_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmt2p cg2 trim2 vcas vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmt2n cg2 trim2_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmt3p cg3 trim3 vcas vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmt3n cg3 trim3_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* cascoded sink legs of one unit device, 10 fixed and 1, 2, 4, 8 trimmed, so narrow-width effects cancel
+* unit: w 2u L 4u at 0.47 uA fast, gm/ID near 19 (gmid table, L 5u), gm/gds 55;
+* cascode L 2u (gm/gds 42) puts the effective Early voltage above 100 V
+xms10 s10 gsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=10
+xmc10 ramp vcas s10 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=10
+xms0 s0 gsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=1
+xmc0 ramp cg0 s0 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=1
+xms1 s1 gsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
+xmc1 ramp cg1 s1 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
+xms2 s2 gsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
+xmc2 ramp cg2 s2 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
+xms3 s3 gsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=8
+xmc3 ramp cg3 s3 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=8
+
+* wire estimates
+xwr ramp vss cparasitic c=40f
+xwg gsink vss cparasitic c=10f
+.ends rimtrip_ramp
