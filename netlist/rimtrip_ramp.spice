@@ -33,19 +33,20 @@ xmsn stepbot step_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 * reference current from refp
 * about 2 uA: (1.0 V - 0.33 V) / 330 kOhm; rhigh 1360 Ohm/sq, 243 squares
 xrref refp dref vss rhigh w=0.5u l=121.5u
-* diode legs of the sink's unit device, 4 in fast mode and 16 in slow mode, so slow gives a quarter
-xmref dref dref vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4
+* diode legs of the sink's unit device, 3 in fast mode and 15 in slow mode; slow gives a fifth, which
+* with weak inversion's lower gate level comes to about a quarter of the fast current
+xmref dref dref vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=3
 xmref2 dslow dref vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=12
 xmslow dref fast_b dslow vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * time-varying sink bias
-* During reset the sink gate sits on dhi, which gives about 1.75 times the final current; after release it
+* During reset the sink gate sits on dhi, which gives about 1.5 times the final current; after release it
 * settles to dref through rf and cf, so the sink current falls along the same curve of time in
 * both ramps. This is the deliberate nonlinearity. The sink runs against the reset switch in
 * reset and while parked (about 17 uA fast, 20 uW), which is the price of a prompt start.
 xrhi refp dhi vss rhigh w=0.5u l=134u
 xmhi dhi dhi vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
-xmhi2 dhslow dhi vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=6
+xmhi2 dhslow dhi vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=8
 xmhslow dhi fast_b dhslow vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpre dhi on_b gsink vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmon dref ramp_on gfilt vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -71,11 +72,12 @@ xmt2n cg2 trim2_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 xmt3p cg3 trim3 vcas vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmt3n cg3 trim3_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* cascoded sink legs of one unit device, 10 fixed and 1, 2, 4, 8 trimmed, so narrow-width effects cancel
+* cascoded sink legs of one unit device, 5 fixed and 1, 2, 4, 8 trimmed, so narrow-width effects cancel;
+* 5 to 20 units cover the spread of current over the corners (128 samples at trim 1 at ff, about 11 at ss)
 * unit: w 2u L 4u at 0.47 uA fast, gm/ID near 19 (gmid table, L 5u), gm/gds 55;
 * cascode L 2u (gm/gds 42) puts the effective Early voltage above 100 V
-xms10 s10 gsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=10
-xmc10 ramp vcas s10 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=10
+xms5 s5 gsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=5
+xmc5 ramp vcas s5 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=5
 xms0 s0 gsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=1
 xmc0 ramp cg0 s0 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=1
 xms1 s1 gsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2

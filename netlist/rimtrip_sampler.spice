@@ -7,23 +7,33 @@
 xisel sel_b sel_ramp vdd vss sg13g2_inv_1
 
 * static mux, never switched per sample
-* w 30u: 2.5 kOhm worst at 0.6 V, ss -40 C (switch table, pmos 75 kOhm um at L 0.13u)
-xmrn ramp sel_ramp mx vss sg13_lv_nmos w=30u l=0.13u as=10.2p ad=10.2p ps=60.7u pd=60.7u
-xmrp ramp sel_b mx vdd sg13_lv_pmos w=30u l=0.13u as=10.2p ad=10.2p ps=60.7u pd=60.7u
-xmin vin sel_b mx vss sg13_lv_nmos w=30u l=0.13u as=10.2p ad=10.2p ps=60.7u pd=60.7u
-xmip vin sel_ramp mx vdd sg13_lv_pmos w=30u l=0.13u as=10.2p ad=10.2p ps=60.7u pd=60.7u
+* Each gate pairs a thick-oxide nmos, whose gate sits at the boosted level while selected, with a
+* thin-oxide pmos, so the crossover near 0.7 V stays under 300 Ohm at ss -40 C.
+* nmos w 20u: 7 kOhm um at vgs 1.1 V (switch table); pmos w 20u: 14 kOhm um at 0.76 V
+xmrn ramp sel_hi mx vss sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+xmrp ramp sel_b mx vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+xmin vin sel_lo mx vss sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+xmip vin sel_ramp mx vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+
+* static level shifter for the mux nmos gates
+xmsn1 sel_lo sel_ramp vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn2 sel_hi sel_b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsp1 sel_lo sel_hi vbst vbst sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp2 sel_hi sel_lo vbst vbst sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * fixed boosted level, about 2 vdd
 * A cross-coupled doubler pumps vbst from its own buffers of the track clock. No node of it ever touches the
-* signal, so the sampler draws no charge in proportion to the ramp voltage.
+* signal, so the sampler draws no charge in proportion to the ramp voltage. The pump's devices are thin
+* oxide because thick oxide does not start at ss and -40 C; each sees at most vdd between any two of its
+* terminals once running (pmos bulks on vbst), only its junctions see 2 vdd.
 xipa pump_b trk vdd vss sg13g2_inv_4
 xipb pump pump_b vdd vss sg13g2_inv_4
 xcfa pa pump cap_cmim w=25.8u l=25.8u
 xcfb pb pump_b cap_cmim w=25.8u l=25.8u
-xmpa vdd pb pa vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpb vdd pa pb vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmoa pa pb vbst vbst sg13_hv_pmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-xmob pb pa vbst vbst sg13_hv_pmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xmpa vdd pb pa vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpb vdd pa pb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmoa pa pb vbst vbst sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmob pb pa vbst vbst sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcr vbst vss cap_cmim w=36.5u l=36.5u
 
 * level shifter to vbst
@@ -41,10 +51,14 @@ xmdp gated lb vbst vbst sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=
 xmdn gated trk vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * sampling switch, thick oxide at a fixed gate level
-* w 12u: 200 to 610 Ohm from 0.5 to 1.0 V at ss -40 C with the gate at 2 vdd (switch table)
-xmsw mx gate held vss sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.7u pd=24.7u
-* half-size dummy takes back the channel charge that the switch leaves on held
-xmdum held gated held vss sg13_hv_nmos w=6u l=0.45u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+* w 20u: 120 to 370 Ohm from 0.5 to 0.9 V at ss -40 C with the gate at 2 vdd (switch table)
+xmsw mx gate held vss sg13_hv_nmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+* thin-oxide pmos beside it for the top of the span, where the boosted nmos weakens at ss
+* w 12u: 3.9 kOhm um at 0.9 V, 2.9 kOhm um at 1.0 V (switch table, ss -40 C)
+xmswp mx trk_b held vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+* half-size dummies take back the channel charge that the switches leave on held
+xmdum held gated held vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xmdump held trk held vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
 
 * wire estimates
 xwmx mx vss cparasitic c=20f

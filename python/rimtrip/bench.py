@@ -190,3 +190,53 @@ def trim_search(corner, fast, target, workdir, log=print):
             log(f"* trim {trim}: span {spans[trim].span:.1f} samples")
     best = min(spans, key=lambda trim: abs(spans[trim].span - target))
     return best, spans[best]
+
+
+def shift_figures(held_plain, held_shifted):
+    """Flatness and size of the shift between two ramps sampled at the same instants.
+
+    Only samples where the plain ramp lies between trips 1 and 31 count.
+    """
+    count = min(len(held_plain), len(held_shifted))
+    plain = np.asarray(held_plain[:count])
+    shifted = np.asarray(held_shifted[:count])
+    inside = (plain < TAPS[-1]) & (plain > TAPS[0])
+    if inside.sum() < 10:
+        raise RuntimeError("fewer than 10 samples of the plain ramp fall inside the span")
+    shift = shifted[inside] - plain[inside]
+    return float(np.ptp(shift) / LSB), float(np.mean(shift) / LSB)
+
+
+def ramp_inl(held_plain):
+    """Worst distance of the sampled plain ramp from the straight line through its
+    crossings of trips 31 and 1, in LSB; the ramp must fall through both."""
+    held = np.asarray(held_plain)
+    index = np.arange(len(held), dtype=float)
+    top = crossings(index, held, TAPS[-1], rising=False)
+    bottom = crossings(index, held, TAPS[0], rising=False)
+    if len(top) == 0 or len(bottom) == 0:
+        raise RuntimeError("the plain ramp does not cross both end trips")
+    inside = (index > top[0]) & (index < bottom[0])
+    line = TAPS[-1] + (TAPS[0] - TAPS[-1]) * (index[inside] - top[0]) / (bottom[0] - top[0])
+    return float(np.max(np.abs(held[inside] - line)) / LSB)
+
+
+def pair_controls(vdd, period, start_cycle, reset_cycles, ramp_cycles, edge=50e-12):
+    """Ramp controls of one plain and one shifted ramp in the logic's timing.
+
+    Returns PWL points for ramp_reset, ramp_on and ramp_step, and the two release times.
+    """
+    reset, on, step = [(0, vdd)], [(0, 0)], [(0, 0)]
+    releases = []
+    time = start_cycle * period
+    for shifted in (False, True):
+        release = time + reset_cycles * period
+        end = release + ramp_cycles * period
+        releases.append(release)
+        reset += [(release, vdd), (release + edge, 0), (end, 0), (end + edge, vdd)]
+        on += [(release, 0), (release + edge, vdd), (end, vdd), (end + edge, 0)]
+        if shifted:
+            rise = release + 2 * period
+            step += [(rise, 0), (rise + edge, vdd), (end, vdd), (end + edge, 0)]
+        time = end
+    return reset, on, step, releases, time

@@ -168,14 +168,8 @@ def analyse(time, columns, corner, read_start):
     figures["codes_seen"] = int(min(np.count_nonzero(plain), np.count_nonzero(shifted)))
     figures["reversals"] = int(sum(np.count_nonzero(np.diff(codes[3:]) > 0) for _, _, codes in ramps))
 
-    (times_p, held_p, _), (times_s, held_s, _) = ramps
-    count = min(len(held_p), len(held_s))
-    inside = (held_p[:count] < bench.TAPS[-1]) & (held_p[:count] > bench.TAPS[0])
-    if inside.sum() < 10:
-        raise RuntimeError("fewer than 10 samples of the plain ramp fall inside the span")
-    shift = held_s[:count][inside] - held_p[:count][inside]
-    figures["shift_flatness_lsb"] = float(np.ptp(shift) / bench.LSB)
-    figures["alpha_held_lsb"] = float(np.mean(shift) / bench.LSB)
+    (_, held_p, _), (_, held_s, _) = ramps
+    figures["shift_flatness_lsb"], figures["alpha_held_lsb"] = bench.shift_figures(held_p, held_s)
 
     def cumulative(hist):
         return np.cumsum(hist[::-1])[::-1]

@@ -9,6 +9,7 @@ import re
 import sys
 from pathlib import Path
 
+from rimtrip.bench import OPTIONS
 from rimtrip.spice import STDCELLS, corner_header, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -52,7 +53,7 @@ def compose(deck_text, corner, refp=1.0, refn=0.52, fclk=200e6):
     netlists = sorted((ROOT / "netlist").glob("*.spice"))
     header = [title, corner_header(process, temp, vdd),
               f".param refp={refp} refn={refn} fclk={fclk}",
-              f".include {STDCELLS}"]
+              f".include {STDCELLS}", OPTIONS]
     header += [f".include {path}" for path in netlists]
     return "\n".join(header + body) + "\n"
 
