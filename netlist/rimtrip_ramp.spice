@@ -31,8 +31,9 @@ xmsp stepbot step_b refp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68
 xmsn stepbot step_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reference current from refp
-* about 2 uA: (1.0 V - 0.33 V) / 330 kOhm; rhigh 1360 Ohm/sq, 243 squares
-xrref refp dref vss rhigh w=0.5u l=121.5u
+* about 2 uA: (1.0 V - 0.33 V) / 330 kOhm; rppd, 1270 squares, because rhigh's spread and
+* temperature coefficient (1020 to 1700 Ohm/sq, -2300 ppm/K) would double the current's spread
+xrref refp dref vss rppd w=0.5u l=635u b=0
 * diode legs of the sink's unit device, 3 in fast mode and 15 in slow mode; slow gives a fifth, which
 * with weak inversion's lower gate level comes to about a quarter of the fast current
 xmref dref dref vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=3
@@ -44,23 +45,27 @@ xmslow dref fast_b dslow vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68
 * settles to dref through rf and cf, so the sink current falls along the same curve of time in
 * both ramps. This is the deliberate nonlinearity. The sink runs against the reset switch in
 * reset and while parked (about 17 uA fast, 20 uW), which is the price of a prompt start.
-xrhi refp dhi vss rhigh w=0.5u l=134u
-xmhi dhi dhi vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=2
-xmhi2 dhslow dhi vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=8
-xmhslow dhi fast_b dhslow vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* dhi carries 10 uA so that it recharges the filter and sink gates (1.5 pF) within the reset, and rf
+* stays on dref through the reset so its own capacitance is recharged too; otherwise the first ramp
+* after a long park starts from a different bias than the ones after it.
+xrhi refp dhi vss rppd w=0.5u l=135u b=0
+xmhi dhi dhi vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=10
+xmhi2 dhslow dhi vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=40
+xmhslow dhi fast_b dhslow vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmpre dhi on_b gsink vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmon dref ramp_on gfilt vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * rf 400 kOhm and cf 0.5 pF give 200 ns fast; the slow setting adds 1.2 MOhm for 800 ns
-xrf gfilt gmid vss rhigh w=0.5u l=147u
+xrf dref gmid vss rhigh w=0.5u l=147u
 xrf2 gmid gsink vss rhigh w=0.5u l=441u
 xmrf gmid ramp_fast gsink vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf gsink vss cap_cmim w=18.3u l=18.3u
 
 * cascode bias
-* 1 uA in w 0.4u at L 2u is 50 times the density of a cascode unit, about 5.5 n Ut of sink headroom
-xrcb refp vcas vss rhigh w=0.5u l=165u
-xmcb vcas vcas vss vss sg13_lv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xccb vcas vss cap_cmim w=25.8u l=25.8u
+* 3.8 uA in 3 x 0.4u at L 2u is about 50 times the density of a cascode unit, 5.5 n Ut of sink
+* headroom. The reset edge kicks vcas through the cascodes' overlap; 2 pF and the diode's 10 uS
+* bring it back within about 20 ns, so every ramp starts from the same bias.
+xrcb refp vcas vss rppd w=0.5u l=288u b=0
+xmcb vcas vcas vss vss sg13_lv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u m=3
+xccb vcas vss cap_cmim w=36.5u l=36.5u
 
 * trim switches on the cascode gates: an nmos pass from vcas and a pull-down
 xmt0p cg0 trim0 vcas vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

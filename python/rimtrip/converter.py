@@ -17,6 +17,7 @@ PRE_CYCLES = 4
 RESET_CYCLES = 32
 TAIL_CYCLES = 20
 READ_STEP = 1e-9
+CODE_LATENCY = 1.5
 
 SAVED = ["held", "phc", "reset_l", "busy_l"] + [f"code{bit}_l" for bit in range(5)] + \
         [f"hist{bit}_l" for bit in range(16)] + ["vdd_i", "refp_i", "refn_i"]
@@ -147,14 +148,15 @@ def analyse(time, columns, corner, read_start):
     if len(busy_fall) == 0 or busy_fall[-1] > read_start:
         raise RuntimeError("the self-test was still busy when the run stopped")
 
-    # codes, one a cycle, read mid-cycle after the registered update
+    # A sample's code is registered on the second rising clock edge after its phc edge and
+    # holds for one period, so 1.5 periods after phc reads that sample's own code.
     code = sum((signal[f"code{bit}_l"] > half).astype(int) << bit for bit in range(5))
     sample_edges = edges(time, signal["phc"], half, rising=True)
     ramps = []
     for release, end in zip(releases, ends):
         instants = sample_edges[(sample_edges > release) & (sample_edges < end)]
         held = sample_at(time, signal["held"], instants)
-        codes = np.round(sample_at(time, code, instants + 0.75 * period)).astype(int)
+        codes = np.round(sample_at(time, code, instants + CODE_LATENCY * period)).astype(int)
         ramps.append((instants - release, held, codes))
 
     # histograms, read back through hist_addr after the clock stopped
