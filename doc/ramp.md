@@ -1,0 +1,43 @@
+# Ramp generator
+
+rimtrip_ramp discharges a 10 pF cap_cmim from vdd with a cascoded NMOS sink. While ramp_reset is high a thick-oxide PMOS holds the ramp at vdd. After release the sink current starts at about 1.5 times its final value and settles along an RC, so the ramp is steep at the top and flattens, and it does so as the same function of time in both ramps of a pair. The ramp's shape therefore depends on time and not on the ramp voltage, which is what keeps alpha constant across the span. In the shifted ramp ramp_step takes the bottom plate of a 0.3 pF step capacitor from ground to refp two cycles after release, which lifts the ramp by about 26 mV (1.7 LSB at tt).
+
+| Port | Function |
+|---|---|
+| vdd, vss | supply |
+| refp | reference for the bias currents and the step |
+| ramp | the ramp node, to the sampler's mux |
+| ramp_on | low: sink gate precharged to the higher start level; high: released to settle |
+| ramp_reset | high: ramp held at vdd |
+| ramp_step | high: step capacitor's bottom plate on refp |
+| ramp_fast | high: fast setting (128 samples), low: slow setting (512 samples) |
+| trim0 to trim3 | binary trim of the sink, 5 fixed units plus 1, 2, 4 and 8 |
+
+## Sizes and their reasons
+
+The sink and its reference are built from one unit device (2 um by 4 um, gm/ID near 19 at the fast current) with a 2 um by 2 um cascode, so that the binary trim weights are true ratios. The reference current comes from refp through rppd, whose spread and temperature coefficient are small. rhigh was tried first, and its spread of 1020 to 1700 Ohm/sq together with -2300 ppm/K doubled the current's spread, so that no trim code reached 128 samples at ss and -40 C (doc/failures/ramp_trim_range.md). The cascode bias and the start level carry enough current to return within the 32 reset cycles after each ramp, so that every ramp starts from the same bias (doc/failures/ramp_first_ramp_history.md). The sink runs against the reset switch while parked, about 17 uA in the fast setting.
+
+## Results at the corners and crossings
+
+From `make crossings` (python/rimtrip/crossings.py), ramp alone with a kit capacitor standing in for the held node's load, schematic. Head is counted in samples from the window's opening (8 cycles after release) to trip 31, span is samples for 32 LSB.
+
+| Corner | Setting | Trim | Head (samples) | Span (samples) | Release to trip 1 (cycles) | Level at window opening (V) |
+|---|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C | fast | 6 | 42.8 | 126 | 169 | 1.16 |
+| tt, 1.20 V, 27 C | slow | 7 | 196 | 507 | 680 | 1.19 |
+| ss, 1.08 V, -40 C | fast | 9 | 14.6 | 129 | 144 | 1.04 |
+| ss, 1.08 V, -40 C | slow | 11 | 85.7 | 519 | 580 | 1.07 |
+| ff, 1.32 V, 85 C | fast | 3 | 74.6 | 133 | 207 | 1.29 |
+| ff, 1.32 V, 85 C | slow | 3 | 317 | 527 | 819 | 1.31 |
+| ss, 1.32 V, -40 C | fast | 10 | 72.6 | 127 | 199 | 1.28 |
+| ss, 1.32 V, -40 C | slow | 12 | 320 | 518 | 813 | 1.31 |
+| ff, 1.08 V, 85 C | fast | 3 | 14.0 | 125 | 139 | 1.04 |
+| ff, 1.08 V, 85 C | slow | 3 | 79.7 | 496 | 553 | 1.07 |
+
+Every span is within 10 % of its target, and every window opens at least 55 mV above trip 31 (0.985 V). The time-outs of 384 and 1536 cycles leave at least 177 and 717 cycles of margin.
+
+The thick-oxide reset switch leaks 0.31 to 0.33 nA over the span at ff, 1.32 V and 85 C (0.28 to 0.32 nA at 1.08 V), a change of 0.001 % to 0.002 % of the slow ramp current, against 0.2 % in the plan's budget.
+
+## Shift flatness of the ramp alone
+
+In a ramp-only slow pair at tt (`python3 -m rimtrip.bootstrap_case`, schematic) the shift between the plain and the shifted ramp fell from 25.85 mV at trip 31 to 25.64 mV at trip 1, 0.014 LSB. The same run with a 5 fF plate that is grounded each cycle and joined to the ramp each cycle, as a bootstrapped switch's capacitor plate would be, lost 19.8 % of the shift across the span (24.03 mV to 19.28 mV), against 13.5 % from 1 - exp(-N Cp / C) at its 298 samples. That is the reason the sampler uses a fixed boosted level instead of a bootstrap.
