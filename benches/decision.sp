@@ -1,10 +1,10 @@
 rimtrip decision time at tap 1
 
 .param period={1/fclk}
-.param lsb={(refp-refn)/32}
-.param center={refn+lsb}
+.param center={refn+(refp-refn)/32}
 .param shift=0
 .param overdrive=0
+.param boost={2*vdd}
 .csparam half={vdd/2}
 .csparam period={1/fclk}
 .csparam nominal={refn+(refp-refn)/32}
@@ -46,19 +46,28 @@ xunit27 ladder26 ladder27 0 rppd w=6u l=0.9u b=0
 xunit28 ladder27 ladder28 0 rppd w=6u l=0.9u b=0
 
 * clock driver
+* The load is half of the rest of the phc route and comparators, which buf_16 drives in the converter.
 vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p {period/2-100p} {period})
 xclock1 clock_buffer clock_source vdd_driver 0 sg13g2_buf_2
 xclock2 clk clock_buffer vdd_driver 0 sg13g2_buf_8
-xclock_load clk 0 cparasitic c=300f
+xclock_load clk 0 cparasitic c=120f
 
-* held input through the sampler resistance
-vheld held_source 0 pulse({center+shift+overdrive} {center+shift-overdrive} {1n+0.75*period} 50p 50p {period-50p} {2*period})
-xsampler held_source held 0 rppd w=1u l=3.6u b=0
-xheld_load held 0 cparasitic c=40f
+* sampler
+* The switch opens about 0.2 ns before clk rises and closes 0.1 to 0.3 ns after it falls, so held floats
+* through the evaluation. The dummy takes back the switch charge and leaves held within 1 mV of the source.
+vtrack track 0 pulse({boost} 0 1n 50p 50p {period/2+400p} {period})
+vtrack_b track_b 0 pulse(0 {boost} 1n 50p 50p {period/2+400p} {period})
+* steps while the switch is open, so held steps at the start of each track phase
+vheld held_source 0 pulse({center+shift+overdrive} {center+shift-overdrive} {1n+period/4} 50p 50p {period-50p} {2*period})
+xsource held_source sampled 0 rppd w=1u l=1.5u b=0
+xswitch sampled track held 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy held track_b held 0 sg13_hv_nmos w=2.3u l=0.45u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
+* rest of the held node, 4/31 of 1.4 pF with the four comparators
+xheld_load held 0 cparasitic c=25f
 
 xdut vdd 0 clk held bottom top q1 q2 q3 q4 rimtrip_slice
 
-* next stage and route to the logic, 100 um at 0.1 fF/um
+* next stage and route, 100 um at 0.1 fF/um
 xnext1 d1 q1 vdd_driver 0 sg13g2_buf_1
 xnext2 d2 q2 vdd_driver 0 sg13g2_buf_1
 xnext3 d3 q3 vdd_driver 0 sg13g2_buf_1
@@ -71,45 +80,69 @@ xroute4 q4 0 cparasitic c=10f
 .ic v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0
 
 .control
-save clk q1 xdut.tap1 vsupply#branch
+save clk q1 held xdut.tap1 vsupply#branch
 
 * centre the input on the simulated tap 1
 op
 let shift = v(xdut.tap1) - nominal
-alterparam shift = $&shift
+set shift = "$&shift"
+
+* take out what is left of the sampler pedestal at the first edge
+alterparam shift = $shift
+reset
+tran 10p 1.6n
+meas tran held_first find v(held) when v(clk)=$&half rise=1
+meas tran tap_first find v(xdut.tap1) when v(clk)=$&half rise=1
+let shift = $shift - (held_first - tap_first)
+set shift = "$&shift"
 
 * 10 mV overdrive on alternate cycles, so q1 flips every cycle
+alterparam shift = $shift
 alterparam overdrive = 10m
 reset
-tran 10p 21n
+tran 10p 18n
 meas tran rise_10 trig v(clk) val=$&half rise=3 targ v(q1) val=$&half rise=2
 meas tran fall_10 trig v(clk) val=$&half rise=4 targ v(q1) val=$&half fall=2
-let start = 1n + 2 * period - 0.25n
+meas tran edge_3 when v(clk)=$&half rise=3
+meas tran edge_4 when v(clk)=$&half rise=4
+meas tran held_3 find v(held) at=$&edge_3
+meas tran held_4 find v(held) at=$&edge_4
+meas tran tap_3 find v(xdut.tap1) at=$&edge_3
+meas tran tap_4 find v(xdut.tap1) at=$&edge_4
+
+* held from the clock edge to the decision
+let end_3 = edge_3 + rise_10
+let end_4 = edge_4 + fall_10
+meas tran top_3 max v(held) from=$&edge_3 to=$&end_3
+meas tran bottom_3 min v(held) from=$&edge_3 to=$&end_3
+meas tran top_4 max v(held) from=$&edge_4 to=$&end_4
+meas tran bottom_4 min v(held) from=$&edge_4 to=$&end_4
+
+* supply charge of cycles 2 and 3, four comparators with two decisions
+let start = 1n + period - 0.25n
 let stop = start + 2 * period
 meas tran charge integ vsupply#branch from=$&start to=$&stop
+
+let decision_ns = max(rise_10, fall_10) * 1e9
+let kick_3 = max(top_3 - held_3, held_3 - bottom_3)
+let kick_4 = max(top_4 - held_4, held_4 - bottom_4)
+let held_kick_mv = max(kick_3, kick_4) * 1000
+let overdrive_high_mv = (held_3 - tap_3) * 1000
+let overdrive_low_mv = (held_4 - tap_4) * 1000
+let comparator_fj = -charge * 2 * half / 8 * 1e15
+echo "decision_ns = $&decision_ns"
+echo "held_kick_mv = $&held_kick_mv"
+echo "overdrive_high_mv = $&overdrive_high_mv"
+echo "overdrive_low_mv = $&overdrive_low_mv"
+echo "comparator_fj = $&comparator_fj"
 
 * 200 mV overdrive, fastest decision
 alterparam overdrive = 200m
 reset
-tran 10p 21n
+tran 10p 18n
 meas tran rise_200 trig v(clk) val=$&half rise=3 targ v(q1) val=$&half rise=2
 meas tran fall_200 trig v(clk) val=$&half rise=4 targ v(q1) val=$&half fall=2
-
-let decision = rise_10
-if fall_10 > rise_10
-  let decision = fall_10
-end
-let fastest = rise_200
-if fall_200 < rise_200
-  let fastest = fall_200
-end
-
-* four comparators, two decisions each
-let decision_ns = decision * 1e9
-let decision_min_ns = fastest * 1e9
-let comparator_fj = -charge * 2 * half / 8 * 1e15
-echo "decision_ns = $&decision_ns"
+let decision_min_ns = min(rise_200, fall_200) * 1e9
 echo "decision_min_ns = $&decision_min_ns"
-echo "comparator_fj = $&comparator_fj"
 .endc
 .end

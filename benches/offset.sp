@@ -3,7 +3,9 @@ rimtrip comparator offset at tap 1
 .param period={1/fclk}
 .param center={refn+(refp-refn)/32}
 .param shift=0
+.param boost={2*vdd}
 .csparam half={vdd/2}
+.csparam nominal={refn+(refp-refn)/32}
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -42,19 +44,27 @@ xunit27 ladder26 ladder27 0 rppd w=6u l=0.9u b=0
 xunit28 ladder27 ladder28 0 rppd w=6u l=0.9u b=0
 
 * clock driver
+* The load is half of the rest of the phc route and comparators, which buf_16 drives in the converter.
 vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p {period/2-100p} {period})
 xclock1 clock_buffer clock_source vdd_driver 0 sg13g2_buf_2
 xclock2 clk clock_buffer vdd_driver 0 sg13g2_buf_8
-xclock_load clk 0 cparasitic c=300f
+xclock_load clk 0 cparasitic c=120f
 
-* held input through the sampler resistance
+* sampler
+* The switch opens about 0.2 ns before clk rises and closes 0.1 to 0.3 ns after it falls, so held floats
+* through the evaluation. The dummy takes back the switch charge and leaves held within 1 mV of the source.
+vtrack track 0 pulse({boost} 0 1n 50p 50p {period/2+400p} {period})
+vtrack_b track_b 0 pulse(0 {boost} 1n 50p 50p {period/2+400p} {period})
 vheld held_source 0 {center+shift}
-xsampler held_source held 0 rppd w=1u l=3.6u b=0
-xheld_load held 0 cparasitic c=40f
+xsource held_source sampled 0 rppd w=1u l=1.5u b=0
+xswitch sampled track held 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy held track_b held 0 sg13_hv_nmos w=2.3u l=0.45u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
+* rest of the held node, 4/31 of 1.4 pF with the four comparators
+xheld_load held 0 cparasitic c=25f
 
 xdut vdd 0 clk held bottom top q1 q2 q3 q4 rimtrip_slice
 
-* next stage and route to the logic, 100 um at 0.1 fF/um
+* next stage and route, 100 um at 0.1 fF/um
 xnext1 d1 q1 vdd_driver 0 sg13g2_buf_1
 xnext2 d2 q2 vdd_driver 0 sg13g2_buf_1
 xnext3 d3 q3 vdd_driver 0 sg13g2_buf_1
@@ -67,25 +77,30 @@ xroute4 q4 0 cparasitic c=10f
 .ic v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0
 
 .control
-save q1 held xdut.tap1
+save clk q1 held xdut.tap1
 
-* bisection on the held input, two clock cycles a trial so that the tail node
-* starts the deciding cycle from its periodic level rather than from the operating point
-let low = -0.064
-let high = 0.256
+* centre the search on the simulated tap 1
+op
+let centre = v(xdut.tap1) - nominal
+set centre = "$&centre"
+setplot const
+
+* bisection on the held source over 51.2 mV, one clock cycle a trial
+let low = $centre - 0.0256
+let high = $centre + 0.0256
 let seen_low = 0
 let seen_high = 0
 let difference_low = 0
 let difference_high = 0
 let step = 0
-while step < 13
+while step < 10
   let middle = (low + high) / 2
   alterparam shift = $&middle
   reset
-  tran 10p 8.45n
-  meas tran decided find v(q1) at=8.4n
-  meas tran held_edge find v(held) at=5.9n
-  meas tran tap_edge find v(xdut.tap1) at=5.9n
+  tran 10p 3.45n 0 40p
+  meas tran decided find v(q1) at=3.4n
+  meas tran held_edge find v(held) when v(clk)=$&half rise=1
+  meas tran tap_edge find v(xdut.tap1) when v(clk)=$&half rise=1
   let difference = held_edge - tap_edge
   if decided > half
     let high = middle
@@ -101,7 +116,7 @@ end
 
 * a trip outside the search range leaves one side unseen
 if seen_low * seen_high = 0
-  echo "error: comparator 1 did not trip between -64 and 256 mV from tap 1"
+  echo "error: comparator 1 did not trip within 25 mV of tap 1"
   quit 1
 end
 let offset_mv = (difference_low + difference_high) / 2 * 1000

@@ -21,12 +21,16 @@ xunit29 tap28 tap29 vss rppd w=6u l=0.9u b=0
 xunit30 tap29 tap30 vss rppd w=6u l=0.9u b=0
 xunit31 tap30 tap31 vss rppd w=6u l=0.9u b=0
 xunit32 tap31 refp vss rppd w=6u l=0.9u b=0
-xcomp29 vdd vss phc held tap29 d29 rimtrip_comparator
-xcomp30 vdd vss phc held tap30 d30 rimtrip_comparator
-xcomp31 vdd vss phc held tap31 d31 rimtrip_comparator
+* preamplifier bias of the top segment, as in a slice
+xbias_res vdd bias vss rppd w=0.5u l=30u b=5
+xbias_diode bias bias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcomp29 vdd vss phc held tap29 d29 bias rimtrip_comparator
+xcomp30 vdd vss phc held tap30 d30 bias rimtrip_comparator
+xcomp31 vdd vss phc held tap31 d31 bias rimtrip_comparator
 
 * wire estimates
 * held runs past 31 comparators, about 600 um at 0.15 fF/um
 xwheld held vss cparasitic c=90f
 xwramp ramp vss cparasitic c=30f
+xwbias bias vss cparasitic c=3f
 .ends rimtrip_adc

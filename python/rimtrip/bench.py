@@ -20,6 +20,10 @@ UPPER = ROOT / "netlist" / "rimtrip_adc.spice"
 # 1 TOhm leaks 1 pA a volt, under 1e-6 of the slow ramp current
 OPTIONS = ".options reltol=1e-4 method=gear rshunt=1e12"
 
+# 31 dynamic comparators make each cycle of the whole converter cost about 13 CPU seconds
+# at reltol 1e-4; its run uses 1e-3, 2.4 times faster (doc/failures/converter_cpu.md)
+CONVERTER_OPTIONS = ".options reltol=1e-3 method=gear rshunt=1e12"
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -78,10 +82,10 @@ def project_cells(netlist_text):
     return "\n".join(kept)
 
 
-def deck_head(corner, title):
+def deck_head(corner, title, options=OPTIONS):
     cells = project_cells(corner.netlist.read_text())
     return "\n".join([title, f".include {corner.header}", cells,
-                      f".include {UPPER}", OPTIONS])
+                      f".include {UPPER}", options])
 
 
 def read_columns(path, count):

@@ -15,7 +15,7 @@ from rimtrip.spice import run_ngspice
 
 PRE_CYCLES = 4
 RESET_CYCLES = 32
-TAIL_CYCLES = 20
+TAIL_CYCLES = 12
 READ_STEP = 1e-9
 CODE_LATENCY = 1.5
 
@@ -46,7 +46,7 @@ def converter_deck(corner, trim, cycles, vvp):
     bits = bench.trim_bits(trim)
     names = cosim.INPUTS
 
-    lines = [bench.deck_head(corner, "converter fast pair"),
+    lines = [bench.deck_head(corner, "converter fast pair", bench.CONVERTER_OPTIONS),
              f"vdd vdd 0 {vdd}",
              f"vddb vddb 0 {vdd}",
              f"vrefp refp_s 0 {corner.refp}",
@@ -114,7 +114,7 @@ def converter_deck(corner, trim, cycles, vvp):
     dlist = " ".join(f"d{k}" for k in range(1, 32))
     lines += [f"xadc vdd 0 refp refn vin clk sel on reset step fast trim0 trim1 trim2 trim3 {dlist} rimtrip_adc",
               ".save " + " ".join(SAVES),
-              f".tran 0.2n {tstop}",
+              f".tran 1n {tstop}",
               ".control",
               "run",
               "wrdata converter.txt " + " ".join(SAVES),

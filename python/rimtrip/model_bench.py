@@ -16,7 +16,8 @@ PRE_CYCLES = 4
 RESET_CYCLES = 32
 TAIL_CYCLES = 16
 
-# the comparator's input stage, which is all of it that the held node sees
+# the comparator's first stage, which is all of it that the held node sees, with one bias
+# generator for every four comparators as in the slices
 LOAD_CELL = "rimtrip_comparator_input"
 
 
@@ -57,8 +58,12 @@ def model_deck(corner, trim, ramp_cycles):
     for unit in range(1, 33):
         top = "refp" if unit == 32 else f"tap{unit}"
         lines.append(f"xunit{unit} tap{unit - 1} {top} 0 rppd w=6u l=0.9u b=0")
+    for group in range(8):
+        lines += [f"xbiasr{group} vdd bias{group} 0 rppd w=0.5u l=30u b=5",
+                  f"xbiasd{group} bias{group} bias{group} 0 0 sg13_lv_nmos w=2u l=1u ng=1 "
+                  "as=0.68p ad=0.68p ps=4.68u pd=4.68u"]
     for tap in range(1, 32):
-        lines.append(f"xinput{tap} vdd 0 phc held tap{tap} {LOAD_CELL}")
+        lines.append(f"xinput{tap} vdd 0 held tap{tap} pre_p{tap} pre_n{tap} bias{(tap - 1) // 4} {LOAD_CELL}")
     lines += ["xwheld held 0 cparasitic c=90f",
               ".save v(held) v(phc)",
               f".tran 0.5n {end + 4 * period}",
