@@ -211,6 +211,14 @@ def test_shifted_short_of_one_ramp():
         solve(histogram(plain), histogram(shifted[:15]), ramps=(16, 15))
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss in signoff/pending: at a 4 LSB shift the free ramp "
+                   "shape absorbs a missing shifted ramp and alpha comes out near 2.1")
+def test_shifted_short_of_one_ramp_at_4_lsb():
+    plain, shifted = ramp_codes(alpha=4.0)
+    with pytest.raises(SolverError):
+        solve(histogram(plain), histogram(shifted[:15]), ramps=16)
+
+
 def test_read_while_busy():
     plain, shifted = ramp_codes()
     partial = histogram(shifted[:9] + [shifted[9][:300]])
