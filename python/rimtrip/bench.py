@@ -2,6 +2,7 @@
 
 import os
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -244,3 +245,16 @@ def pair_controls(vdd, period, start_cycle, reset_cycles, ramp_cycles, edge=50e-
             step += [(rise, 0), (rise + edge, vdd), (end, vdd), (end + edge, 0)]
         time = end
     return reset, on, step, releases, time
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def command_main(main, name):
+    """Runs a command bench's main; a failed simulation or measurement exits non-zero."""
+    try:
+        main()
+    except (RuntimeError, ValueError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

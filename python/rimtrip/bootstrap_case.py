@@ -25,13 +25,12 @@ RAMP_F = 10.3e-12
 def deck(corner, trim, ramp_cycles, parasitic):
     vdd, period = corner.vdd, 1 / corner.fclk
     reset, on, step, releases, end = bench.pair_controls(vdd, period, 4, 32, ramp_cycles)
-    point = lambda points: "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
     lines = [bench.deck_head(corner, "bootstrap plate case"),
              f"vdd vdd 0 {vdd}",
              f"vrefp refp 0 {corner.refp}",
              f"vclk clk 0 pulse(0 {vdd} {period / 2} 50p 50p {period / 2 - 50e-12} {period})",
              "xiclk clkb clk vdd 0 sg13g2_inv_1",
-             f"vreset reset 0 {point(reset)}", f"von on 0 {point(on)}", f"vstep step 0 {point(step)}",
+             f"vreset reset 0 {bench.pwl(reset)}", f"von on 0 {bench.pwl(on)}", f"vstep step 0 {bench.pwl(step)}",
              "xcload ramp 0 cap_cmim w=28u l=28u"]
     lines += [f"vtrim{bit} trim{bit} 0 {vdd * value}" for bit, value in enumerate(bench.trim_bits(trim))]
     lines.append("xramp vdd 0 refp ramp on reset step 0 trim0 trim1 trim2 trim3 rimtrip_ramp")

@@ -4,9 +4,6 @@ Run through signoff (command bench) or as ``python3 -m rimtrip.converter``
 with the SIGNOFF_* variables set. Prints its figures as ``name = number``.
 """
 
-import sys
-from pathlib import Path
-
 import numpy as np
 
 from rimtrip import bench, cosim
@@ -24,9 +21,6 @@ SAVED = ["held", "phc", "reset_l", "busy_l"] + [f"code{bit}_l" for bit in range(
 SAVES = ["v(xadc.held)", "v(xadc.phc)"] + [f"v({name})" for name in SAVED[2:-3]] + \
         ["i(vdd)", "i(vrefp)", "i(vrefn)"]
 
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
 def clock_points(vdd, period, cycles, edge=50e-12):
@@ -55,10 +49,10 @@ def converter_deck(corner, trim, cycles, vvp):
              "xrrefp refp_s refp 0 rppd w=10u l=0.5u b=0",
              "xrrefn refn_s refn 0 rppd w=10u l=0.5u b=0",
              "vin vin 0 0.76",
-             f"vclk clk_s 0 {pwl(clock_points(vdd, period, cycles))}",
+             f"vclk clk_s 0 {bench.pwl(clock_points(vdd, period, cycles))}",
              "xbclk clk clk_s vddb 0 sg13g2_buf_4",
-             f"vrst rst_s 0 {pwl([(0, 0), (1.2 * period, 0), (1.2 * period + 50e-12, vdd)])}",
-             f"vstart start_s 0 {pwl([(0, 0), (2.2 * period, 0), (2.2 * period + 50e-12, vdd), (3.2 * period, vdd), (3.2 * period + 50e-12, 0)])}",
+             f"vrst rst_s 0 {bench.pwl([(0, 0), (1.2 * period, 0), (1.2 * period + 50e-12, vdd)])}",
+             f"vstart start_s 0 {bench.pwl([(0, 0), (2.2 * period, 0), (2.2 * period + 50e-12, vdd), (3.2 * period, vdd), (3.2 * period + 50e-12, 0)])}",
              f"vhigh high_s 0 {vdd}",
              "vlow low_s 0 0"]
     for bit in range(6):
@@ -67,7 +61,7 @@ def converter_deck(corner, trim, cycles, vvp):
             level = vdd * ((address >> bit) & 1)
             time = read_start + address * READ_STEP
             points += [(time, points[-1][1]), (time + 50e-12, level)]
-        lines.append(f"vaddr{bit} addr{bit}_s 0 {pwl(points)}")
+        lines.append(f"vaddr{bit} addr{bit}_s 0 {bench.pwl(points)}")
 
     # logic inputs through bridges with a 50 ps edge and delay
     inputs = []
@@ -220,8 +214,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError) as error:
-        print(f"converter bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.command_main(main, "converter")

@@ -5,8 +5,6 @@ stages and the ladder as the held node's load. Run through signoff (command benc
 with the SIGNOFF_* variables set. Prints its figures as ``name = number``.
 """
 
-import sys
-
 import numpy as np
 
 from rimtrip import bench
@@ -20,9 +18,6 @@ TAIL_CYCLES = 16
 # generator for every four comparators as in the slices
 LOAD_CELL = "rimtrip_comparator_input"
 
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
 def model_deck(corner, trim, ramp_cycles):
@@ -42,9 +37,9 @@ def model_deck(corner, trim, ramp_cycles):
              "xclocks vdd 0 clk phc trk trk_b rimtrip_clocks",
              "vin vin 0 0.76",
              "xsampler vdd 0 vin ramp held sel trk trk_b rimtrip_sampler",
-             f"vreset reset_s 0 {pwl(reset)}",
-             f"von on_s 0 {pwl(on)}",
-             f"vstep step_s 0 {pwl(step)}",
+             f"vreset reset_s 0 {bench.pwl(reset)}",
+             f"von on_s 0 {bench.pwl(on)}",
+             f"vstep step_s 0 {bench.pwl(step)}",
              "xbreset reset reset_s vddb 0 sg13g2_buf_1",
              "xbon on on_s vddb 0 sg13g2_buf_1",
              "xbstep step step_s vddb 0 sg13g2_buf_1",
@@ -116,8 +111,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, ValueError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.command_main(main, "model")
