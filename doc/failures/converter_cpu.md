@@ -18,6 +18,8 @@ ngspice spent 13 CPU seconds a cycle at reltol 1e-4. A run of the same 30 ns wit
 | 4. trapezoidal integration, trtol 20 or 30 | 30 ns | 1.3 to 2.2 times faster, but held at the sampling instants moved by up to 19 mV during start-up against the gear run, so not taken |
 | 5. reltol 1e-3 for the converter run only | 30 ns | 2.4 times faster; taken |
 
-## Fix and what stays open
+## What was taken and what stays open
 
-The converter bench runs at reltol 1e-3 with gear integration, and every other bench stays at 1e-4. That cuts a fast pair to roughly 40 to 50 CPU minutes a corner, still about three times the budget of 15. The converter's flatness figure is therefore printed at 1e-3, where ngspice's error bound is near 1 mV on held; the flatness row that carries the model is measured at 1e-4 by the model bench. The budget miss stays on signoff/pending.
+The converter bench runs at reltol 1e-3 with gear integration, and every other bench stays at 1e-4. The comparator then gained a two-stage static preamplifier (doc/comparator.md), which adds five MOS and four rppd instances to each of the 31 comparators. A whole fast pair at tt with that comparator (about 430 cycles, signoff sim of the converter bench) had not finished after 60 CPU minutes at reltol 1e-3, on a machine shared with six other runs, and was stopped. The model bench's slow pair at tt (about 1460 cycles of the clocks, the sampler, the ramp and 31 first stages at reltol 1e-4) stopped at its 60-minute limit as well.
+
+Both benches now carry a 45-minute limit in the sign-off configuration, so that the whole run stays within CI's time budget, and every row that rests on them stands on signoff/pending. The next steps are a cheaper comparator for simulation time (fewer rppd instances in the preamplifier, whose compact model carries a thermal node each), a shorter head of the ramp, and a converter bench that runs its two ramps as separate processes from the same reset state.
