@@ -56,6 +56,8 @@ The self-test of the whole converter on transistors at tt, with the logic in cos
 
     make selftest
 
+This run has not yet finished within an hour on this machine (doc/failures/converter_cpu.md), so it must be given more time than the sign-off configuration's 45-minute limit; `signoff sim` takes the limit from that configuration.
+
 The unit tests, then `signoff run` on every configuration in signoff/, then the list of open items:
 
     make test
