@@ -22,7 +22,6 @@ SAVES = ["v(xadc.held)", "v(xadc.phc)"] + [f"v({name})" for name in SAVED[2:-3]]
         ["i(vdd)", "i(vrefp)", "i(vrefn)"]
 
 
-
 def clock_points(vdd, period, cycles, edge=50e-12):
     points = [(0, 0)]
     for cycle in range(cycles):
@@ -117,45 +116,37 @@ def converter_deck(corner, trim, cycles, vvp):
     return "\n".join(line for line in lines if line) + "\n", read_start
 
 
-def edges(time, signal, level, rising):
-    return bench.crossings(time, signal, level, rising)
-
-
-def sample_at(time, signal, instants):
-    return np.interp(instants, time, signal)
-
-
 def analyse(time, columns, corner, read_start):
     """Figures of one converter run from its saved waveforms."""
     vdd, period = corner.vdd, 1 / corner.fclk
     signal = dict(zip(SAVED, columns.T))
     half = vdd / 2
 
-    releases = edges(time, signal["reset_l"], half, rising=False)
-    ends = edges(time, signal["reset_l"], half, rising=True)
+    releases = bench.crossings(time, signal["reset_l"], half, rising=False)
+    ends = bench.crossings(time, signal["reset_l"], half, rising=True)
     if len(releases) != 2:
         raise RuntimeError(f"expected 2 ramp releases, saw {len(releases)}")
     ends = [next((t for t in ends if t > release), None) for release in releases]
     if None in ends:
         raise RuntimeError("a ramp never ended before the run stopped")
-    busy_fall = edges(time, signal["busy_l"], half, rising=False)
+    busy_fall = bench.crossings(time, signal["busy_l"], half, rising=False)
     if len(busy_fall) == 0 or busy_fall[-1] > read_start:
         raise RuntimeError("the self-test was still busy when the run stopped")
 
     # A sample's code is registered on the second rising clock edge after its phc edge and
     # holds for one period, so 1.5 periods after phc reads that sample's own code.
     code = sum((signal[f"code{bit}_l"] > half).astype(int) << bit for bit in range(5))
-    sample_edges = edges(time, signal["phc"], half, rising=True)
+    sample_edges = bench.crossings(time, signal["phc"], half, rising=True)
     ramps = []
     for release, end in zip(releases, ends):
         instants = sample_edges[(sample_edges > release) & (sample_edges < end)]
-        held = sample_at(time, signal["held"], instants)
-        codes = np.round(sample_at(time, code, instants + CODE_LATENCY * period)).astype(int)
+        held = np.interp(instants, time, signal["held"])
+        codes = np.round(np.interp(instants + CODE_LATENCY * period, time, code)).astype(int)
         ramps.append((instants - release, held, codes))
 
     # histograms, read back through hist_addr after the clock stopped
-    hist_bits = np.array([sample_at(time, signal[f"hist{bit}_l"],
-                                    read_start + (np.arange(64) + 0.7) * READ_STEP) > half
+    read_instants = read_start + (np.arange(64) + 0.7) * READ_STEP
+    hist_bits = np.array([np.interp(read_instants, time, signal[f"hist{bit}_l"]) > half
                           for bit in range(16)])
     histogram = (hist_bits.astype(int) << np.arange(16)[:, None]).sum(axis=0)
     plain, shifted = histogram[:32], histogram[32:]
