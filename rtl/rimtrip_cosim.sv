@@ -5,7 +5,7 @@
 // declaration order, leftmost bit first, and the ascending ranges make the
 // index of a bit in its port match its position in the joined vector.
 module rimtrip_cosim (
-  input  wire [0:14] control,
+  input  wire [0:16] control,
   input  wire [0:30] comparators,
   output wire [0:20] status,
   output wire [0:15] histogram
@@ -13,6 +13,7 @@ module rimtrip_cosim (
 
   wire [30:0] d;
   wire [3:0]  trim;
+  wire [1:0]  ramps;
   wire [5:0]  hist_addr;
   wire [4:0]  code;
   wire [4:0]  pairs;
@@ -32,6 +33,10 @@ module rimtrip_cosim (
     assign hist_addr[k] = control[9 + k];
   end
 
+  for (genvar k = 0; k < 2; k++) begin : ramps_bit
+    assign ramps[k] = control[15 + k];
+  end
+
   for (genvar k = 0; k < 5; k++) begin : count_bit
     assign status[11 + k] = code[k];
     assign status[16 + k] = pairs[k];
@@ -48,6 +53,7 @@ module rimtrip_cosim (
     .start      (control[2]),
     .fast       (control[3]),
     .single     (control[4]),
+    .ramps      (ramps),
     .trim       (trim),
     .hist_addr  (hist_addr),
     .code       (code),

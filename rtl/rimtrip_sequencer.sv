@@ -4,6 +4,7 @@ module rimtrip_sequencer (
   input  logic       start,
   input  logic       fast,
   input  logic       single,
+  input  logic [1:0] ramps,
   input  logic [3:0] trim,
   input  logic [4:0] code,
   output logic       busy,
@@ -38,6 +39,8 @@ module rimtrip_sequencer (
   logic [10:0] count;
   logic        shifted;
   logic        single_run;
+  logic        one_ramp;
+  logic        pair_done;
   logic [2:0]  zeros;
   logic        sample_valid, sample_last;
   logic        code_valid, code_last;
@@ -55,6 +58,7 @@ module rimtrip_sequencer (
 
   assign zero_close = window_valid && code == 5'd0 && zeros == 3'(ZeroRun - 1);
   assign window_close = window_valid && (zero_close || window_last);
+  assign pair_done = shifted || one_ramp;
 
   assign hist_clear = state == Idle && start;
   assign hist_count = window_valid;
@@ -66,6 +70,7 @@ module rimtrip_sequencer (
       count <= '0;
       shifted <= 1'b0;
       single_run <= 1'b0;
+      one_ramp <= 1'b0;
       zeros <= '0;
       code_valid <= 1'b0;
       code_last <= 1'b0;
@@ -93,7 +98,9 @@ module rimtrip_sequencer (
           if (start) begin
             state <= Settle;
             count <= 11'd1;
-            shifted <= 1'b0;
+            // ramps 1 and 2 run one kind of ramp, 0 and 3 run pairs
+            shifted <= ramps == 2'd2;
+            one_ramp <= ramps == 2'd1 || ramps == 2'd2;
             single_run <= single;
             ramp_fast <= fast;
             ramp_trim <= trim;
@@ -128,12 +135,13 @@ module rimtrip_sequencer (
             ramp_reset <= 1'b1;
             ramp_on <= 1'b0;
             ramp_step <= 1'b0;
-            shifted <= !shifted;
+            if (!one_ramp)
+              shifted <= !shifted;
             if (!zero_close)
               truncated <= 1'b1;
-            if (shifted)
+            if (pair_done)
               pairs <= pairs + 5'd1;
-            if (shifted && (single_run || pairs == 5'(FullPairs - 1))) begin
+            if (pair_done && (single_run || pairs == 5'(FullPairs - 1))) begin
               state <= Idle;
               busy <= 1'b0;
               sel_ramp <= 1'b0;

@@ -112,6 +112,33 @@ def test_vector_constants():
     assert cosim.INPUTS[cosim.IN_D[30]] == "d[30]"
     assert cosim.OUTPUTS[cosim.OUT_HIST_DATA[0]] == "hist_data[0]"
 
+    # control holds bits 0 to 16, with ramps last
+    assert cosim.IN_RAMPS == (15, 16)
+    assert cosim.INPUTS[15:17] == ("ramps[0]", "ramps[1]")
+    assert cosim.IN_D == tuple(range(17, 48)) and cosim.IN_WIDTH == 48
+    assert cosim.INPUT_PORTS == (("control", 17), ("comparators", 31))
+
+
+def test_constants_cover_the_ports():
+    declared = re.findall(r"^\s*(?:input|output)\s+wire\s+\[(\d+):(\d+)\]\s+(\w+)",
+                          (RTL / "rimtrip_cosim.sv").read_text(), re.M)
+    assert all(first == "0" for first, _, _ in declared), "wrapper ranges must ascend from 0"
+    wrapper = tuple((name, int(last) + 1) for _, last, name in declared)
+    assert wrapper == cosim.INPUT_PORTS + cosim.OUTPUT_PORTS
+
+    # every core port is in a list, with every bit
+    core = {}
+    for direction, high, name in re.findall(
+            r"^\s*(input|output)\s+logic\s+(?:\[(\d+):0\]\s+)?(\w+)",
+            (RTL / "rimtrip_logic.sv").read_text(), re.M):
+        core.setdefault(direction, {})[name] = int(high or 0) + 1
+    for direction, names in (("input", cosim.INPUTS), ("output", cosim.OUTPUTS)):
+        listed = {}
+        for name in names:
+            base = split_name(name)[0]
+            listed[base] = listed.get(base, 0) + 1
+        assert listed == core[direction], direction
+
 
 def doc_table(heading):
     text = DOC.read_text()

@@ -1,4 +1,5 @@
-"""Bit order of the rimtrip_logic d_cosim wrapper, and its build with Icarus Verilog.
+"""Bit order of the rimtrip_logic d_cosim wrapper, its build with Icarus Verilog, and its
+recorded outputs.
 
 The order is the one in the cosimulation section of the logic reference page. Every
 constant is an index into the input or the output list of the d_cosim instance; a bus
@@ -8,6 +9,8 @@ is a tuple whose item k is the index of bit k.
 import shutil
 import subprocess
 from pathlib import Path
+
+import numpy as np
 
 RTL = Path(__file__).resolve().parents[2] / "rtl"
 SOURCES = ("rimtrip_cosim.sv", "rimtrip_logic.sv", "rimtrip_encoder.sv",
@@ -22,8 +25,9 @@ IN_FAST = 3
 IN_SINGLE = 4
 IN_TRIM = tuple(range(5, 9))
 IN_HIST_ADDR = tuple(range(9, 15))
-IN_D = tuple(range(15, 46))
-IN_WIDTH = 46
+IN_RAMPS = (15, 16)
+IN_D = tuple(range(17, 48))
+IN_WIDTH = 48
 
 # output vector
 OUT_RAMP_RESET = 0
@@ -40,7 +44,7 @@ OUT_HIST_DATA = tuple(range(21, 37))
 OUT_WIDTH = 37
 
 # wrapper ports in declaration order, with their widths
-INPUT_PORTS = (("control", 15), ("comparators", 31))
+INPUT_PORTS = (("control", 17), ("comparators", 31))
 OUTPUT_PORTS = (("status", 21), ("histogram", 16))
 
 
@@ -60,7 +64,7 @@ def _names(fields, width):
 # signal name of every position, as bench generators list the nodes
 INPUTS = _names((("clk", IN_CLK), ("rst_n", IN_RST_N), ("start", IN_START),
                  ("fast", IN_FAST), ("single", IN_SINGLE), ("trim", IN_TRIM),
-                 ("hist_addr", IN_HIST_ADDR), ("d", IN_D)), IN_WIDTH)
+                 ("hist_addr", IN_HIST_ADDR), ("ramps", IN_RAMPS), ("d", IN_D)), IN_WIDTH)
 OUTPUTS = _names((("ramp_reset", OUT_RAMP_RESET), ("ramp_on", OUT_RAMP_ON),
                   ("ramp_step", OUT_RAMP_STEP), ("ramp_fast", OUT_RAMP_FAST),
                   ("sel_ramp", OUT_SEL_RAMP), ("busy", OUT_BUSY),
@@ -91,3 +95,75 @@ def compile_wrapper(folder, rtl=RTL):
     if result.returncode != 0 or not output.is_file():
         raise RuntimeError(f"iverilog failed on the cosim wrapper:\n{result.stdout}{result.stderr}")
     return output
+
+
+TIMESCALE = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+
+
+def read_vcd(path):
+    """One-bit signals of a VCD file, as ngspice's eprvcd writes them.
+
+    Returns a dict from signal name to (times in seconds, values), where a value is
+    1, 0, or -1 for an unknown or floating level. A missing file, a vector signal or a
+    line that is not understood raises.
+    """
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RuntimeError(f"no logic record: {error}") from error
+    tokens = text.split()
+    names, changes, scale = {}, {}, None
+    time = None
+    position = 0
+    while position < len(tokens):
+        token = tokens[position]
+        if token == "$timescale":
+            end = tokens.index("$end", position)
+            spec = "".join(tokens[position + 1:end])
+            number = spec.rstrip("munpfs")
+            unit = spec[len(number):]
+            if unit not in TIMESCALE or not number.isdigit():
+                raise RuntimeError(f"unknown VCD timescale {spec!r}")
+            scale = int(number) * TIMESCALE[unit]
+            position = end + 1
+        elif token == "$var":
+            end = tokens.index("$end", position)
+            fields = tokens[position + 1:end]
+            if len(fields) < 4 or fields[1] != "1":
+                raise RuntimeError(f"unsupported VCD variable {' '.join(fields)!r}")
+            names[fields[2]] = fields[3]
+            changes[fields[3]] = ([], [])
+            position = end + 1
+        elif token in ("$date", "$version", "$comment", "$scope", "$upscope"):
+            position = tokens.index("$end", position) + 1
+        elif token == "$enddefinitions":
+            position = tokens.index("$end", position) + 1
+        elif token in ("$dumpvars", "$end"):
+            # eprvcd gives the initial values without a time stamp of their own
+            if token == "$dumpvars" and time is None:
+                time = 0
+            position += 1
+        elif token.startswith("#"):
+            time = int(token[1:])
+            position += 1
+        elif token[0] in "01xXzZ" and token[1:] in names:
+            if time is None or scale is None:
+                raise RuntimeError("VCD value before its time or timescale")
+            times, values = changes[names[token[1:]]]
+            times.append(time * scale)
+            values.append(int(token[0]) if token[0] in "01" else -1)
+            position += 1
+        else:
+            raise RuntimeError(f"VCD token not understood: {token!r}")
+    return {name: (np.array(times), np.array(values, dtype=int)) for name, (times, values) in changes.items()}
+
+
+def values_at(record, instants):
+    """Levels of one signal at the given instants; -1 before its first value or where unknown."""
+    times, values = record
+    instants = np.asarray(instants, dtype=float)
+    levels = np.full(len(instants), -1)
+    index = np.searchsorted(times, instants, side="right") - 1
+    known = index >= 0
+    levels[known] = values[index[known]]
+    return levels

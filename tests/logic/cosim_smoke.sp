@@ -22,9 +22,10 @@ ahigh one high
 alow zero low
 .model low d_pulldown
 
-* fast and single high, trim and hist_addr zero, d[30] pulsed before start and
-* every other comparator low
+* fast and single high, trim, hist_addr and ramps zero, d[30] pulsed before
+* start and every other comparator low
 alogic [clk rst_n start one one zero zero zero zero zero zero zero zero zero zero
++ zero zero
 + zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
 + zero zero zero zero zero zero zero zero zero zero zero zero zero zero top]
 + [ramp_reset ramp_on ramp_step ramp_fast sel_ramp busy truncated

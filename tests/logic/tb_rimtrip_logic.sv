@@ -8,6 +8,7 @@ module tb_rimtrip_logic;
   localparam real Lsb = 0.015;
   localparam real Shift = 2.0 * Lsb;
   localparam int MaxSamples = 2048;
+  localparam int TraceLength = 4096;
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -15,6 +16,7 @@ module tb_rimtrip_logic;
   logic        start = 1'b0;
   logic        fast = 1'b0;
   logic        single = 1'b0;
+  logic [1:0]  ramps = 2'd0;
   logic [3:0]  trim = 4'd0;
   logic [5:0]  hist_addr = 6'd0;
   logic [4:0]  code;
@@ -43,6 +45,7 @@ module tb_rimtrip_logic;
     .start      (start),
     .fast       (fast),
     .single     (single),
+    .ramps      (ramps),
     .trim       (trim),
     .hist_addr  (hist_addr),
     .code       (code),
@@ -131,6 +134,7 @@ module tb_rimtrip_logic;
 
   int  edge_count = 0;
   bit  run_fast = 1'b0;
+  int  run_ramps = 0;
   int  expected_hist [64];
   int  counts [64];
   int  window_total [2];
@@ -148,6 +152,15 @@ module tb_rimtrip_logic;
   bit  was_reset = 1'b1;
   bit  was_step = 1'b0;
   bit  was_busy = 1'b0;
+  int  pair_errors = 0;
+  int  last_end_edge = -1;
+  int  busy_fall_edge = -1;
+
+  // outputs of every edge from the start edge on, and the release and end of each ramp
+  int          trace_base = 0;
+  logic [15:0] trace [TraceLength];
+  int          trace_release [32];
+  int          trace_end [32];
 
   task automatic clear_expectations();
     for (int b = 0; b < 64; b++)
@@ -156,7 +169,26 @@ module tb_rimtrip_logic;
     window_total[1] = 0;
     ramp_count = 0;
     expected_truncated = 1'b0;
+    pair_errors = 0;
+    last_end_edge = -1;
+    busy_fall_edge = -1;
+    for (int r = 0; r < 32; r++) begin
+      trace_release[r] = -1;
+      trace_end[r] = -1;
+    end
   endtask
+
+  function automatic int ramps_a_pair();
+    return (run_ramps == 1 || run_ramps == 2) ? 1 : 2;
+  endfunction
+
+  function automatic int ramp_kind(input int index);
+    if (run_ramps == 1)
+      return 0;
+    if (run_ramps == 2)
+      return 1;
+    return index % 2;
+  endfunction
 
   task automatic close_ramp(input int kind);
     int timeout = run_fast ? 384 : 1536;
@@ -198,6 +230,8 @@ module tb_rimtrip_logic;
     last_ramp_length[kind] = length;
     last_ramp_cycles[kind] = sample_index;
     ramp_count++;
+    if (pairs != ramp_count / ramps_a_pair())
+      pair_errors++;
   endtask
 
   always @(posedge clk) begin
@@ -212,13 +246,22 @@ module tb_rimtrip_logic;
       was_step = 1'b0;
       was_busy = 1'b0;
     end else begin
-      if (busy && !was_busy)
+      if (busy && !was_busy) begin
         settle_edge = edge_count;
+        trace_base = edge_count;
+      end
+      if (!busy && was_busy)
+        busy_fall_edge = edge_count;
+      if (edge_count - trace_base < TraceLength)
+        trace[edge_count - trace_base] = {pairs, code, truncated, sel_ramp, busy, ramp_step,
+                                          ramp_on, ramp_reset};
       if (ramp_reset && !was_reset)
         settle_edge = edge_count;
       if (sel_ramp != busy || (busy && ramp_on == ramp_reset))
         sequence_errors++;
       if (!busy && (ramp_on || !ramp_reset || ramp_step || sel_ramp))
+        sequence_errors++;
+      if (ramp_step && !ramp_on)
         sequence_errors++;
 
       if (ramp_on && !was_on) begin
@@ -226,6 +269,8 @@ module tb_rimtrip_logic;
               $sformatf("ramp %0d held in reset for %0d cycles", ramp_count,
                         edge_count - settle_edge));
         release_edge = edge_count;
+        if (ramp_count < 32)
+          trace_release[ramp_count] = edge_count - trace_base;
         sample_index = 0;
         codes[0] = sample_code;
         step_edge = -1;
@@ -235,8 +280,12 @@ module tb_rimtrip_logic;
       end
       if (ramp_step && !was_step)
         step_edge = edge_count;
-      if (!ramp_on && was_on)
-        close_ramp(ramp_count % 2);
+      if (!ramp_on && was_on) begin
+        last_end_edge = edge_count;
+        if (ramp_count < 32)
+          trace_end[ramp_count] = edge_count - trace_base;
+        close_ramp(ramp_kind(ramp_count));
+      end
 
       was_on = ramp_on;
       was_reset = ramp_reset;
@@ -288,13 +337,16 @@ module tb_rimtrip_logic;
   endtask
 
   task automatic run_selftest(input bit fast_mode, input bit single_mode, input logic [3:0] trim_value,
-                              input real ramp_rate, input string name);
+                              input real ramp_rate, input string name,
+                              input logic [1:0] ramps_mode = 2'd0);
     int nonzero_bins = 0;
 
     clear_expectations();
     run_fast = fast_mode;
+    run_ramps = ramps_mode;
     fast = fast_mode;
     single = single_mode;
+    ramps = ramps_mode;
     trim = trim_value;
     rate = ramp_rate;
     sequence_errors = 0;
@@ -314,6 +366,7 @@ module tb_rimtrip_logic;
     // inputs after start must have no effect
     fast = !fast_mode;
     single = !single_mode;
+    ramps = ramps_mode ^ 2'd1;
     trim = ~trim_value;
     cycles(40);
     check(ramp_fast == fast_mode && ramp_trim == trim_value,
@@ -339,9 +392,14 @@ module tb_rimtrip_logic;
     check(sums[0] == window_total[0] && sums[1] == window_total[1],
           $sformatf("%s: histograms sum to %0d and %0d, windows to %0d and %0d", name,
                     sums[0], sums[1], window_total[0], window_total[1]));
-    check(ramp_count == 2 * pair_count,
-          $sformatf("%s: %0d ramps, expected %0d", name, ramp_count, 2 * pair_count));
+    check(ramp_count == ramps_a_pair() * pair_count,
+          $sformatf("%s: %0d ramps, expected %0d", name, ramp_count, ramps_a_pair() * pair_count));
     check(pairs == pair_count, $sformatf("%s: pairs is %0d, expected %0d", name, pairs, pair_count));
+    check(pair_errors == 0,
+          $sformatf("%s: pairs off the completed ramp count after %0d ramps", name, pair_errors));
+    check(busy_fall_edge >= 0 && busy_fall_edge == last_end_edge,
+          $sformatf("%s: busy fell at edge %0d, the last ramp ended at edge %0d", name,
+                    busy_fall_edge, last_end_edge));
     check(truncated == expected_truncated,
           $sformatf("%s: truncated is %0b, expected %0b", name, truncated, expected_truncated));
     check(sequence_errors == 0,
@@ -552,6 +610,116 @@ module tb_rimtrip_logic;
     check(!busy && ramp_reset && !ramp_on && outputs_known(), "idle after a reset mid-run");
   endtask
 
+  task automatic test_one_ramp(input logic [1:0] ramps_mode, input bit single_mode);
+    string length = single_mode ? "one ramp" : "sixteen ramps";
+    string name = $sformatf("ramps %0d, %s", ramps_mode, length);
+    int kind = (ramps_mode == 2'd2) ? 1 : 0;
+    int count = single_mode ? 1 : 16;
+    int other = 0;
+
+    run_selftest(1'b1, single_mode, 4'd3, 3.3e-3, name, ramps_mode);
+    wait_idle(5000, name);
+    compare_histograms(name, count);
+
+    for (int b = 0; b < 32; b++)
+      if (counts[32 * (1 - kind) + b] != 0)
+        other++;
+    check(other == 0, $sformatf("%s: %0d bins of the %s histogram counted", name, other,
+                                kind ? "plain" : "shifted"));
+
+    // same ramp as in the single pair case
+    check(last_ramp_length[kind] == (kind ? 211 : 202)
+          && window_total[kind] == count * last_ramp_length[kind],
+          $sformatf("%s: last window %0d samples, %0d in all", name, last_ramp_length[kind],
+                    window_total[kind]));
+    check(last_ramp_cycles[kind] == (kind ? 220 : 211),
+          $sformatf("%s: last ramp released for %0d cycles", name, last_ramp_cycles[kind]));
+
+    cycles(20);
+    check(!busy && !sel_ramp && pairs == count, $sformatf("%s: still idle with %0d ramps after the run",
+                                                          name, count));
+  endtask
+
+  task automatic test_pairs_mode_three();
+    run_selftest(1'b1, 1'b1, 4'd6, 3.3e-3, "ramps 3", 2'd3);
+    wait_idle(1000, "ramps 3");
+    compare_histograms("ramps 3", 1);
+    check(last_ramp_cycles[0] == 211 && last_ramp_cycles[1] == 220,
+          $sformatf("ramps 3: ramps released for %0d and %0d cycles, expected 211 and 220",
+                    last_ramp_cycles[0], last_ramp_cycles[1]));
+  endtask
+
+  // A ramp run alone must match the same ramp inside a pair, edge for edge from
+  // the start of its reset phase. Code is compared from release only, because
+  // the first codes of the reset phase still show the ramp before it.
+  task automatic test_ramp_alone(input int kind, input bit fast_mode);
+    string kind_name = kind ? "shifted" : "plain";
+    string speed = fast_mode ? "fast" : "slow";
+    string name = $sformatf("%s ramp alone, %s", kind_name, speed);
+    logic [15:0] paired [TraceLength];
+    logic [15:0] alone;
+    int paired_bins [32];
+    int paired_release, paired_end, span, status_end;
+    int control_errors = 0;
+    int status_errors = 0;
+    int code_errors = 0;
+    int bin_errors = 0;
+
+    run_selftest(fast_mode, 1'b1, 4'd11, 2.9e-3, {name, ", pair"});
+    wait_idle(5000, {name, ", pair"});
+    compare_histograms({name, ", pair"}, 1);
+    cycles(20);
+    paired_release = trace_release[kind];
+    paired_end = trace_end[kind];
+    span = paired_end - paired_release;
+    if (paired_release < 32 || span < 8 || paired_end + 16 >= TraceLength) begin
+      check(1'b0, $sformatf("%s: no ramp %0d recorded in the pair", name, kind));
+      return;
+    end
+    for (int i = -32; i <= span + 16; i++)
+      paired[i + 32] = trace[paired_release + i];
+    for (int b = 0; b < 32; b++)
+      paired_bins[b] = counts[32 * kind + b];
+
+    run_selftest(fast_mode, 1'b1, 4'd11, 2.9e-3, name, 2'(kind + 1));
+    wait_idle(5000, name);
+    compare_histograms(name, 1);
+    cycles(20);
+    check(trace_release[0] == 32 && trace_end[0] - trace_release[0] == span,
+          $sformatf("%s: released at %0d for %0d cycles, in the pair for %0d", name,
+                    trace_release[0], trace_end[0] - trace_release[0], span));
+    if (trace_release[0] != 32)
+      return;
+
+    // busy and pairs go on after a plain ramp that opens a pair
+    status_end = kind ? span + 16 : span - 1;
+    for (int i = -32; i <= span + 16; i++) begin
+      alone = trace[32 + i];
+      if (alone[2:0] !== paired[i + 32][2:0])
+        control_errors++;
+      if (alone[5] !== paired[i + 32][5])
+        status_errors++;
+      if (i <= status_end
+          && {alone[15:11], alone[4:3]} !== {paired[i + 32][15:11], paired[i + 32][4:3]})
+        status_errors++;
+      if (i >= 0 && i <= span && alone[10:6] !== paired[i + 32][10:6])
+        code_errors++;
+    end
+    check(control_errors == 0,
+          $sformatf("%s: ramp_reset, ramp_on and ramp_step differ from the pair at %0d edges", name,
+                    control_errors));
+    check(status_errors == 0,
+          $sformatf("%s: busy, sel_ramp, truncated and pairs differ from the pair at %0d edges", name,
+                    status_errors));
+    check(code_errors == 0, $sformatf("%s: code differs from the pair at %0d edges", name, code_errors));
+
+    for (int b = 0; b < 32; b++)
+      if (counts[32 * kind + b] != paired_bins[b])
+        bin_errors++;
+    check(bin_errors == 0,
+          $sformatf("%s: %0d bins differ from the same ramp in a pair", name, bin_errors));
+  endtask
+
   task automatic saturation_cycles(input int count);
     repeat (count) begin
       #1.0 saturation_clk = 1'b1;
@@ -607,6 +775,14 @@ module tb_rimtrip_logic;
     test_timeout(1'b0);
     test_truncated_cleared();
     test_reset_mid_run();
+    test_one_ramp(2'd1, 1'b1);
+    test_one_ramp(2'd2, 1'b1);
+    test_one_ramp(2'd1, 1'b0);
+    test_one_ramp(2'd2, 1'b0);
+    test_pairs_mode_three();
+    test_ramp_alone(1, 1'b1);
+    test_ramp_alone(1, 1'b0);
+    test_ramp_alone(0, 1'b1);
     test_saturation();
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -12,11 +12,12 @@ rimtrip_logic is the digital part of the rimtrip ADC macro. It converts the 31 c
 | start | in | 1 | starts a self-test when sampled high in idle |
 | fast | in | 1 | 128-sample ramps when high, 512-sample ramps when low |
 | single | in | 1 | one ramp pair when high, sixteen when low |
+| ramps | in | 2 | ramps run in each pair, both for 0 and 3, plain only for 1, shifted only for 2 |
 | trim | in | 4 | ramp current trim |
 | hist_addr | in | 6 | histogram read address, bit 5 selects the shifted histogram and bits 4 to 0 the bin |
 | code | out | 5 | converted code, registered |
 | busy | out | 1 | self-test running |
-| pairs | out | 5 | ramp pairs completed in the current or last self-test |
+| pairs | out | 5 | ramp pairs completed in the current or last self-test, or ramps in a one-ramp mode |
 | truncated | out | 1 | a window of the current or last self-test ended at its time-out |
 | hist_data | out | 16 | count of the addressed bin, valid while busy is low |
 | sel_ramp | out | 1 | ramp selected as the ADC input, high exactly while busy is high |
@@ -51,9 +52,9 @@ The window of each ramp is decided on the sample edges, and its flags are delaye
 
 ## Self-test
 
-A self-test starts when start is high at a rising edge in idle. That edge latches fast, single and trim, clears both histograms, pairs and truncated, and raises busy and sel_ramp. start is ignored while busy is high, so it neither restarts nor clears a running self-test. If start is still high at the first edge after the self-test ends, a new self-test begins and clears the histograms.
+A self-test starts when start is high at a rising edge in idle. That edge latches fast, single, ramps and trim, clears both histograms, pairs and truncated, and raises busy and sel_ramp. start is ignored while busy is high, so it neither restarts nor clears a running self-test. If start is still high at the first edge after the self-test ends, a new self-test begins and clears the histograms.
 
-The self-test runs ramp pairs, each a plain ramp followed by a shifted ramp. Every ramp goes through the following phases. Cycle counts are given from the release edge R of that ramp.
+With ramps at 0 or 3 the self-test runs ramp pairs, each a plain ramp followed by a shifted ramp. Every ramp goes through the following phases. Cycle counts are given from the release edge R of that ramp.
 
 | Phase | Edges | ramp_reset | ramp_on | ramp_step |
 |---|---|---|---|---|
@@ -73,6 +74,23 @@ A window is therefore at most T - 8 samples long (376 fast, 1528 slow). A window
 
 After each shifted ramp pairs is incremented. The self-test ends at the end edge of the last shifted ramp, after one pair when single was high at start and after sixteen pairs otherwise. At that edge busy and sel_ramp fall and the ramp is left parked with ramp_reset high and ramp_on low. The histograms keep only complete pairs, because a reset during a self-test clears everything.
 
+### One-ramp modes
+
+With ramps at 1 or 2 every pair is a single ramp of one kind.
+
+| ramps | Ramps run |
+|---|---|
+| 0 | plain, then shifted |
+| 1 | plain only |
+| 2 | shifted only |
+| 3 | plain, then shifted, as for 0 |
+
+The self-test then runs one ramp when single is high and sixteen when it is low, and pairs counts the completed ramps. Only the histogram of the selected kind counts, and the other one stays at zero after the clear at start. Each ramp goes through the same phases and timing as the same ramp inside a pair, counted from its own release edge. A shifted ramp therefore raises ramp_step at R + 2 even when it is the first ramp after start. The self-test ends at the end edge of the last ramp.
+
+The plain-only mode is a quick missing-code check. A single ramp takes a few hundred cycles, and a bin that stays at zero marks a code that no sample of the ramp produced.
+
+Because a ramp run alone gives the same outputs relative to its release edge as inside a pair, a testbench can simulate the plain and the shifted ramp of a pair as two separate runs from power-up, with ramps at 1 and at 2. Note that only the logic is identical. In such a run the analog shifted ramp starts from a long park instead of from the end of a plain ramp, which is the case covered by the failure record "Ramp: the first ramp after a long park differs from the later ones".
+
 ## Histograms
 
 The two histograms hold 32 bins of 16 bits each and are read through hist_addr and hist_data.
@@ -88,7 +106,7 @@ Because the window opens at a fixed sample, the crossing time of tap k in sample
 
 ## Cosimulation
 
-rtl/rimtrip_cosim.sv wraps rimtrip_logic for the ngspice d_cosim model running Icarus Verilog (simulation="ivlng"). The instance takes one input list and one output list with the bit order given below, and the wrapper timescale is 1 ns with 1 ps precision. The Icarus shim of d_cosim carries at most 32 bits a port, so the wrapper splits the input list over the ports control (bits 0 to 14) and comparators (bits 15 to 45), and the output list over status (bits 0 to 20) and histogram (bits 21 to 36). d_cosim joins the ports in this order. python/rimtrip/cosim.py holds the same order as constants for bench generators and builds the .vvp file with compile_wrapper(). The .vvp path is passed in sim_args and is resolved from the working folder of ngspice.
+rtl/rimtrip_cosim.sv wraps rimtrip_logic for the ngspice d_cosim model running Icarus Verilog (simulation="ivlng"). The instance takes one input list and one output list with the bit order given below, and the wrapper timescale is 1 ns with 1 ps precision. The Icarus shim of d_cosim carries at most 32 bits a port, so the wrapper splits the input list over the ports control (bits 0 to 16) and comparators (bits 17 to 47), and the output list over status (bits 0 to 20) and histogram (bits 21 to 36). d_cosim joins the ports in this order. python/rimtrip/cosim.py holds the same order as constants for bench generators and builds the .vvp file with compile_wrapper(). The .vvp path is passed in sim_args and is resolved from the working folder of ngspice.
 
 Input list:
 
@@ -101,7 +119,8 @@ Input list:
 | 4 | single |
 | 5 to 8 | trim[0] to trim[3] |
 | 9 to 14 | hist_addr[0] to hist_addr[5] |
-| 15 to 45 | d[0] to d[30] |
+| 15 to 16 | ramps[0] to ramps[1] |
+| 17 to 47 | d[0] to d[30] |
 
 Output list:
 
@@ -123,4 +142,4 @@ The shim sets every input to 0 when the simulation starts, so the logic is held 
 
 ## Verification
 
-tests/logic/tb_rimtrip_logic.sv drives rimtrip_logic from a behavioural ramp and an ideal comparator array that changes d 1.5 ns after each rising edge. A reference model in the testbench forms the window of every ramp from its own samples, and each self-test must reproduce its histograms bin for bin. tests/logic/cosim_smoke.sp runs the wrapper in d_cosim and checks the reset and release edges of one pair. Both run from tests/test_logic.py, which also synthesises the logic with the Yosys read_slang front end.
+tests/logic/tb_rimtrip_logic.sv drives rimtrip_logic from a behavioural ramp and an ideal comparator array that changes d 1.5 ns after each rising edge. A reference model in the testbench forms the window of every ramp from its own samples, and each self-test must reproduce its histograms bin for bin. The one-ramp modes are run with single high and low, and a ramp run alone is compared edge for edge, from the start of its reset phase, with the same ramp inside a pair. tests/logic/cosim_smoke.sp runs the wrapper in d_cosim and checks the reset and release edges of one pair. Both run from tests/test_logic.py, which also synthesises the logic with the Yosys read_slang front end.
