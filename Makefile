@@ -3,7 +3,7 @@ export PYTHONPATH := $(CURDIR)/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: deps test unit signoff selftest tables crossings sampler-deck
+.PHONY: deps test unit signoff selftest tables crossings sampler-deck reltol-case history-case
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -35,3 +35,11 @@ crossings:
 
 sampler-deck:
 	$(PYTHON) -m rimtrip.deck benches/sampler.sp ss_1p08V_m40C build/sampler_ss
+
+# model bench's slow pair at reltol 1e-3, 1e-4 and 1e-5, six processes at once
+reltol-case:
+	$(PYTHON) -m rimtrip.reltol_case build/reltol_case
+
+# a shifted ramp alone from power-up against the same ramp after a plain one
+history-case:
+	$(PYTHON) -m rimtrip.history_case build/history_case

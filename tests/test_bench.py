@@ -87,9 +87,9 @@ def test_trim_bits():
         bench.trim_bits(16)
 
 
-def test_pair_controls_follow_the_sequence():
+def test_ramp_controls_follow_the_sequence():
     period = 5e-9
-    reset, on, step, releases, end = bench.pair_controls(1.2, period, 4, 32, 100)
+    reset, on, step, releases, end = bench.ramp_controls(1.2, period, 4, 32, 100)
     assert releases == pytest.approx([36 * period, 168 * period])
     assert end == pytest.approx(268 * period)
     step_rise = [time for time, level in step if level == 1.2][0]
@@ -118,3 +118,63 @@ def test_parse_figures():
         deck.parse_figures("offset_mv = abc\n")
     with pytest.raises(ValueError):
         deck.parse_figures("offset_mv = nan\n")
+
+
+def test_held_load_has_every_first_stage_on_the_node():
+    lines = bench.held_load("held")
+    stages = [line for line in lines if line.startswith("xinput")]
+    assert len(stages) == 31
+    assert all(line.split()[3] == "held" for line in stages)
+    # comparator k compares against tap k, and each group of four shares a bias
+    assert stages[0].split()[4] == "tap1" and stages[30].split()[4] == "tap31"
+    assert stages[3].split()[7] == "bias0" and stages[4].split()[7] == "bias1"
+    units = [line for line in lines if line.startswith("xunit")]
+    assert len(units) == 32 and units[-1].split()[2] == "refp"
+
+
+def test_model_run_covers_the_shift():
+    from rimtrip import model_bench
+    trial = bench.Trial(span=512.0, bottom_cycles=680.3, shifted_bottom_cycles=712.0)
+    assert model_bench.ramp_cycles(trial, "plain") == 681 + model_bench.MARGIN_CYCLES
+    assert model_bench.ramp_cycles(trial, "shifted") == 712 + model_bench.MARGIN_CYCLES
+    with pytest.raises(RuntimeError):
+        model_bench.ramp_cycles(bench.Trial(512.0, float("inf"), float("inf")), "shifted")
+
+
+def test_sampled_ramp_takes_the_rising_clock_edges():
+    from rimtrip import model_bench
+    period = 5e-9
+    time = np.arange(0, 50 * period, period / 100)
+    phc = np.where((time / period) % 1 > 0.55, 1.2, 0.0)
+    held = 1.0 - 1e-3 * time / period
+    samples = model_bench.sampled_ramp(time, held, phc, 10 * period, 20 * period, 1.2)
+    assert len(samples) == 10
+    assert samples[0] == pytest.approx(1.0 - 1e-3 * 10.55, abs=2e-5)
+    assert np.all(np.diff(samples) < 0)
+
+
+def test_history_difference():
+    from rimtrip import history_case
+    ramp = falling_ramp()
+    bent = ramp + np.where(ramp < 0.7, 0.003 * LSB, 0.0)
+    assert history_case.curve_difference(ramp, ramp) == pytest.approx(0)
+    assert history_case.curve_difference(ramp, bent) == pytest.approx(0.003, rel=1e-6)
+    assert history_case.curve_difference(bent, ramp) == pytest.approx(0.003, rel=1e-6)
+    with pytest.raises(RuntimeError):
+        history_case.curve_difference(np.full(50, 1.1), np.full(50, 1.1))
+
+
+def test_cosimulation_faults_count_as_failures():
+    from rimtrip.spice import FATAL
+    assert FATAL.search("Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 48/0.")
+    assert FATAL.search("/work/run/logic/rimtrip_cosim.vvp: Unable to open input file.")
+    assert FATAL.search("Error: unknown subckt: xbclk clk clk_s vddb 0 sg13g2_buf_4")
+    assert not FATAL.search("Warning: Dynamic gmin stepping failed\nNote: Source stepping completed")
+
+
+def test_analysis_seconds():
+    from rimtrip.spice import analysis_seconds
+    assert analysis_seconds("Total elapsed time (seconds) = 92.8\nTotal analysis time (seconds) = 89.7126 \n") == \
+        pytest.approx(89.7126)
+    with pytest.raises(RuntimeError):
+        analysis_seconds("Total elapsed time (seconds) = 92.8\n")

@@ -21,9 +21,16 @@ UPPER = ROOT / "netlist" / "rimtrip_adc.spice"
 # 1 TOhm leaks 1 pA a volt, under 1e-6 of the slow ramp current
 OPTIONS = ".options reltol=1e-4 method=gear rshunt=1e12"
 
-# 31 dynamic comparators make each cycle of the whole converter cost about 13 CPU seconds
-# at reltol 1e-4; its run uses 1e-3, 2.4 times faster (doc/failures/converter_cpu.md)
-CONVERTER_OPTIONS = ".options reltol=1e-3 method=gear rshunt=1e12"
+# the comparator's first stage, which is all of it that the held node sees
+LOAD_CELL = "rimtrip_comparator_input"
+
+# room below trip 1 for the shifted ramp, which lies about 2 LSB above the plain one
+SHIFT_ALLOWANCE = 3 * LSB
+
+# The whole converter runs at reltol 1e-3, 2.4 times faster than at 1e-4. ngspice sets trtol
+# to xtrtol, 1 by default, once an XSPICE instance is in the deck, which doubles the time
+# points of the analog part, so xtrtol is put back to ngspice's own trtol of 7.
+CONVERTER_OPTIONS = ".options reltol=1e-3 method=gear rshunt=1e12 xtrtol=7"
 
 
 @dataclass(frozen=True)
@@ -120,32 +127,61 @@ def trim_bits(trim):
     return [(trim >> bit) & 1 for bit in range(4)]
 
 
-def ramp_deck(corner, trim, fast, tstop):
-    """The ramp alone, released once without a step.
+def held_load(node):
+    """The load that the held node carries in the converter.
 
-    The held node, about 1.2 pF, joins the ramp once a sample through the sampler, so a
-    kit capacitor of that size on the ramp node stands in for it and for the comparators
-    here; the converter and model runs have the real load.
+    The ladder runs from tap0 to refp, so the caller feeds both ends. Each comparator
+    sees held through its first stage only, and every four share a bias generator as
+    in a slice.
+    """
+    lines = []
+    for unit in range(1, 33):
+        top = "refp" if unit == 32 else f"tap{unit}"
+        lines.append(f"xunit{unit} tap{unit - 1} {top} 0 rppd w=6u l=0.9u b=0")
+    for group in range(8):
+        lines += [f"xbiasr{group} vdd bias{group} 0 rppd w=0.5u l=30u b=5",
+                  f"xbiasd{group} bias{group} bias{group} 0 0 sg13_lv_nmos w=2u l=1u ng=1 "
+                  "as=0.68p ad=0.68p ps=4.68u pd=4.68u"]
+    for tap in range(1, 32):
+        lines.append(f"xinput{tap} vdd 0 {node} tap{tap} pre_p{tap} pre_n{tap} bias{(tap - 1) // 4} "
+                     f"{LOAD_CELL}")
+    lines.append(f"xwheld {node} 0 cparasitic c=90f")
+    return lines
+
+
+def reference_lines(corner):
+    """refp and the bottom of the ladder (tap0), each through about 10 Ohm of package."""
+    return [f"vrefp refp_s 0 {corner.refp}",
+            f"vrefn refn_s 0 {corner.refn}",
+            "xrrefp refp_s refp 0 rppd w=10u l=0.5u b=0",
+            "xrrefn refn_s tap0 0 rppd w=10u l=0.5u b=0"]
+
+
+def ramp_deck(corner, trim, fast, tstop):
+    """The ramp alone, released once without a step, loaded with the held node's load.
+
+    Held joins the ramp in every track phase and takes its share of the charge each
+    sample, so here the first stages sit on the ramp node itself. Without the clocks
+    the run takes long steps and costs seconds.
     """
     vdd = corner.vdd
     period = 1 / corner.fclk
     release = 16 * period
     bits = trim_bits(trim)
-    lines = [deck_head(corner, "ramp trim trial"),
-             f"vdd vdd 0 {vdd}",
-             f"vrefp refp_s 0 {corner.refp}",
-             "xrrefp refp_s refp 0 rppd w=10u l=0.5u b=0",
-             "xcheld ramp 0 cap_cmim w=28u l=28u",
-             f"vrst rst_s 0 pwl(0 {vdd} {release} {vdd} {release + 50e-12} 0)",
-             f"von on_s 0 pwl(0 0 {release} 0 {release + 50e-12} {vdd})",
-             "xbrst rst rst_s vdd 0 sg13g2_buf_1",
-             "xbon on on_s vdd 0 sg13g2_buf_1",
-             f"vfast fast 0 {vdd if fast else 0}"]
+    lines = [deck_head(corner, "ramp trim trial"), f"vdd vdd 0 {vdd}"]
+    lines += reference_lines(corner)
+    lines += [f"vrst rst_s 0 pwl(0 {vdd} {release} {vdd} {release + 50e-12} 0)",
+              f"von on_s 0 pwl(0 0 {release} 0 {release + 50e-12} {vdd})",
+              "xbrst rst rst_s vdd 0 sg13g2_buf_1",
+              "xbon on on_s vdd 0 sg13g2_buf_1",
+              f"vfast fast 0 {vdd if fast else 0}"]
     lines += [f"vtrim{bit} trim{bit} 0 {vdd * value}" for bit, value in enumerate(bits)]
-    lines += ["xramp vdd 0 refp ramp on rst 0 fast trim0 trim1 trim2 trim3 rimtrip_ramp",
-              ".save v(ramp)",
-              f".tran 1n {tstop}",
+    lines += ["xramp vdd 0 refp ramp on rst 0 fast trim0 trim1 trim2 trim3 rimtrip_ramp"]
+    lines += held_load("ramp")
+    lines += [".save v(ramp)",
+              f".tran {period} {tstop}",
               ".control",
+              f"stop when v(ramp) < {TAPS[0] - SHIFT_ALLOWANCE - LSB:.4f}",
               "run",
               "wrdata trial.txt v(ramp)",
               ".endc",
@@ -157,9 +193,15 @@ def ramp_deck(corner, trim, fast, tstop):
 class Trial:
     span: float
     bottom_cycles: float
+    shifted_bottom_cycles: float
 
 
 def ramp_span(corner, trim, fast, workdir):
+    """Span of one trim setting, and the cycles from release to trip 1 for either ramp.
+
+    The shifted ramp lies alpha higher, so it reaches trip 1 when the plain one reaches
+    SHIFT_ALLOWANCE below it.
+    """
     period = 1 / corner.fclk
     tstop = (900 if fast else 3000) * period
     deck, release = ramp_deck(corner, trim, fast, tstop)
@@ -168,9 +210,11 @@ def ramp_span(corner, trim, fast, workdir):
     ramp = signals[:, 0]
     top = crossings(time, ramp, TAPS[-1], rising=False)
     bottom = crossings(time, ramp, TAPS[0], rising=False)
-    if len(top) == 0 or len(bottom) == 0:
-        return Trial(float("inf"), float("inf"))
-    return Trial(span_samples(top[0], bottom[0], corner.fclk), (bottom[0] - release) * corner.fclk)
+    below = crossings(time, ramp, TAPS[0] - SHIFT_ALLOWANCE, rising=False)
+    if len(top) == 0 or len(bottom) == 0 or len(below) == 0:
+        return Trial(float("inf"), float("inf"), float("inf"))
+    return Trial(span_samples(top[0], bottom[0], corner.fclk), (bottom[0] - release) * corner.fclk,
+                 (below[0] - release) * corner.fclk)
 
 
 def trim_search(corner, fast, target, workdir, log=print):
@@ -226,21 +270,23 @@ def ramp_inl(held_plain):
     return float(np.max(np.abs(held[inside] - line)) / LSB)
 
 
-def pair_controls(vdd, period, start_cycle, reset_cycles, ramp_cycles, edge=50e-12):
-    """Ramp controls of one plain and one shifted ramp in the logic's timing.
+def ramp_controls(vdd, period, start_cycle, reset_cycles, ramp_cycles, shifted=(False, True),
+                  edge=50e-12):
+    """Ramp controls in the logic's timing for a sequence of ramps, plain or shifted.
 
-    Returns PWL points for ramp_reset, ramp_on and ramp_step, and the two release times.
+    The default is one pair. Returns PWL points for ramp_reset, ramp_on and ramp_step,
+    the release times and the end of the last ramp.
     """
     reset, on, step = [(0, vdd)], [(0, 0)], [(0, 0)]
     releases = []
     time = start_cycle * period
-    for shifted in (False, True):
+    for kind in shifted:
         release = time + reset_cycles * period
         end = release + ramp_cycles * period
         releases.append(release)
         reset += [(release, vdd), (release + edge, 0), (end, 0), (end + edge, vdd)]
         on += [(release, 0), (release + edge, vdd), (end, vdd), (end + edge, 0)]
-        if shifted:
+        if kind:
             rise = release + 2 * period
             step += [(rise, 0), (rise + edge, vdd), (end, vdd), (end + edge, 0)]
         time = end

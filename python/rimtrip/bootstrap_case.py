@@ -24,7 +24,7 @@ RAMP_F = 10.3e-12
 
 def deck(corner, trim, ramp_cycles, parasitic):
     vdd, period = corner.vdd, 1 / corner.fclk
-    reset, on, step, releases, end = bench.pair_controls(vdd, period, 4, 32, ramp_cycles)
+    reset, on, step, releases, end = bench.ramp_controls(vdd, period, 4, 32, ramp_cycles)
     lines = [bench.deck_head(corner, "bootstrap plate case"),
              f"vdd vdd 0 {vdd}",
              f"vrefp refp 0 {corner.refp}",

@@ -1,25 +1,43 @@
 """Converter bench: the whole rimtrip_adc on transistors with the logic in d_cosim, one fast pair.
 
-Run through signoff (command bench) or as ``python3 -m rimtrip.converter``
-with the SIGNOFF_* variables set. Prints its figures as ``name = number``.
+The plain and the shifted ramp run as two ngspice processes at once, each from power-up
+with the logic in the one-ramp mode of its kind. Run through signoff (command bench) or
+as ``python3 -m rimtrip.converter`` with the SIGNOFF_* variables set. Prints its figures
+as ``name = number``.
 """
 
 import numpy as np
 
 from rimtrip import bench, cosim
 from rimtrip.solver import SolverError, solve
-from rimtrip.spice import run_ngspice
+from rimtrip.spice import analysis_seconds, run_parallel
 
 PRE_CYCLES = 4
 RESET_CYCLES = 32
-TAIL_CYCLES = 12
+ZERO_RUN = 8
+# the last window sample is counted two edges after it is taken, and busy falls then
+PIPELINE_CYCLES = 3
+# The converter's ramp falls 2 % (200 MS/s) to 6 % (300 MS/s) slower than the trim trial's at
+# tt, so the run carries a share of the crossing as well as a few cycles of margin.
+MARGIN_CYCLES = 6
+MARGIN_SHARE = 0.08
 READ_STEP = 1e-9
 CODE_LATENCY = 1.5
+LOGIC_FROM_RUN = "../logic/rimtrip_cosim.vvp"
 
-SAVED = ["held", "phc", "reset_l", "busy_l"] + [f"code{bit}_l" for bit in range(5)] + \
-        [f"hist{bit}_l" for bit in range(16)] + ["vdd_i", "refp_i", "refn_i"]
-SAVES = ["v(xadc.held)", "v(xadc.phc)"] + [f"v({name})" for name in SAVED[2:-3]] + \
-        ["i(vdd)", "i(vrefp)", "i(vrefn)"]
+# logic ramps input of each one-ramp run
+RAMPS = {"plain": 1, "shifted": 2}
+
+# logic outputs that drive the macro, through kit buffers as the routed logic would
+DRIVEN = {"ramp_reset": "reset", "ramp_on": "on", "ramp_step": "step", "ramp_fast": "fast",
+          "sel_ramp": "sel", "ramp_trim0": "trim0", "ramp_trim1": "trim1",
+          "ramp_trim2": "trim2", "ramp_trim3": "trim3"}
+
+# logic outputs that only the bench reads, taken from the event nodes
+WATCHED = ["busy_q"] + [f"code{bit}_q" for bit in range(5)] + [f"hist_data{bit}_q" for bit in range(16)]
+
+SAVED = ["held", "phc", "reset_l", "vdd_i", "refp_i", "refn_i"]
+SAVES = ["v(xadc.held)", "v(xadc.phc)", "v(reset_l)", "i(vdd)", "i(vrefp)", "i(vrefn)"]
 
 
 def clock_points(vdd, period, cycles, edge=50e-12):
@@ -31,15 +49,25 @@ def clock_points(vdd, period, cycles, edge=50e-12):
     return points
 
 
-def converter_deck(corner, trim, cycles, vvp):
+def run_cycles(trial, kind):
+    """Cycles from power-up to the end of one ramp's run, from the trim trial at the real load."""
+    crossing = trial.shifted_bottom_cycles if kind == "shifted" else trial.bottom_cycles
+    if not np.isfinite(crossing):
+        raise RuntimeError(f"the trim trial never reached trip 1 for the {kind} ramp")
+    return PRE_CYCLES + RESET_CYCLES + int(np.ceil(crossing * (1 + MARGIN_SHARE))) + ZERO_RUN + \
+        PIPELINE_CYCLES + MARGIN_CYCLES
+
+
+def converter_deck(corner, trim, cycles, vvp, kind):
     vdd, period = corner.vdd, 1 / corner.fclk
     run_end = cycles * period
     read_start = run_end + 5e-9
-    tstop = read_start + 64 * READ_STEP
-    bits = bench.trim_bits(trim)
-    names = cosim.INPUTS
+    tstop = read_start + 32 * READ_STEP
+    trim_bits = bench.trim_bits(trim)
+    ramps_bits = [(RAMPS[kind] >> bit) & 1 for bit in range(2)]
+    first_bin = 32 if kind == "shifted" else 0
 
-    lines = [bench.deck_head(corner, "converter fast pair", bench.CONVERTER_OPTIONS),
+    lines = [bench.deck_head(corner, f"converter {kind} ramp", bench.CONVERTER_OPTIONS),
              f"vdd vdd 0 {vdd}",
              f"vddb vddb 0 {vdd}",
              f"vrefp refp_s 0 {corner.refp}",
@@ -54,17 +82,19 @@ def converter_deck(corner, trim, cycles, vvp):
              f"vstart start_s 0 {bench.pwl([(0, 0), (2.2 * period, 0), (2.2 * period + 50e-12, vdd), (3.2 * period, vdd), (3.2 * period + 50e-12, 0)])}",
              f"vhigh high_s 0 {vdd}",
              "vlow low_s 0 0"]
+
+    # the selected histogram is read back bin by bin after the clock stops
     for bit in range(6):
         points = [(0, 0)]
-        for address in range(64):
-            level = vdd * ((address >> bit) & 1)
-            time = read_start + address * READ_STEP
+        for index in range(32):
+            level = vdd * (((first_bin + index) >> bit) & 1)
+            time = read_start + index * READ_STEP
             points += [(time, points[-1][1]), (time + 50e-12, level)]
         lines.append(f"vaddr{bit} addr{bit}_s 0 {bench.pwl(points)}")
 
     # logic inputs through bridges with a 50 ps edge and delay
     inputs = []
-    for name in names:
+    for name in cosim.INPUTS:
         if name == "clk":
             inputs.append("clk")
         elif name == "rst_n":
@@ -74,34 +104,30 @@ def converter_deck(corner, trim, cycles, vvp):
         elif name in ("fast", "single"):
             inputs.append("high_s")
         elif name.startswith("trim["):
-            inputs.append("high_s" if bits[int(name[5:-1])] else "low_s")
+            inputs.append("high_s" if trim_bits[int(name[5:-1])] else "low_s")
+        elif name.startswith("ramps["):
+            inputs.append("high_s" if ramps_bits[int(name[6:-1])] else "low_s")
         elif name.startswith("hist_addr["):
             inputs.append(f"addr{name[10:-1]}_s")
         elif name.startswith("d["):
             inputs.append(f"d{int(name[2:-1]) + 1}")
         else:
             raise ValueError(f"no bench node for logic input {name}")
-    digital = [f"{node}_d" if node != "clk" else "clk_d" for node in inputs]
+    digital = [f"{node}_d" for node in inputs]
     lines.append(f"abridge_in [{' '.join(inputs)}] [{' '.join(digital)}] tobit")
     lines.append(f".model tobit adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=50p fall_delay=50p")
 
+    # ngspice lowers the case of the whole line, so the simulation file is given by a path
+    # from the run folder in lower case, never by its absolute path, which holds the corner's name
     outputs = [name.replace("[", "").replace("]", "") + "_q" for name in cosim.OUTPUTS]
     lines.append(f"alogic [{' '.join(digital)}] [{' '.join(outputs)}] logic")
     lines.append(f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=50p')
 
-    # logic outputs that drive the macro, through kit buffers as the routed logic would
-    drive = {"ramp_reset": "reset", "ramp_on": "on", "ramp_step": "step", "ramp_fast": "fast",
-             "sel_ramp": "sel", "ramp_trim0": "trim0", "ramp_trim1": "trim1",
-             "ramp_trim2": "trim2", "ramp_trim3": "trim3"}
-    watch = {"busy": "busy"}
-    watch.update({f"code{bit}": f"code{bit}" for bit in range(5)})
-    watch.update({f"hist_data{bit}": f"hist{bit}" for bit in range(16)})
-    bridged = {**drive, **watch}
-    sources = [f"{name}_q" for name in bridged]
-    targets = [f"{node}_l" for node in bridged.values()]
+    sources = [f"{name}_q" for name in DRIVEN]
+    targets = [f"{node}_l" for node in DRIVEN.values()]
     lines.append(f"abridge_out [{' '.join(sources)}] [{' '.join(targets)}] tovolt")
     lines.append(f".model tovolt dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p")
-    for node in drive.values():
+    for node in DRIVEN.values():
         lines.append(f"xb{node} {node} {node}_l vddb 0 sg13g2_buf_1")
 
     dlist = " ".join(f"d{k}" for k in range(1, 32))
@@ -110,88 +136,111 @@ def converter_deck(corner, trim, cycles, vvp):
               f".tran 1n {tstop}",
               ".control",
               "run",
+              "rusage all",
               "wrdata converter.txt " + " ".join(SAVES),
+              "eprvcd " + " ".join(WATCHED) + " > logic.vcd",
               ".endc",
               ".end"]
-    return "\n".join(line for line in lines if line) + "\n", read_start
+    return "\n".join(lines) + "\n", read_start
 
 
-def analyse(time, columns, corner, read_start):
-    """Figures of one converter run from its saved waveforms."""
+def analyse_ramp(time, columns, logic, corner, read_start):
+    """Samples, codes, histogram and power of one ramp's run.
+
+    logic maps each watched event node to its changes, as cosim.read_vcd gives them.
+    """
     vdd, period = corner.vdd, 1 / corner.fclk
     signal = dict(zip(SAVED, columns.T))
     half = vdd / 2
 
     releases = bench.crossings(time, signal["reset_l"], half, rising=False)
+    if len(releases) != 1:
+        raise RuntimeError(f"expected one ramp release, saw {len(releases)}")
+    release = releases[0]
     ends = bench.crossings(time, signal["reset_l"], half, rising=True)
-    if len(releases) != 2:
-        raise RuntimeError(f"expected 2 ramp releases, saw {len(releases)}")
-    ends = [next((t for t in ends if t > release), None) for release in releases]
-    if None in ends:
-        raise RuntimeError("a ramp never ended before the run stopped")
-    busy_fall = bench.crossings(time, signal["busy_l"], half, rising=False)
-    if len(busy_fall) == 0 or busy_fall[-1] > read_start:
-        raise RuntimeError("the self-test was still busy when the run stopped")
+    ends = ends[ends > release]
+    if len(ends) == 0:
+        raise RuntimeError("the ramp never ended before the run stopped: the run was sized too short")
+    end = ends[0]
+    missing = [name for name in WATCHED if name not in logic]
+    if missing:
+        raise RuntimeError(f"the logic record lacks {', '.join(missing)}")
+    busy = cosim.values_at(logic["busy_q"], np.array([release, read_start]))
+    if busy[0] != 1:
+        raise RuntimeError("the logic was not busy when the ramp was released")
+    if busy[1] != 0:
+        raise RuntimeError("the self-test was still busy when the run stopped: the run was sized too short")
 
     # A sample's code is registered on the second rising clock edge after its phc edge and
     # holds for one period, so 1.5 periods after phc reads that sample's own code.
-    code = sum((signal[f"code{bit}_l"] > half).astype(int) << bit for bit in range(5))
     sample_edges = bench.crossings(time, signal["phc"], half, rising=True)
-    ramps = []
-    for release, end in zip(releases, ends):
-        instants = sample_edges[(sample_edges > release) & (sample_edges < end)]
-        held = np.interp(instants, time, signal["held"])
-        codes = np.round(np.interp(instants + CODE_LATENCY * period, time, code)).astype(int)
-        ramps.append((instants - release, held, codes))
+    instants = sample_edges[(sample_edges > release) & (sample_edges < end)]
+    held = np.interp(instants, time, signal["held"])
+    code_bits = [cosim.values_at(logic[f"code{bit}_q"], instants + CODE_LATENCY * period) for bit in range(5)]
+    if any(np.any(bits < 0) for bits in code_bits):
+        raise RuntimeError("a code bit was unknown during the ramp")
+    codes = sum(bits << bit for bit, bits in enumerate(code_bits))
 
-    # histograms, read back through hist_addr after the clock stopped
-    read_instants = read_start + (np.arange(64) + 0.7) * READ_STEP
-    hist_bits = np.array([np.interp(read_instants, time, signal[f"hist{bit}_l"]) > half
-                          for bit in range(16)])
-    histogram = (hist_bits.astype(int) << np.arange(16)[:, None]).sum(axis=0)
-    plain, shifted = histogram[:32], histogram[32:]
+    read_instants = read_start + (np.arange(32) + 0.7) * READ_STEP
+    hist_bits = [cosim.values_at(logic[f"hist_data{bit}_q"], read_instants) for bit in range(16)]
+    if any(np.any(bits < 0) for bits in hist_bits):
+        raise RuntimeError("a histogram bit was unknown at read-back")
+    histogram = sum(bits << bit for bit, bits in enumerate(hist_bits))
 
+    window = (time > release + 8 * period) & (time < end)
+    if np.count_nonzero(window) < 2:
+        raise RuntimeError("no time points inside the window")
+    power = vdd * -signal["vdd_i"] + corner.refp * -signal["refp_i"] + corner.refn * -signal["refn_i"]
+    power_mw = float(np.trapezoid(power[window], time[window]) /
+                     (time[window][-1] - time[window][0]) * 1e3)
+    return {"held": held, "codes": codes, "histogram": histogram, "power_mw": power_mw}
+
+
+def combine(plain, shifted):
+    """Figures of the fast pair from the analyses of its two ramps."""
     figures = {}
-    figures["codes_seen"] = int(min(np.count_nonzero(plain), np.count_nonzero(shifted)))
-    figures["reversals"] = int(sum(np.count_nonzero(np.diff(codes[3:]) > 0) for _, _, codes in ramps))
-
-    (_, held_p, _), (_, held_s, _) = ramps
-    figures["shift_flatness_lsb"], figures["alpha_held_lsb"] = bench.shift_figures(held_p, held_s)
-
-    def cumulative(hist):
-        return np.cumsum(hist[::-1])[::-1]
-
-    plain_times = cumulative(plain)
-    figures["span_samples"] = float((plain_times[1] - plain_times[31]) * 32 / 30)
-
-    window = (time > releases[0] + 8 * period) & (time < ends[0])
-    power = (vdd * -signal["vdd_i"] + corner.refp * -signal["refp_i"] + corner.refn * -signal["refn_i"])
-    figures["power_mw"] = float(np.trapezoid(power[window], time[window]) /
-                                (time[window][-1] - time[window][0]) * 1e3)
-    figures["held_last_v"] = float(max(held_p[-1], held_s[-1]))
-    return figures, plain, shifted, ramps
+    figures["codes_seen"] = int(min(np.count_nonzero(plain["histogram"]),
+                                    np.count_nonzero(shifted["histogram"])))
+    # the first samples after release still carry codes from before the release
+    figures["reversals"] = int(sum(np.count_nonzero(np.diff(ramp["codes"][3:]) > 0)
+                                   for ramp in (plain, shifted)))
+    figures["shift_flatness_lsb"], figures["alpha_held_lsb"] = bench.shift_figures(plain["held"],
+                                                                                    shifted["held"])
+    crossing_times = np.cumsum(plain["histogram"][::-1])[::-1]
+    figures["span_samples"] = float((crossing_times[1] - crossing_times[31]) * 32 / 30)
+    figures["power_mw"] = max(plain["power_mw"], shifted["power_mw"])
+    figures["held_last_v"] = float(max(plain["held"][-1], shifted["held"][-1]))
+    return figures
 
 
 def main():
     corner = bench.corner_from_environment()
     work = corner.workdir
     trim, trial = bench.trim_search(corner, fast=True, target=128, workdir=work / "trim")
-    print(f"* trim {trim} chosen, ramp span {trial.span:.1f} samples with a capacitor for the comparators")
+    print(f"* trim {trim} chosen, ramp span {trial.span:.1f} samples with the held node's load")
 
-    # size the run from the trim trial: release to the last window sample, both ramps
-    ramp_cycles = int(np.ceil(trial.bottom_cycles)) + TAIL_CYCLES
-    cycles = PRE_CYCLES + 2 * (RESET_CYCLES + ramp_cycles)
+    cosim.compile_wrapper(work / "logic")
+    jobs, read_starts, cycles = [], {}, {}
+    for kind in RAMPS:
+        cycles[kind] = run_cycles(trial, kind)
+        deck, read_starts[kind] = converter_deck(corner, trim, cycles[kind], LOGIC_FROM_RUN, kind)
+        jobs.append((deck, work / kind))
+    logs = run_parallel(jobs, timeout=3600)
+    for kind, log in zip(RAMPS, logs):
+        print(f"* {kind} ramp: {cycles[kind]} cycles, {analysis_seconds(log) / 60:.1f} CPU minutes")
 
-    vvp = cosim.compile_wrapper(work / "logic")
-    deck, read_start = converter_deck(corner, trim, cycles, vvp)
-    run_ngspice(deck, work / "run", timeout=3600)
-    time, columns = bench.read_columns(work / "run" / "converter.txt", len(SAVED))
-    figures, plain, shifted, ramps = analyse(time, columns, corner, read_start)
+    ramps = {}
+    for kind in RAMPS:
+        time, columns = bench.read_columns(work / kind / "converter.txt", len(SAVED))
+        logic = cosim.read_vcd(work / kind / "logic.vcd")
+        ramps[kind] = analyse_ramp(time, columns, logic, corner, read_starts[kind])
+    figures = combine(ramps["plain"], ramps["shifted"])
 
+    plain, shifted = ramps["plain"]["histogram"], ramps["shifted"]["histogram"]
     print("* plain histogram:   " + " ".join(str(count) for count in plain))
     print("* shifted histogram: " + " ".join(str(count) for count in shifted))
-    for label, (_, _, codes) in zip(("plain", "shifted"), ramps):
-        print(f"* {label} codes: " + " ".join(str(code) for code in codes))
+    for kind in RAMPS:
+        print(f"* {kind} codes: " + " ".join(str(code) for code in ramps[kind]["codes"]))
     try:
         solution = solve(list(plain), list(shifted), ramps=1)
         print("* solved trip points (LSB): " + " ".join(f"{trip:.2f}" for trip in solution.trip_lsb))

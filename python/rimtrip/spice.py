@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -37,8 +38,11 @@ def write_spiceinit(workdir):
     Path(workdir, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+# d_cosim only warns when its simulation file is missing or its ports do not match, and
+# the run then goes on with the logic's outputs stuck at zero
 FATAL = re.compile(r"^(Error|ERROR)\b|Simulation interrupted|Timestep too small|"
-                   r"doAnalyses: TRAN:  Timestep too small|no simulations run", re.M)
+                   r"doAnalyses: TRAN:  Timestep too small|no simulations run|"
+                   r"mismatched XSPICE/co-simulator|Unable to open input file|d_cosim failed", re.M)
 
 
 def run_ngspice(deck, workdir, name="run.sp", timeout=1800):
@@ -64,3 +68,24 @@ def run_ngspice(deck, workdir, name="run.sp", timeout=1800):
         tail = "\n".join(log.splitlines()[-15:])
         raise RuntimeError(f"ngspice failed in {workdir}:\n{tail}")
     return log
+
+
+def run_parallel(jobs, timeout=1800):
+    """Runs (deck, workdir) pairs side by side, one ngspice process each, and returns their logs.
+
+    Every run is waited for, and the first failure is raised after all have ended.
+    """
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        futures = [pool.submit(run_ngspice, deck, workdir, timeout=timeout) for deck, workdir in jobs]
+    return [future.result() for future in futures]
+
+
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+
+
+def analysis_seconds(log):
+    """CPU seconds of the analysis that 'rusage all' printed in a run's log."""
+    match = ANALYSIS_TIME.search(log)
+    if match is None:
+        raise RuntimeError("the run's log holds no analysis time")
+    return float(match.group(1))
