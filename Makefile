@@ -24,8 +24,8 @@ signoff:
 
 # the self-test of the whole converter on transistors at tt: codes, histograms, trip points, alpha
 selftest: deps
-	signoff sim signoff/rimtrip.toml converter --corner tt_1p20V_27C
-	@grep -h '^\*' build/signoff/rimtrip.sim.converter/spec/converter/tt_1p20V_27C/command.log
+	signoff sim signoff/rimtrip.toml converter --corner tt_1p20V_27C --at fclk=200e6
+	@grep -h '^\*' build/signoff/rimtrip.sim.converter/spec/converter/tt_1p20V_27C_fclk_200000000.0/command.log
 
 tables:
 	$(PYTHON) -m rimtrip.gmid doc/tables build/tables

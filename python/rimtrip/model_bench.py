@@ -15,9 +15,9 @@ PRE_CYCLES = 4
 RESET_CYCLES = 32
 MARGIN_CYCLES = 8
 
-# reltol 1e-3 takes half the CPU time of 1e-4, and the recorded comparison of the slow pair
-# at tt (ramp reference page) moved its flatness by 0.001 LSB
-OPTIONS = ".options reltol=1e-3 method=gear rshunt=1e12"
+# At reltol 1e-3 the slow pair stops with "Timestep too small" at ss near 1.0 V (failure note
+# "Model bench: time step too small at reltol 1e-3"), so it runs at 1e-4 as every short bench.
+OPTIONS = bench.OPTIONS
 
 KINDS = {"plain": False, "shifted": True}
 

@@ -19,24 +19,24 @@ The sink and its reference are built from one unit device (2 um by 4 um, gm/ID n
 
 ## Results at the corners and crossings
 
-From `make crossings` (python/rimtrip/crossings.py), ramp alone with a kit capacitor standing in for the held node's load, schematic. Head is counted in samples from the window's opening (8 cycles after release) to trip 31, span is samples for 32 LSB.
+From `make crossings` (python/rimtrip/crossings.py), the ramp with the held node's load on its own node (the ladder, the 31 comparators' first stages and the held wire), schematic. Head is counted in samples from the window's opening (8 cycles after release) to trip 31, span is samples for 32 LSB.
 
 | Corner | Setting | Trim | Head (samples) | Span (samples) | Release to trip 1 (cycles) | Level at window opening (V) |
 |---|---|---|---|---|---|---|
-| tt, 1.20 V, 27 C | fast | 6 | 42.8 | 126 | 169 | 1.16 |
-| tt, 1.20 V, 27 C | slow | 7 | 196 | 507 | 680 | 1.19 |
-| ss, 1.08 V, -40 C | fast | 9 | 14.6 | 129 | 144 | 1.04 |
-| ss, 1.08 V, -40 C | slow | 11 | 85.7 | 519 | 580 | 1.07 |
-| ff, 1.32 V, 85 C | fast | 3 | 74.6 | 133 | 207 | 1.29 |
-| ff, 1.32 V, 85 C | slow | 3 | 317 | 527 | 819 | 1.31 |
-| ss, 1.32 V, -40 C | fast | 10 | 72.6 | 127 | 199 | 1.28 |
-| ss, 1.32 V, -40 C | slow | 12 | 320 | 518 | 813 | 1.31 |
-| ff, 1.08 V, 85 C | fast | 3 | 14.0 | 125 | 139 | 1.04 |
-| ff, 1.08 V, 85 C | slow | 3 | 79.7 | 496 | 553 | 1.07 |
+| tt, 1.20 V, 27 C | fast | 6 | 49.8 | 127 | 177 | 1.17 |
+| tt, 1.20 V, 27 C | slow | 7 | 224 | 513 | 713 | 1.19 |
+| ss, 1.08 V, -40 C | fast | 9 | 15.4 | 126 | 142 | 1.04 |
+| ss, 1.08 V, -40 C | slow | 11 | 89.4 | 506 | 572 | 1.07 |
+| ff, 1.32 V, 85 C | fast | 4 | 79.5 | 123 | 203 | 1.29 |
+| ff, 1.32 V, 85 C | slow | 4 | 339 | 494 | 810 | 1.31 |
+| ss, 1.32 V, -40 C | fast | 10 | 77.9 | 124 | 202 | 1.29 |
+| ss, 1.32 V, -40 C | slow | 12 | 341 | 509 | 826 | 1.31 |
+| ff, 1.08 V, 85 C | fast | 3 | 18.0 | 133 | 150 | 1.05 |
+| ff, 1.08 V, 85 C | slow | 3 | 95.5 | 525 | 596 | 1.07 |
 
-Every span is within 10 % of its target, and every window opens at least 55 mV above trip 31 (0.985 V). The time-outs of 384 and 1536 cycles leave at least 177 and 717 cycles of margin.
+Every span is within 10 % of its target, and every window opens at least 55 mV above trip 31 (0.985 V). The time-outs of 384 and 1536 cycles leave at least 181 and 710 cycles of margin. In the whole converter the ramp falls about 2 % slower than in this trial at 200 MS/s (failure note "Converter: ramp slower than its trim trial").
 
-The thick-oxide reset switch leaks 0.31 to 0.33 nA over the span at ff, 1.32 V and 85 C (0.28 to 0.32 nA at 1.08 V), a change of 0.001 % to 0.002 % of the slow ramp current, against 0.2 % in the plan's budget.
+The thick-oxide reset switch leaks 0.31 to 0.33 nA over the span at ff, 1.32 V and 85 C (0.28 to 0.32 nA at 1.08 V), a change of 0.001 % to 0.003 % of the slow ramp current, against 0.2 % in the plan's budget.
 
 ## Shift flatness of the ramp alone
 
