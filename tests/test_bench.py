@@ -172,9 +172,12 @@ def test_cosimulation_faults_count_as_failures():
     assert not FATAL.search("Warning: Dynamic gmin stepping failed\nNote: Source stepping completed")
 
 
-def test_analysis_seconds():
-    from rimtrip.spice import analysis_seconds
-    assert analysis_seconds("Total elapsed time (seconds) = 92.8\nTotal analysis time (seconds) = 89.7126 \n") == \
-        pytest.approx(89.7126)
+def test_parallel_runs_report_their_own_cpu(tmp_path):
+    from rimtrip.spice import run_parallel
+    deck = "rc\nvdd vdd 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 vdd a 1k\nc1 a 0 1p\n.tran 10p {stop}\n" \
+        ".control\nrun\n.endc\n.end\n"
+    runs = run_parallel([(deck.format(stop="4u"), tmp_path / "long"), (deck.format(stop="10n"), tmp_path / "short")])
+    (_, long_cpu), (_, short_cpu) = runs
+    assert long_cpu > short_cpu >= 0
     with pytest.raises(RuntimeError):
-        analysis_seconds("Total elapsed time (seconds) = 92.8\n")
+        run_parallel([(deck.format(stop="10n"), tmp_path / "good"), ("broken\nx1 a b nosuchcell\n.tran 1n 1u\n.control\nrun\n.endc\n.end\n", tmp_path / "bad")])

@@ -195,6 +195,14 @@ class Trial:
     bottom_cycles: float
     shifted_bottom_cycles: float
 
+    def crossing(self, shifted):
+        """Cycles from release to trip 1 for the plain or the shifted ramp; a trial that never
+        got there raises."""
+        cycles = self.shifted_bottom_cycles if shifted else self.bottom_cycles
+        if not np.isfinite(cycles):
+            raise RuntimeError(f"the trim trial never reached trip 1 for the {'shifted' if shifted else 'plain'} ramp")
+        return cycles
+
 
 def ramp_span(corner, trim, fast, workdir):
     """Span of one trim setting, and the cycles from release to trip 1 for either ramp.
@@ -239,6 +247,13 @@ def trim_search(corner, fast, target, workdir, log=print):
             log(f"* trim {trim}: span {spans[trim].span:.1f} samples")
     best = min(spans, key=lambda trim: abs(spans[trim].span - target))
     return best, spans[best]
+
+
+def trimmed(corner, fast, log=print):
+    """The trim whose span is nearest 128 (fast) or 512 (slow) samples, and its trial."""
+    trim, trial = trim_search(corner, fast, 128 if fast else 512, corner.workdir / "trim", log)
+    log(f"* trim {trim} chosen, ramp span {trial.span:.1f} samples with the held node's load")
+    return trim, trial
 
 
 def shift_figures(held_plain, held_shifted):

@@ -10,7 +10,7 @@ import numpy as np
 
 from rimtrip import bench, cosim
 from rimtrip.solver import SolverError, solve
-from rimtrip.spice import analysis_seconds, run_parallel
+from rimtrip.spice import run_parallel
 
 PRE_CYCLES = 4
 RESET_CYCLES = 32
@@ -51,9 +51,7 @@ def clock_points(vdd, period, cycles, edge=50e-12):
 
 def run_cycles(trial, kind):
     """Cycles from power-up to the end of one ramp's run, from the trim trial at the real load."""
-    crossing = trial.shifted_bottom_cycles if kind == "shifted" else trial.bottom_cycles
-    if not np.isfinite(crossing):
-        raise RuntimeError(f"the trim trial never reached trip 1 for the {kind} ramp")
+    crossing = trial.crossing(kind == "shifted")
     return PRE_CYCLES + RESET_CYCLES + int(np.ceil(crossing * (1 + MARGIN_SHARE))) + ZERO_RUN + \
         PIPELINE_CYCLES + MARGIN_CYCLES
 
@@ -136,7 +134,6 @@ def converter_deck(corner, trim, cycles, vvp, kind):
               f".tran 1n {tstop}",
               ".control",
               "run",
-              "rusage all",
               "wrdata converter.txt " + " ".join(SAVES),
               "eprvcd " + " ".join(WATCHED) + " > logic.vcd",
               ".endc",
@@ -216,8 +213,7 @@ def combine(plain, shifted):
 def main():
     corner = bench.corner_from_environment()
     work = corner.workdir
-    trim, trial = bench.trim_search(corner, fast=True, target=128, workdir=work / "trim")
-    print(f"* trim {trim} chosen, ramp span {trial.span:.1f} samples with the held node's load")
+    trim, trial = bench.trimmed(corner, fast=True)
 
     cosim.compile_wrapper(work / "logic")
     jobs, read_starts, cycles = [], {}, {}
@@ -225,9 +221,8 @@ def main():
         cycles[kind] = run_cycles(trial, kind)
         deck, read_starts[kind] = converter_deck(corner, trim, cycles[kind], LOGIC_FROM_RUN, kind)
         jobs.append((deck, work / kind))
-    logs = run_parallel(jobs, timeout=3600)
-    for kind, log in zip(RAMPS, logs):
-        print(f"* {kind} ramp: {cycles[kind]} cycles, {analysis_seconds(log) / 60:.1f} CPU minutes")
+    for kind, (_, seconds) in zip(RAMPS, run_parallel(jobs, timeout=3600)):
+        print(f"* {kind} ramp: {cycles[kind]} cycles, {seconds / 60:.1f} CPU minutes")
 
     ramps = {}
     for kind in RAMPS:

@@ -9,7 +9,7 @@ variables set. Prints its figures as ``name = number``.
 import numpy as np
 
 from rimtrip import bench
-from rimtrip.spice import analysis_seconds, run_parallel
+from rimtrip.spice import run_parallel
 
 PRE_CYCLES = 4
 RESET_CYCLES = 32
@@ -23,10 +23,7 @@ KINDS = {"plain": False, "shifted": True}
 
 
 def ramp_cycles(trial, kind):
-    crossing = trial.shifted_bottom_cycles if KINDS[kind] else trial.bottom_cycles
-    if not np.isfinite(crossing):
-        raise RuntimeError(f"the trim trial never reached trip 1 for the {kind} ramp")
-    return int(np.ceil(crossing)) + MARGIN_CYCLES
+    return int(np.ceil(trial.crossing(KINDS[kind]))) + MARGIN_CYCLES
 
 
 def model_deck(corner, trim, cycles, shifted, fast=False, options=OPTIONS):
@@ -60,7 +57,6 @@ def model_deck(corner, trim, cycles, shifted, fast=False, options=OPTIONS):
               f".tran 0.5n {end + 4 * period}",
               ".control",
               "run",
-              "rusage all",
               "wrdata model.txt v(held) v(phc)",
               ".endc",
               ".end"]
@@ -82,10 +78,8 @@ def run_pair(corner, trim, trial, workdir, options=OPTIONS, log=print):
         deck, releases, end = model_deck(corner, trim, cycles[kind], (KINDS[kind],), options=options)
         jobs.append((deck, workdir / kind))
         windows[kind] = (releases[0], end)
-    logs = run_parallel(jobs, timeout=3600 * 4)
-    for kind, text in zip(KINDS, logs):
-        log(f"* {kind} ramp: {PRE_CYCLES + RESET_CYCLES + cycles[kind]} cycles, "
-            f"{analysis_seconds(text) / 60:.1f} CPU minutes")
+    for kind, (_, seconds) in zip(KINDS, run_parallel(jobs, timeout=3600 * 4)):
+        log(f"* {kind} ramp: {PRE_CYCLES + RESET_CYCLES + cycles[kind]} cycles, {seconds / 60:.1f} CPU minutes")
 
     curves = []
     for kind in KINDS:
@@ -97,8 +91,7 @@ def run_pair(corner, trim, trial, workdir, options=OPTIONS, log=print):
 def main():
     corner = bench.corner_from_environment()
     work = corner.workdir
-    trim, trial = bench.trim_search(corner, fast=False, target=512, workdir=work / "trim")
-    print(f"* trim {trim} chosen, ramp span {trial.span:.1f} samples with the held node's load")
+    trim, trial = bench.trimmed(corner, fast=False)
     plain, shifted = run_pair(corner, trim, trial, work)
 
     index = np.arange(len(plain), dtype=float)

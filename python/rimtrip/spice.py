@@ -2,8 +2,9 @@
 
 import os
 import re
+import resource
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -70,22 +71,23 @@ def run_ngspice(deck, workdir, name="run.sp", timeout=1800):
     return log
 
 
-def run_parallel(jobs, timeout=1800):
-    """Runs (deck, workdir) pairs side by side, one ngspice process each, and returns their logs.
+def timed_run(deck, workdir, timeout=1800):
+    """run_ngspice in a worker process of its own; returns the log and the run's CPU seconds.
 
-    Every run is waited for, and the first failure is raised after all have ended.
+    The worker starts no other process, so its children's usage is this run's alone.
     """
-    with ThreadPoolExecutor(len(jobs)) as pool:
-        futures = [pool.submit(run_ngspice, deck, workdir, timeout=timeout) for deck, workdir in jobs]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = run_ngspice(deck, workdir, timeout=timeout)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def run_parallel(jobs, timeout=1800):
+    """Runs (deck, workdir) pairs side by side, one ngspice process each.
+
+    Returns the log and the CPU seconds of every run. Every run is waited for, and the
+    first failure is raised after all have ended.
+    """
+    with ProcessPoolExecutor(len(jobs), max_tasks_per_child=1) as pool:
+        futures = [pool.submit(timed_run, deck, workdir, timeout) for deck, workdir in jobs]
     return [future.result() for future in futures]
-
-
-ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
-
-
-def analysis_seconds(log):
-    """CPU seconds of the analysis that 'rusage all' printed in a run's log."""
-    match = ANALYSIS_TIME.search(log)
-    if match is None:
-        raise RuntimeError("the run's log holds no analysis time")
-    return float(match.group(1))

@@ -21,20 +21,28 @@ Every figure below is from the schematic (no block is drawn yet) and names the r
 
 | Row | Limit | tt (1.20 V, 27 C) | ss (1.08 V, -40 C) | ff (1.32 V, 85 C) | Run |
 |---|---|---|---|---|---|
-| offset sigma, lowest tap | 4 mV (3 mV stretch) | | 2.89 mV, 30 samples | | offset bench, signoff sim, schematic |
+| offset sigma, lowest tap | 4 mV (3 mV stretch) | | 2.89 mV, 30 samples | | offset bench, signoff run, schematic |
 | decision time at 10 mV | 1.5 ns | 0.413 ns | 0.671 ns | 0.311 ns | decision bench, signoff sim, schematic |
 | fastest decision at 200 mV | | 0.265 ns | 0.434 ns | 0.194 ns | decision bench, schematic |
 | comparator energy a decision | | 155 fJ | 99 fJ | 231 fJ | decision bench, schematic, with the preamplifier's static current |
-| all 32 codes, monotonic, power, converter flatness | see the specification | not measured | not measured | not measured | converter bench: does not finish within its 45-minute limit (doc/failures/converter_cpu.md) |
-| shift flatness, model bench | 0.05 LSB | not measured | not measured | not measured | model bench: does not finish within its 45-minute limit |
-| shift flatness of the ramp alone | | 0.014 LSB | | | ramp-only slow pair, python3 -m rimtrip.bootstrap_case, schematic |
-| fast span, ramp alone | 128 samples within 10 % | 126 (trim 6) | 129 (trim 9) | 133 (trim 3) | make crossings, schematic |
-| slow span, ramp alone | 512 samples within 10 % | 507 (trim 7) | 519 (trim 11) | 527 (trim 3) | make crossings, schematic |
+| codes seen in the self-test, least of both ramps | all 32 | 32 | 32 | 32 | converter bench, signoff run, schematic |
+| code reversals, both ramps | 0 | 0 | 0 | 0 | converter bench, signoff run, schematic |
+| power of the analog macro while converting | 3.2 mW at tt | 1.50 mW | 1.07 mW | 2.06 mW | converter bench, signoff run, schematic |
+| fast span from the plain histogram | 128 samples within 10 % | 129.1 (trim 6) | 126.9 (trim 9) | 124.8 (trim 4) | converter bench, signoff run, schematic |
+| shift flatness at the held node, fast pair | 0.05 LSB | 0.156 LSB | 0.077 LSB | 0.182 LSB | converter bench, signoff run, schematic |
+| shift at the held node, fast pair | about 2 LSB | 1.69 LSB | 1.75 LSB | 1.61 LSB | converter bench, signoff run, schematic |
+| shift flatness at the held node, slow pair | 0.05 LSB | 0.1631 LSB | see signoff/pending | 0.170 LSB (reltol 1e-3) | tt: make reltol-case at 1e-4; ff: model bench at 1e-3, signoff run; schematic |
+| slow span at the held node | 512 samples within 10 % | 514.2 (trim 7) | | 495.9 (trim 4) | model bench at reltol 1e-3, signoff run, schematic |
+| shifted ramp alone from power-up against the same ramp after a plain one | 0.005 LSB (plan) | 0.0141 LSB | | | make history-case, reltol 1e-4, schematic |
+| fast span, ramp with the held node's load | 128 samples within 10 % | 127 (trim 6) | 126 (trim 9) | 123 (trim 4) | make crossings, schematic |
+| slow span, ramp with the held node's load | 512 samples within 10 % | 513 (trim 7) | 506 (trim 11) | 494 (trim 4) | make crossings, schematic |
 | sampler on-resistance, switch and mux, worst over 0.52 to 1.00 V | 1 kOhm (plan) | 307 Ohm | 865 Ohm | 262 Ohm | make sampler-deck and the same deck at tt and ff, schematic |
 
-The logic's unit testbench passes 291 checks in Icarus, and Yosys maps it to 5916 cells (1098 flip-flops). The solver's tests pass, with one listed miss (tests/test_solver.py). The converter and model benches are the main open items: the whole converter costs far more CPU time a cycle than the plan assumed, mostly in its 31 comparators (doc/failures/converter_cpu.md), so neither the codes of the whole converter nor the flatness at the held node have been measured yet. signoff/pending holds every open row.
+"signoff run" is the whole sign-off run of signoff/rimtrip.toml on this machine, in which the model bench still ran at reltol 1e-3. It stopped at ss with "Timestep too small", so the model bench now runs at 1e-4, which gave the same slow-pair flatness at tt as 1e-5 (0.1631 LSB both, ramp reference page). The whole converter shows every code with no reversal at all three corners, so the self-test works end to end on transistors. Its shift is not flat enough yet: the held node's capacitance changes with voltage, which moves alpha across the span, and that is the next piece of design work. The stretch row at 300 MS/s at ss was not measured, because its run stopped with "Timestep too small" at reltol 1e-3.
 
-CPU time of each bench at one corner (this machine, one ngspice thread): offset 0.28 CPU minutes a sample (ss), decision 0.37 minutes (tt), converter more than 60 minutes (tt, stopped unfinished), model more than 60 minutes (tt, stopped unfinished), the sampler deck 2 minutes (ss), a ramp trim trial 0.1 to 0.5 minutes.
+The logic's unit testbench passes 678 checks in Icarus, and Yosys maps it to 5993 cells (1099 flip-flops). The solver's tests pass, with one listed miss (tests/test_solver.py). signoff/pending holds every open row.
+
+CPU time of each bench at one corner (this machine, one ngspice thread a run): offset 0.28 CPU minutes a sample (ss), decision 0.37 minutes (tt), converter two ngspice processes of about 26 CPU minutes each at tt (four such runs, two at 200 MS/s and two at 300 MS/s, took 104.5 CPU minutes in one signoff sim), model two processes of 46 to 50 CPU minutes at tt at reltol 1e-4 (make reltol-case), a ramp trim trial 2 s (fast) to 6 s (slow), the sampler deck 2 minutes (ss). A whole sign-off run takes about an hour on 8 cores, most of it the converter and model benches.
 
 ## Blocks
 
@@ -56,7 +64,7 @@ The self-test of the whole converter on transistors at tt, with the logic in cos
 
     make selftest
 
-This run has not yet finished within an hour on this machine (doc/failures/converter_cpu.md), so it must be given more time than the sign-off configuration's 45-minute limit; `signoff sim` takes the limit from that configuration.
+The plain and the shifted ramp run as two ngspice processes at once, each from power-up with the logic in the one-ramp mode of its kind, so the run takes about half an hour on two cores.
 
 The unit tests, then `signoff run` on every configuration in signoff/, then the list of open items:
 
@@ -64,7 +72,7 @@ The unit tests, then `signoff run` on every configuration in signoff/, then the 
 
 Both commands install the Python packages they need (requirements.txt). The machine must have ngspice with d_cosim, Icarus Verilog, Yosys, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`, which the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
-Other targets: `make tables` (gm/ID, threshold, switch and delay tables in doc/tables), `make crossings` (ramp head, span, tail and leakage at the corners and crossings), `make sampler-deck` (on-resistance, pedestal and boosted level at ss and -40 C).
+Other targets: `make tables` (gm/ID, threshold, switch and delay tables in doc/tables), `make crossings` (ramp head, span, tail and leakage at the corners and crossings), `make sampler-deck` (on-resistance, pedestal and boosted level at ss and -40 C), `make reltol-case` (the model bench's slow pair at three tolerances, six processes, about an hour and a half), `make history-case` (a shifted ramp alone against the same ramp after a plain one).
 
 ## Repository
 

@@ -41,3 +41,19 @@ The thick-oxide reset switch leaks 0.31 to 0.33 nA over the span at ff, 1.32 V a
 ## Shift flatness of the ramp alone
 
 In a ramp-only slow pair at tt (`python3 -m rimtrip.bootstrap_case`, schematic) the shift between the plain and the shifted ramp fell from 25.85 mV at trip 31 to 25.64 mV at trip 1, 0.014 LSB. The same run with a 5 fF plate that is grounded each cycle and joined to the ramp each cycle, as a bootstrapped switch's capacitor plate would be, lost 19.8 % of the shift across the span (24.03 mV to 19.28 mV), against 13.5 % from 1 - exp(-N Cp / C) at its 298 samples. That is the reason the sampler uses a fixed boosted level instead of a bootstrap.
+
+## Tolerance of the slow-pair runs
+
+`make reltol-case` runs the model bench's slow pair at tt (trim 7, the ramp, the sampler, the clocks and the held node's load, schematic) at three values of reltol on the same ramp.
+
+| reltol | Shift flatness (LSB) | Shift (LSB) |
+|---|---|---|
+| 1e-3 | 0.1641 | 1.7015 |
+| 1e-4 | 0.1631 | 1.7012 |
+| 1e-5 | 0.1631 | 1.7012 |
+
+Between 1e-3 and 1e-4 each held-node curve moved by up to 0.39 mV, and the shift at single samples by up to 0.013 LSB. 1e-4 and 1e-5 agree to the last digit printed. The model bench runs at 1e-4, because at 1e-3 its slow pair stopped with a time-step failure at ss (failure note "Model bench: time step too small at reltol 1e-3").
+
+## A ramp alone and a ramp after another
+
+The converter and model benches run the plain and the shifted ramp as two processes, each from power-up. `make history-case` (tt, reltol 1e-4, schematic, the ramp with the sampler, the clocks and the held node's load, fast setting, trim 6) runs a fast pair in one process and the shifted ramp alone in another. The two shifted ramps agree at release and drift apart along the ramp, by 0.006 LSB at trip 31 and 0.014 LSB at trip 1 (0.0141 LSB at most inside the span, 0.0087 LSB from end to end). The plan asks for 0.005 LSB, so this is listed on signoff/pending. Both benches start both ramps from the same state, so the drift does not enter their shift figures, but a self-test on the chip runs its first plain ramp from a longer park than the ramps after it.

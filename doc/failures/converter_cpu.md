@@ -17,9 +17,10 @@ ngspice spent 13 CPU seconds a cycle at reltol 1e-4. A run of the same 30 ns wit
 | 3. device bypass | 30 ns | no change |
 | 4. trapezoidal integration, trtol 20 or 30 | 30 ns | 1.3 to 2.2 times faster, but held at the sampling instants moved by up to 19 mV during start-up against the gear run, so not taken |
 | 5. reltol 1e-3 for the converter run only | 30 ns | 2.4 times faster; taken |
+| 6. the fast pair as two processes, one for each ramp, each from power-up with the logic in a one-ramp mode | whole runs | the longer of the two runs is about half a pair; taken |
+| 7. xtrtol 7 in the converter deck | 60 ns, with and without one XSPICE bridge | an XSPICE instance in the deck set trtol to xtrtol (1 by default) and doubled the time points, 6347 against 3049 for 150 ns; with xtrtol 7 the counts and iterations are those of the deck without it; taken |
+| 8. trtol 20 with gear | 60 ns | time points 1484 to 1000, iterations 6043 to 5143 (-15 %); not taken, because it loosens every node's error bound |
 
 ## What was taken and what stays open
 
-The converter bench runs at reltol 1e-3 with gear integration, and every other bench stays at 1e-4. The comparator then gained a two-stage static preamplifier (doc/comparator.md), which adds five MOS and four rppd instances to each of the 31 comparators. A whole fast pair at tt with that comparator (about 430 cycles, signoff sim of the converter bench) had not finished after 60 CPU minutes at reltol 1e-3, on a machine shared with six other runs, and was stopped. The model bench's slow pair at tt (about 1460 cycles of the clocks, the sampler, the ramp and 31 first stages at reltol 1e-4) stopped at its 60-minute limit as well.
-
-Both benches now carry a 45-minute limit in the sign-off configuration, so that the whole run stays within CI's time budget, and every row that rests on them stands on signoff/pending. The next steps are a cheaper comparator for simulation time (fewer rppd instances in the preamplifier, whose compact model carries a thermal node each), a shorter head of the ramp, and a converter bench that runs its two ramps as separate processes from the same reset state.
+The converter bench runs at reltol 1e-3 with gear integration and xtrtol 7, and its plain and shifted ramps run as two ngspice processes at once. The comparator gained a two-stage static preamplifier after the first attempts, and the whole converter with it and the logic costs about 6.5 CPU seconds a cycle at tt (a 42-cycle run took 301 CPU seconds with its operating point). A ramp run at tt is 245 cycles (plain) or 258 (shifted) from power-up, about 26 CPU minutes each, against 15 in the plan, so the CPU budget stays open on signoff/pending. The model bench's slow ramps run at reltol 1e-4 and cost 46 to 50 CPU minutes each at tt.
