@@ -221,7 +221,7 @@ def main():
         cycles[kind] = run_cycles(trial, kind)
         deck, read_starts[kind] = converter_deck(corner, trim, cycles[kind], LOGIC_FROM_RUN, kind)
         jobs.append((deck, work / kind))
-    for kind, (_, seconds) in zip(RAMPS, run_parallel(jobs, timeout=3600)):
+    for kind, (_, seconds) in zip(RAMPS, run_parallel(jobs, timeout=5400)):
         print(f"* {kind} ramp: {cycles[kind]} cycles, {seconds / 60:.1f} CPU minutes")
 
     ramps = {}
