@@ -135,8 +135,9 @@ def test_held_load_has_every_first_stage_on_the_node():
 def test_model_run_covers_the_shift():
     from rimtrip import model_bench
     trial = bench.Trial(span=512.0, bottom_cycles=680.3, shifted_bottom_cycles=712.0)
-    assert model_bench.ramp_cycles(trial, "plain") == 681 + model_bench.MARGIN_CYCLES
-    assert model_bench.ramp_cycles(trial, "shifted") == 712 + model_bench.MARGIN_CYCLES
+    # 3 % on top of each crossing
+    assert model_bench.ramp_cycles(trial, "plain") == 701 + model_bench.MARGIN_CYCLES
+    assert model_bench.ramp_cycles(trial, "shifted") == 734 + model_bench.MARGIN_CYCLES
     with pytest.raises(RuntimeError):
         model_bench.ramp_cycles(bench.Trial(512.0, float("inf"), float("inf")), "shifted")
 
@@ -181,3 +182,19 @@ def test_parallel_runs_report_their_own_cpu(tmp_path):
     assert long_cpu > short_cpu >= 0
     with pytest.raises(RuntimeError):
         run_parallel([(deck.format(stop="10n"), tmp_path / "good"), ("broken\nx1 a b nosuchcell\n.tran 1n 1u\n.control\nrun\n.endc\n.end\n", tmp_path / "bad")])
+
+
+def test_parallel_runs_take_the_niceness_they_are_given(tmp_path):
+    import os
+    from rimtrip.spice import run_parallel
+    # the deck prints its own niceness through the shell, as a line of its own in the log
+    deck = "nice\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nshell nice\n.endc\n.end\n"
+
+    def niceness(log):
+        return [int(line) for line in log.splitlines() if line.strip().isdigit()]
+
+    (lower, _), = run_parallel([(deck, tmp_path / "lower")], nice=3)
+    (plain, _), = run_parallel([(deck, tmp_path / "plain")])
+    own = os.nice(0)
+    assert niceness(lower) == [min(own + 3, 19)]
+    assert niceness(plain) == [own]

@@ -17,13 +17,14 @@ RESET_CYCLES = 32
 ZERO_RUN = 8
 # the last window sample is counted two edges after it is taken, and busy falls then
 PIPELINE_CYCLES = 3
-# The converter's ramp falls 2 % (200 MS/s) to 6 % (300 MS/s) slower than the trim trial's at
-# tt, so the run carries a share of the crossing as well as a few cycles of margin.
 MARGIN_CYCLES = 6
-MARGIN_SHARE = 0.08
 READ_STEP = 1e-9
 CODE_LATENCY = 1.5
 LOGIC_FROM_RUN = "../logic/rimtrip_cosim.vvp"
+# A converter ramp run takes about half the CPU time of a model bench slow ramp, and a whole
+# sign-off run starts both benches' six runs at once on 8 cores, so the converter's runs give
+# way to the model bench's (nice 5: about a third of a core each while all twelve run).
+NICE = 5
 
 # logic ramps input of each one-ramp run
 RAMPS = {"plain": 1, "shifted": 2}
@@ -51,9 +52,8 @@ def clock_points(vdd, period, cycles, edge=50e-12):
 
 def run_cycles(trial, kind):
     """Cycles from power-up to the end of one ramp's run, from the trim trial at the real load."""
-    crossing = trial.crossing(kind == "shifted")
-    return PRE_CYCLES + RESET_CYCLES + int(np.ceil(crossing * (1 + MARGIN_SHARE))) + ZERO_RUN + \
-        PIPELINE_CYCLES + MARGIN_CYCLES
+    return PRE_CYCLES + RESET_CYCLES + trial.crossing(kind == "shifted") + ZERO_RUN + PIPELINE_CYCLES + \
+        MARGIN_CYCLES
 
 
 def converter_deck(corner, trim, cycles, vvp, kind):
@@ -221,7 +221,7 @@ def main():
         cycles[kind] = run_cycles(trial, kind)
         deck, read_starts[kind] = converter_deck(corner, trim, cycles[kind], LOGIC_FROM_RUN, kind)
         jobs.append((deck, work / kind))
-    for kind, (_, seconds) in zip(RAMPS, run_parallel(jobs, timeout=5400)):
+    for kind, (_, seconds) in zip(RAMPS, run_parallel(jobs, timeout=5400, nice=NICE)):
         print(f"* {kind} ramp: {cycles[kind]} cycles, {seconds / 60:.1f} CPU minutes")
 
     ramps = {}

@@ -14,6 +14,9 @@ from rimtrip.spice import run_parallel
 PRE_CYCLES = 4
 RESET_CYCLES = 32
 MARGIN_CYCLES = 8
+# the slow ramps at 200 MS/s lag their trial by 1.5 % at most (ss), and each percent costs a
+# slow run about 30 CPU seconds
+MARGIN_SHARE = 0.03
 
 # At reltol 1e-3 the slow pair stops with "Timestep too small" at ss near 1.0 V (failure note
 # "Model bench: time step too small at reltol 1e-3"), so it runs at 1e-4 as every short bench.
@@ -23,7 +26,7 @@ KINDS = {"plain": False, "shifted": True}
 
 
 def ramp_cycles(trial, kind):
-    return int(np.ceil(trial.crossing(KINDS[kind]))) + MARGIN_CYCLES
+    return trial.crossing(KINDS[kind], MARGIN_SHARE) + MARGIN_CYCLES
 
 
 def model_deck(corner, trim, cycles, shifted, fast=False, options=OPTIONS):

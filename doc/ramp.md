@@ -34,7 +34,7 @@ From `make crossings` (python/rimtrip/crossings.py), the ramp with the held node
 | ff, 1.08 V, 85 C | fast | 3 | 18.0 | 133 | 150 | 1.05 |
 | ff, 1.08 V, 85 C | slow | 3 | 95.5 | 525 | 596 | 1.07 |
 
-Every span is within 10 % of its target, and every window opens at least 55 mV above trip 31 (0.985 V). The time-outs of 384 and 1536 cycles leave at least 181 and 710 cycles of margin. In the whole converter the ramp falls about 2 % slower than in this trial at 200 MS/s (failure note "Converter: ramp slower than its trim trial").
+Every span is within 10 % of its target, and every window opens at least 55 mV above trip 31 (0.985 V). The time-outs of 384 and 1536 cycles leave at least 181 and 710 cycles of margin. In the whole converter the ramp falls about 2 % slower than in this trial at 200 MS/s (failure note "Converter and model benches: ramp slower than its trim trial").
 
 The thick-oxide reset switch leaks 0.31 to 0.33 nA over the span at ff, 1.32 V and 85 C (0.28 to 0.32 nA at 1.08 V), a change of 0.001 % to 0.003 % of the slow ramp current, against 0.2 % in the plan's budget.
 

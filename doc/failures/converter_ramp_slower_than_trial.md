@@ -1,4 +1,4 @@
-# Converter: ramp slower than its trim trial
+# Converter and model benches: ramp slower than its trim trial
 
 ## Symptom
 
@@ -10,4 +10,4 @@ The trim trial carries the held node's real load (the ladder, the 31 first stage
 
 ## Fix
 
-The run length now carries 8 % of the trial's crossing time on top of its fixed margin of 6 cycles, which covers the 5.7 % at 300 MS/s. A run that still ends while the logic is busy fails with that message.
+Every converter run now carries 8 % of the trial's crossing time on top of its fixed margin of 6 cycles, which covers the 5.7 % at 300 MS/s, and every model bench run 3 % on top of its 8 cycles. The model bench's slow pair at ss (1.08 V, -40 C) with only its 8 cycles stopped with the plain ramp at 0.5353 V, 0.3 mV above trip 1, because its held node lagged the trial by 7 to 8 samples (1.5 %). A run that still ends too soon fails with "the run was sized too short".
