@@ -31,18 +31,19 @@ Every figure below is from the schematic (no block is drawn yet) and names the r
 | fast span from the plain histogram | 128 samples within 10 % | 129.1 (trim 6) | 126.9 (trim 9) | 124.8 (trim 4) | converter bench, signoff run, schematic |
 | shift flatness at the held node, fast pair | 0.05 LSB | 0.156 LSB | 0.077 LSB | 0.182 LSB | converter bench, signoff run, schematic |
 | shift at the held node, fast pair | about 2 LSB | 1.69 LSB | 1.75 LSB | 1.61 LSB | converter bench, signoff run, schematic |
-| shift flatness at the held node, slow pair | 0.05 LSB | 0.1631 LSB | see signoff/pending | 0.170 LSB (reltol 1e-3) | tt: make reltol-case at 1e-4; ff: model bench at 1e-3, signoff run; schematic |
-| slow span at the held node | 512 samples within 10 % | 514.2 (trim 7) | | 495.9 (trim 4) | model bench at reltol 1e-3, signoff run, schematic |
+| shift flatness at the held node, slow pair | 0.05 LSB | 0.1631 LSB | 0.0701 LSB | 0.1686 LSB | model bench at reltol 1e-4, signoff run, schematic |
+| shift at the held node, slow pair | about 2 LSB | 1.70 LSB | 1.76 LSB | 1.57 LSB | model bench at reltol 1e-4, signoff run, schematic |
+| slow span at the held node | 512 samples within 10 % | 514.4 (trim 7) | 509.2 (trim 11) | 496.0 (trim 4) | model bench at reltol 1e-4, signoff run, schematic |
 | shifted ramp alone from power-up against the same ramp after a plain one | 0.005 LSB (plan) | 0.0141 LSB | | | make history-case, reltol 1e-4, schematic |
 | fast span, ramp with the held node's load | 128 samples within 10 % | 127 (trim 6) | 126 (trim 9) | 123 (trim 4) | make crossings, schematic |
 | slow span, ramp with the held node's load | 512 samples within 10 % | 513 (trim 7) | 506 (trim 11) | 494 (trim 4) | make crossings, schematic |
 | sampler on-resistance, switch and mux, worst over 0.52 to 1.00 V | 1 kOhm (plan) | 307 Ohm | 865 Ohm | 262 Ohm | make sampler-deck and the same deck at tt and ff, schematic |
 
-"signoff run" is the whole sign-off run of signoff/rimtrip.toml on this machine, in which the model bench still ran at reltol 1e-3. It stopped at ss with "Timestep too small", so the model bench now runs at 1e-4, which gave the same slow-pair flatness at tt as 1e-5 (0.1631 LSB both, ramp reference page). The whole converter shows every code with no reversal at all three corners, so the self-test works end to end on transistors. Its shift is not flat enough yet: the held node's capacitance changes with voltage, which moves alpha across the span, and that is the next piece of design work. The stretch row at 300 MS/s at ss was not measured, because its run stopped with "Timestep too small" at reltol 1e-3.
+"signoff run" is the whole sign-off run of signoff/rimtrip.toml in CI on a clean clone on this machine (2026-12-21). The whole converter shows every code with no reversal at all three corners, so the self-test works end to end on transistors. Its shift is not flat enough yet: the held node's capacitance changes with voltage, which moves alpha across the span, and that is the next piece of design work. The model bench runs at reltol 1e-4 with gear integration, because at 1e-3 its slow pair stops with "Timestep too small" (failure note "Model bench: time step too small at reltol 1e-3"), and 1e-4 gave the same slow-pair flatness at tt as 1e-5 (0.1631 LSB both, `make reltol-case`). The stretch row at 300 MS/s at ss was not measured, because its run stopped with "Timestep too small" at reltol 1e-3.
 
 The logic's unit testbench passes 678 checks in Icarus, and Yosys maps it to 5993 cells (1099 flip-flops). The solver's tests pass, with one listed miss (tests/test_solver.py). signoff/pending holds every open row.
 
-CPU time of each bench at one corner (this machine, one ngspice thread a run): offset 0.28 CPU minutes a sample (ss), decision 0.37 minutes (tt), converter two ngspice processes of about 26 CPU minutes each at tt (four such runs, two at 200 MS/s and two at 300 MS/s, took 104.5 CPU minutes in one signoff sim), model two processes of 46 to 50 CPU minutes at tt at reltol 1e-4 (make reltol-case), a ramp trim trial 2 s (fast) to 6 s (slow), the sampler deck 2 minutes (ss). A whole sign-off run takes about an hour on 8 cores, most of it the converter and model benches.
+CPU time of each bench (this machine, one ngspice thread a run): offset 0.28 CPU minutes a sample (ss), decision 0.37 minutes (tt), a ramp trim trial 2 s (fast) to 6 s (slow), the sampler deck 2 minutes (ss). In the signoff run the converter's two processes took 31.6 and 33.3 CPU minutes at tt, 30.3 and 32.7 at ss and 34.1 and 35.4 at ff, and the model bench's 54.2 and 56.5 at tt, 47.6 and 50.7 at ss and 56.8 and 60.2 at ff. The converter's runs share the cores with the others and run at a lower priority, so the same run alone is about a fifth shorter (about 26 CPU minutes at tt). The signoff run took 78 minutes and the whole CI 80 minutes on 8 cores, most of it the model bench.
 
 ## Blocks
 
