@@ -27,11 +27,6 @@ LOAD_CELL = "rimtrip_comparator_input"
 # room below trip 1 for the shifted ramp, which lies about 2 LSB above the plain one
 SHIFT_ALLOWANCE = 3 * LSB
 
-# With the sampler and the clocks, the ramp reaches trip 1 later than in the trim trial, by
-# 1.5 % (slow, ss) to 2 % (fast, tt) at 200 MS/s and 5.7 % at 300 MS/s, so every run is sized
-# with a share of the trial's crossing on top of its own few cycles of margin.
-MARGIN_SHARE = 0.08
-
 # The whole converter runs at reltol 1e-3, 2.4 times faster than at 1e-4. ngspice sets trtol
 # to xtrtol, 1 by default, once an XSPICE instance is in the deck, which doubles the time
 # points of the analog part, so xtrtol is put back to ngspice's own trtol of 7.
@@ -200,9 +195,10 @@ class Trial:
     bottom_cycles: float
     shifted_bottom_cycles: float
 
-    def crossing(self, shifted, share=MARGIN_SHARE):
+    def crossing(self, shifted, share):
         """Cycles to allow from release to trip 1 for the plain or the shifted ramp, with a
-        share of margin; a trial that never got there raises."""
+        share of margin, because with the sampler and the clocks the ramp gets there later
+        than in the trial; a trial that never got there raises."""
         cycles = self.shifted_bottom_cycles if shifted else self.bottom_cycles
         if not np.isfinite(cycles):
             raise RuntimeError(f"the trim trial never reached trip 1 for the {'shifted' if shifted else 'plain'} ramp")

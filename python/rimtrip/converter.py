@@ -18,12 +18,14 @@ ZERO_RUN = 8
 # the last window sample is counted two edges after it is taken, and busy falls then
 PIPELINE_CYCLES = 3
 MARGIN_CYCLES = 6
+# the converter's ramp reaches trip 1 2 % (200 MS/s) to 5.7 % (300 MS/s) later than its trial
+MARGIN_SHARE = 0.08
 READ_STEP = 1e-9
 CODE_LATENCY = 1.5
 LOGIC_FROM_RUN = "../logic/rimtrip_cosim.vvp"
 # A converter ramp run takes about half the CPU time of a model bench slow ramp, and a whole
-# sign-off run starts both benches' six runs at once on 8 cores, so the converter's runs give
-# way to the model bench's (nice 5: about a third of a core each while all twelve run).
+# sign-off run starts both benches' runs at once on 8 cores, so the converter's runs give
+# way to the model bench's (nice 5: about a third of a core each while the model bench runs).
 NICE = 5
 
 # logic ramps input of each one-ramp run
@@ -52,7 +54,7 @@ def clock_points(vdd, period, cycles, edge=50e-12):
 
 def run_cycles(trial, kind):
     """Cycles from power-up to the end of one ramp's run, from the trim trial at the real load."""
-    return PRE_CYCLES + RESET_CYCLES + trial.crossing(kind == "shifted") + ZERO_RUN + PIPELINE_CYCLES + \
+    return PRE_CYCLES + RESET_CYCLES + trial.crossing(kind == "shifted", MARGIN_SHARE) + ZERO_RUN + PIPELINE_CYCLES + \
         MARGIN_CYCLES
 
 
