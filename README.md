@@ -43,7 +43,7 @@ Every figure below is from the schematic (no block is drawn yet) and names the r
 
 The logic's unit testbench passes 678 checks in Icarus, and Yosys maps it to 5993 cells (1099 flip-flops). The solver's tests pass, with one listed miss (tests/test_solver.py). signoff/pending holds every open row.
 
-CPU time of each bench (this machine, one ngspice thread a run): offset 0.28 CPU minutes a sample (ss), decision 0.37 minutes (tt), a ramp trim trial 2 s (fast) to 6 s (slow), the sampler deck 2 minutes (ss). In the signoff run the converter's two processes took 31.6 and 33.3 CPU minutes at tt, 30.3 and 32.7 at ss and 34.1 and 35.4 at ff, and the model bench's 54.2 and 56.5 at tt, 47.6 and 50.7 at ss and 56.8 and 60.2 at ff. The converter's runs share the cores with the others and run at a lower priority, so the same run alone is about a fifth shorter (about 26 CPU minutes at tt). The signoff run took 78 minutes and the whole CI 80 minutes on 8 cores, most of it the model bench.
+CPU time of each bench (this machine, one ngspice thread a run): offset 0.28 CPU minutes a sample (ss), decision 0.37 minutes (tt), a ramp trim trial 2 s (fast) to 6 s (slow), the sampler deck 2 minutes (ss). In the two whole CI runs of 2026-12-21 on clean clones (commits 3cb23e6 and e56c17f, the same figures in both) the converter's two processes took 31.6 and 33.3, then 26.5 and 27.7 CPU minutes at tt, 30.3 and 32.7, then 25.8 and 27.4 at ss, and 34.1 and 35.4, then 28.2 and 29.6 at ff; the model bench's took 54.2 and 56.5, then 38.7 and 41.2 at tt, 47.6 and 50.7, then 35.4 and 37.2 at ss, and 56.8 and 60.2, then 41.6 and 45.2 at ff. The converter's runs share the cores with the others and run at a lower priority. The signoff run took 78 and 61 minutes and the whole CI 80 and 63 minutes on 8 cores, most of it the model bench.
 
 ## Blocks
 

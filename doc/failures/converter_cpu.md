@@ -23,4 +23,4 @@ ngspice spent 13 CPU seconds a cycle at reltol 1e-4. A run of the same 30 ns wit
 
 ## What was taken and what stays open
 
-The converter bench runs at reltol 1e-3 with gear integration and xtrtol 7, and its plain and shifted ramps run as two ngspice processes at once. The comparator gained a two-stage static preamplifier after the first attempts, and the whole converter with it and the logic costs about 6.5 CPU seconds a cycle at tt (a 42-cycle run took 301 CPU seconds with its operating point). A ramp run at tt is 245 cycles (plain) or 258 (shifted) from power-up, about 26 CPU minutes each, against 15 in the plan, so the CPU budget stays open on signoff/pending. The model bench's slow ramps run at reltol 1e-4 and cost 47.6 to 60.2 CPU minutes each over the three corners (signoff run, 2026-12-21).
+The converter bench runs at reltol 1e-3 with gear integration and xtrtol 7, and its plain and shifted ramps run as two ngspice processes at once. The comparator gained a two-stage static preamplifier after the first attempts, and the whole converter with it and the logic costs about 6.5 CPU seconds a cycle at tt (a 42-cycle run took 301 CPU seconds with its operating point). A ramp run at tt is 245 cycles (plain) or 258 (shifted) from power-up, about 26 CPU minutes each, against 15 in the plan, so the CPU budget stays open on signoff/pending. The model bench's slow ramps run at reltol 1e-4 and cost 35.4 to 60.2 CPU minutes each over the three corners (two whole CI runs, 2026-12-21).

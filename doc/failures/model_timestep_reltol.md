@@ -30,4 +30,4 @@ Each attempt is the plain ss deck of the model bench (schematic, one ngspice pro
 
 ## Fix
 
-The model bench runs at reltol 1e-4 with gear, as every short bench does. The same ss deck at 1e-4 ran past both instants, and whole slow pairs at 1e-4 ran to their end at tt, ss and ff in the signoff run of 2026-12-21 (47.6 to 60.2 CPU minutes a ramp). An earlier whole CI run had stopped the ff pair at the bench's 90-minute limit while the converter's runs took an equal share of the cores, so the converter's runs now run at a lower priority. At tt, 1e-3 and 1e-4 gave flatness figures 0.001 LSB apart on the same slow pair (ramp reference page), so 1e-3 would otherwise have cut the run to about 0.4 of its cost. The cost of 1e-4 stays on signoff/pending (converter_cpu, ci_time).
+The model bench runs at reltol 1e-4 with gear, as every short bench does. The same ss deck at 1e-4 ran past both instants, and whole slow pairs at 1e-4 ran to their end at tt, ss and ff in the two whole CI runs of 2026-12-21 (35.4 to 60.2 CPU minutes a ramp). An earlier whole CI run had stopped the ff pair at the bench's 90-minute limit while the converter's runs took an equal share of the cores, so the converter's runs now run at a lower priority. At tt, 1e-3 and 1e-4 gave flatness figures 0.001 LSB apart on the same slow pair (ramp reference page), so 1e-3 would otherwise have cut the run to about 0.4 of its cost. The cost of 1e-4 stays on signoff/pending (converter_cpu, ci_time).
