@@ -3,7 +3,8 @@ export PYTHONPATH := $(CURDIR)/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: deps test unit signoff selftest tables crossings sampler-deck reltol-case history-case
+.PHONY: deps test unit signoff layout layout-png selftest tables crossings crossing-benches sampler-deck reltol-case \
+  history-case
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -14,7 +15,7 @@ test: deps unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -31,7 +32,25 @@ tables:
 	$(PYTHON) -m rimtrip.gmid doc/tables build/tables
 
 crossings:
-	$(PYTHON) -m rimtrip.crossings build/crossings
+	$(PYTHON) -m rimtrip.crossings build/crossings tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C ss_1p32V_m40C \
+	  ff_1p08V_85C ss_bcs_1p08V_m40C ff_wcs_1p32V_85C
+
+# each block's shortest bench at the crossings: low and high supply against the corner's own, and
+# the passives against the transistors (benches/crossings.toml)
+CROSSING_BENCHES := offset decision step heldcap startup
+crossing-benches:
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/rimtrip.toml $$bench --corner ss_1p08V_m40C --at vdd=1.32 \
+	    --out build/crossings/$${bench}_ss_1p32V_m40C; \
+	  signoff sim signoff/rimtrip.toml $$bench --corner ff_1p32V_85C --at vdd=1.08 \
+	    --out build/crossings/$${bench}_ff_1p08V_85C; \
+	  for corner in ss_1p08V_m40C_fastpassives ff_1p32V_85C_slowpassives; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$${bench}_$$corner; \
+	  done; \
+	done
+	@for corner in ss_1p32V_m40C ff_1p08V_85C ss_bcs_1p08V_m40C ff_wcs_1p32V_85C; do \
+	  $(PYTHON) -m rimtrip.deck benches/sampler.sp $$corner build/crossings/sampler_$$corner; \
+	done
 
 sampler-deck:
 	$(PYTHON) -m rimtrip.deck benches/sampler.sp ss_1p08V_m40C build/sampler_ss
@@ -43,3 +62,14 @@ reltol-case:
 # a shifted ramp alone from power-up against the same ramp after a plain one
 history-case:
 	$(PYTHON) -m rimtrip.history_case build/history_case
+
+# the slice's GDS, and the schematic it is matched against without the estimated wire loads
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/rimtrip_slice.gds doc/slice_layout.png
+
+layout:
+	$(PYTHON) layout/rimtrip_slice.py
+	@mkdir -p build/layout/schematic
+	@for cell in rimtrip_slice rimtrip_comparator; do \
+	  grep -v cparasitic netlist/$$cell.spice > build/layout/schematic/$$cell.spice; \
+	done

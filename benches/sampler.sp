@@ -4,6 +4,12 @@ rimtrip sampler at three input levels
 .param period={1/fclk}
 .csparam period={1/fclk}
 
+* The pump's nodes have no path to ground but leakage, so at ss and -40 C the operating point fails
+* and the transient that ngspice falls back to ends in NaN. The pump's nodes start where the running
+* pump holds them, and 1 pS on every node gives the rest an operating point, as in the step deck.
+.option rshunt=1e12 noopiter
+.ic v(xdut.vbst)={1.8*vdd} v(xdut.pa)={1.8*vdd} v(xdut.pb)={vdd} v(xdut.gate)={1.8*vdd}
+
 vdd vdd 0 {vdd}
 vdriver vdd_driver 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} {period/2} 50p 50p {period/2-50p} {period})

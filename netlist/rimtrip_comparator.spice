@@ -2,16 +2,22 @@
 
 * first stage
 * pair: L 2u for vth 0.28 V at ss -40 C (0.30 V at 0.2 V source bias, threshold table), so at tap 1 the tail
-* keeps 0.14 V; W 4u runs 1.2 uA/um at gm/ID 17 (gm/ID table, ss, L 2u); 8 um2 gives 1.5 mV pair sigma
-xpre_inp pre_n inp pre_tail vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xpre_inn pre_p inn pre_tail vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* keeps 0.14 V; W 3u runs 1.5 uA/um at gm/ID 16 (gm/ID table, ss, L 2u); 6 um2 gives 1.7 mV pair sigma.
+* Every input gate loads held, and its capacitance peaks as its comparator turns over, so the array's
+* sum bulges by 0.18 to 0.26 pF in mid-span; the area is kept near the offset budget's least.
+xpre_inp pre_n inp pre_tail vss sg13_lv_nmos w=3u l=2u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+xpre_inn pre_p inn pre_tail vss sg13_lv_nmos w=3u l=2u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 * tail: 1.5 times the bias diode, 9.3/12.8/16.8 uA at ss/tt/ff; L 1u as the diode, 3.1 uA/um at ss
 * saturates near 0.13 V (gm/ID 15, gm/ID table, ss, L 1u)
 xpre_tail pre_tail bias vss vss sg13_lv_nmos w=3u l=1u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-* load: rppd, 50 kOhm, gain 3.2 to 3.4; a pair matches to 0.4 % where rhigh of the same value gives 3 %,
-* and it tracks the bias resistor, which holds the gain over the corners
-xpre_load_p vdd pre_p vss rppd w=0.5u l=24u b=3
-xpre_load_n vdd pre_n vss rppd w=0.5u l=24u b=3
+* load: rppd, 25 kOhm at tt, gain 1.8 to 1.9; a pair matches to 0.4 % where rhigh of the same value
+* gives 3 %, and it tracks the bias resistor, which holds the gain over the corners.
+* The whole tail must not drop more than about 0.3 V in it at ff 1.08 V 85 C, or the input device of a
+* comparator whose tap lies far below held goes into triode near 1.00 V and its whole gate loads held
+* (with 42 kOhm, held's load rose from 0.73 to 2.0 pF over the span at tt). That caps the gain of this
+* stage, so the second stage carries more of the offset budget.
+xpre_load_p vdd pre_p vss rppd w=0.5u l=14u b=3
+xpre_load_n vdd pre_n vss rppd w=0.5u l=14u b=3
 
 * wire loads
 xw_pre_p pre_p vss cparasitic c=1f
@@ -25,21 +31,25 @@ xw_pre_tail pre_tail vss cparasitic c=0.5f
 xinput vdd vss inp inn pre_p pre_n bias rimtrip_comparator_input
 
 * second stage, keeps the strongarm kick off the first stage
-* pair: 1 um2 for 5 mV pair sigma, 1.5 mV at the input after the first stage; W 1u keeps its cgd, the
-* path of the kick, near 0.3 fF; 1.6 uA/um at ss is gm/ID 19 (gm/ID table, ss, L 1u)
-xamp_inp amp_n pre_p amp_tail vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xamp_inn amp_p pre_n amp_tail vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* tail: half the bias diode, 3.1/4.3/5.6 uA at ss/tt/ff
-xamp_tail amp_tail bias vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* load: rhigh, 55 kOhm at tt, gain 1.1 to 2; 1u wide for 1.2 % matching; 7 fF on the node gives 0.37 ns at tt
-xamp_load_p vdd amp_p vss rhigh w=1u l=18u b=1
-xamp_load_n vdd amp_n vss rhigh w=1u l=18u b=1
+* pair: 2 um2 for 3.5 mV pair sigma, 1.9 mV at the input after the first stage; 1.6 uA/um at ss is
+* gm/ID 19 (gm/ID table, ss, L 1u). Its gates are most of the first stage's load, and with 4 um2 the
+* extracted slice lost its decisions at ff with slow passives, where the preamplifier keeps too much of
+* the last sample.
+xamp_inp amp_n pre_p amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xamp_inn amp_p pre_n amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* tail: as the bias diode, 6.2/8.5/11.2 uA at ss/tt/ff
+xamp_tail amp_tail bias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* load: rhigh, 31 kOhm at tt, gain 2.8/2.1/1.45 at ss/tt/ff; 1u wide for 1.2 % matching. Twice the current
+* in half the resistance of a first try keeps the gain and halves the time constant, which the extracted
+* slice's wiring on these nodes needs (decision at ss 1.16 ns against 1.32 ns).
+xamp_load_p vdd amp_p vss rhigh w=1u l=9u b=1
+xamp_load_n vdd amp_n vss rhigh w=1u l=9u b=1
 
 * strongarm
-* input pair: L 0.26u, vth 0.39 V at ss (threshold table) under a 1.0 to 1.2 V input level; 0.39 um2 is
-* 7 mV pair sigma, 1 mV at the input after both stages, and small enough to keep the kick off held
-xinp outer_p amp_p tail vss sg13_lv_nmos w=1.5u l=0.26u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xinn outer_n amp_n tail vss sg13_lv_nmos w=1.5u l=0.26u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* input pair: L 0.26u, vth 0.39 V at ss (threshold table) under a 1.0 to 1.2 V input level; 1.04 um2 is
+* 4.3 mV pair sigma, about 1 mV at the input after both stages; two stages keep its kick off held
+xinp outer_p amp_p tail vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xinn outer_n amp_n tail vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * tail: minimum L, 185 uA/um at gm/ID 4 (gm/ID table, ss, L 0.13u) pulls the tail node down within 0.1 ns
 xtail tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

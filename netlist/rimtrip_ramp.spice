@@ -12,28 +12,34 @@ xit1 trim1_b trim1 vdd vss sg13g2_inv_1
 xit2 trim2_b trim2 vdd vss sg13g2_inv_1
 xit3 trim3_b trim3 vdd vss sg13g2_inv_1
 
-* ramp capacitor, 4 x 2.5 pF; top plate on the ramp so the bottom-plate parasitic sits on vss
+* ramp capacitor, 8 x 2.5 pF; top plate on the ramp so the bottom-plate parasitic sits on vss.
+* Held joins the ramp in every track phase, and its comparator inputs bulge by up to 0.26 pF in
+* mid-span (ff); 20 pF keeps that within 1.5 % of the node's total, so alpha stays flat.
 xc1 ramp vss cap_cmim w=40.8u l=40.8u
 xc2 ramp vss cap_cmim w=40.8u l=40.8u
 xc3 ramp vss cap_cmim w=40.8u l=40.8u
 xc4 ramp vss cap_cmim w=40.8u l=40.8u
+xc5 ramp vss cap_cmim w=40.8u l=40.8u
+xc6 ramp vss cap_cmim w=40.8u l=40.8u
+xc7 ramp vss cap_cmim w=40.8u l=40.8u
+xc8 ramp vss cap_cmim w=40.8u l=40.8u
 
 * reset to vdd
 * thick oxide keeps leakage at ff 85 C near 0.1 nA (0.005 % of the slow ramp current);
-* w 40u settles 10 pF from 0.5 V to vdd well inside 32 cycles at ss (about 190 uA saturated)
-xmrst ramp rst_b vdd vdd sg13_hv_pmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.7u pd=80.7u
+* w 80u settles 20 pF from 0.5 V to vdd well inside 32 cycles at ss (about 380 uA saturated)
+xmrst ramp rst_b vdd vdd sg13_hv_pmos w=80u l=0.45u as=27.2p ad=27.2p ps=160.7u pd=160.7u
 
 * step capacitor for alpha
-* 0.3 pF of 10.3 pF moves the ramp by about 29 mV (2 LSB) when its bottom plate goes to refp.
+* 0.6 pF of 21.5 pF moves the ramp by about 28 mV (2 LSB) when its bottom plate goes to refp.
 * Its bottom plate is held by a switch through the whole ramp, so the sink current never flows through it.
-xcs ramp stepbot cap_cmim w=14.1u l=14.1u
+xcs ramp stepbot cap_cmim w=20u l=20u
 xmsp stepbot step_b refp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsn stepbot step_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reference current from refp
-* about 2 uA: (1.0 V - 0.33 V) / 330 kOhm; rppd, 1270 squares, because rhigh's spread and
+* about 4 uA: (1.0 V - 0.35 V) / 165 kOhm; rppd, 636 squares, because rhigh's spread and
 * temperature coefficient (1020 to 1700 Ohm/sq, -2300 ppm/K) would double the current's spread
-xrref refp dref vss rppd w=0.5u l=635u b=0
+xrref refp dref vss rppd w=0.5u l=318u b=0
 * diode legs of the sink's unit device, 3 in fast mode and 15 in slow mode; slow gives a fifth, which
 * with weak inversion's lower gate level comes to about a quarter of the fast current
 xmref dref dref vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=3
@@ -44,11 +50,11 @@ xmslow dref fast_b dslow vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68
 * During reset the sink gate sits on dhi, which gives about 1.5 times the final current; after release it
 * settles to dref through rf and cf, so the sink current falls along the same curve of time in
 * both ramps. This is the deliberate nonlinearity. The sink runs against the reset switch in
-* reset and while parked (about 17 uA fast, 20 uW), which is the price of a prompt start.
-* dhi carries 10 uA so that it recharges the filter and sink gates (1.5 pF) within the reset, and rf
+* reset and while parked (about 34 uA fast, 40 uW), which is the price of a prompt start.
+* dhi carries 20 uA so that it recharges the filter and sink gates (1.5 pF) within the reset, and rf
 * stays on dref through the reset so its own capacitance is recharged too; otherwise the first ramp
 * after a long park starts from a different bias than the ones after it.
-xrhi refp dhi vss rppd w=0.5u l=135u b=0
+xrhi refp dhi vss rppd w=0.5u l=68u b=0
 xmhi dhi dhi vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=10
 xmhi2 dhslow dhi vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=40
 xmhslow dhi fast_b dhslow vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
@@ -79,7 +85,7 @@ xmt3n cg3 trim3_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 
 * cascoded sink legs of one unit device, 5 fixed and 1, 2, 4, 8 trimmed, so narrow-width effects cancel;
 * 5 to 20 units cover the spread of current over the corners (128 samples at trim 1 at ff, about 11 at ss)
-* unit: w 2u L 4u at 0.47 uA fast, gm/ID near 19 (gmid table, L 5u), gm/gds 55;
+* unit: w 2u L 4u at 0.94 uA fast, gm/ID near 14 (gmid table, L 5u), gm/gds 54;
 * cascode L 2u (gm/gds 42) puts the effective Early voltage above 100 V
 xms5 s5 gsink vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=5
 xmc5 ramp vcas s5 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=5

@@ -16,6 +16,8 @@ from rimtrip.spice import STDCELLS, corner_header, run_ngspice
 NETLIST = bench.ROOT / "netlist"
 TARGETS = {True: 128, False: 512}
 WINDOW_OPEN = 8
+# ramp capacitor and step capacitor of rimtrip_ramp
+RAMP_CAPACITANCE = 20.6e-12
 
 
 def corner_files(name, workdir, fclk=200e6, refp=1.0, refn=0.52):
@@ -84,7 +86,7 @@ def main(workdir, names):
                   ", ".join(f"{key} {value:.3g}" for key, value in figures.items()))
             if name.startswith("ff") and not fast:
                 level, current = leakage_share(corner, corner.workdir / "leak")
-                ramp_current = 0.48 * 10.3e-12 / (figures["span_samples"] / corner.fclk)
+                ramp_current = 0.48 * RAMP_CAPACITANCE / (figures["span_samples"] / corner.fclk)
                 share = np.ptp(current) / ramp_current * 100
                 print(f"{name} reset switch leakage {current.min() * 1e9:.3g} to "
                       f"{current.max() * 1e9:.3g} nA over 0.52 to 1.00 V, change {share:.3g} % "

@@ -23,6 +23,8 @@ CORNERS = {
     "ff_1p08V_85C": ("ff", 1.08, 85),
     "ss_1p08V_85C": ("ss", 1.08, 85),
     "ff_1p32V_m40C": ("ff", 1.32, -40),
+    "ss_bcs_1p08V_m40C": ("ss/bcs", 1.08, -40),
+    "ff_wcs_1p32V_85C": ("ff/wcs", 1.32, 85),
 }
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")

@@ -17,8 +17,12 @@ PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 
 
 def corner_header(process, temp, vdd, stdcells=False):
-    """Model lines of a corner, as a deck outside the sign-off runs needs them."""
-    passive = PASSIVES[process]
+    """Model lines of a corner, as a deck outside the sign-off runs needs them.
+
+    A process given as "ss/bcs" takes its passives from the other corner.
+    """
+    process, _, passive = process.partition("/")
+    passive = passive or PASSIVES[process]
     lines = [
         f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
         f".lib {MODELS}/cornerMOShv.lib mos_{process}",

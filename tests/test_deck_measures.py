@@ -1,0 +1,133 @@
+"""The measurements of the heldcap and startup decks, run on circuits with known answers.
+
+Each test keeps a deck's .control section as it is and puts a small circuit of ideal
+elements in place of the design, so the figures it prints can be checked exactly.
+"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rimtrip.deck import parse_figures
+from rimtrip.spice import run_ngspice
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+
+def control(deck):
+    text = (BENCHES / deck).read_text()
+    return text[text.index(".control"):]
+
+
+def run(deck, circuit, tmp_path):
+    log = run_ngspice("measure test\n" + circuit + "\n" + control(deck), tmp_path)
+    return parse_figures(log)
+
+
+# held and ramp as ideal capacitors, or held as a reverse-biased junction, whose capacitance
+# cj0 / sqrt(1 + v / 0.7) falls with the level
+def heldcap_circuit(held_f, ramp_f, junction=False):
+    lines = ["vheld held 0 dc 0.52 ac 1", "vramp ramp 0 dc 0.52 ac 1", f"cramp ramp 0 {ramp_f}"]
+    if junction:
+        lines += [f".model junction d is=1e-30 cjo={held_f} vj=0.7 m=0.5", "dheld 0 held junction"]
+    else:
+        lines.append(f"cheld held 0 {held_f}")
+    return "\n".join(lines)
+
+
+def test_heldcap_reads_fixed_capacitors(tmp_path):
+    figures = run("heldcap.sp", heldcap_circuit(1e-12, 20e-12), tmp_path)
+    assert figures["held_low_ff"] == pytest.approx(1000, rel=1e-3)
+    assert figures["held_high_ff"] == pytest.approx(1000, rel=1e-3)
+    assert figures["total_pf"] == pytest.approx(21.0, rel=1e-3)
+    assert abs(figures["swing_percent"]) < 1e-3
+
+
+def test_heldcap_swing_of_a_junction(tmp_path):
+    levels = 0.52 + 0.04 * np.arange(13)
+    held = 1e-12 / np.sqrt(1 + levels / 0.7)
+    expected = (held.max() - held.min()) / np.mean(held + 20e-12) * 100
+    figures = run("heldcap.sp", heldcap_circuit(1e-12, 20e-12, junction=True), tmp_path)
+    assert figures["held_low_ff"] == pytest.approx(held[0] * 1e15, rel=1e-3)
+    assert figures["held_high_ff"] == pytest.approx(held[-1] * 1e15, rel=1e-3)
+    assert figures["swing_percent"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_heldcap_prints_no_swing_without_a_held_load(tmp_path):
+    circuit = "vheld held 0 dc 0.52 ac 1\nrheld held 0 1k\nvramp ramp 0 dc 0.52 ac 1\ncramp ramp 0 20p"
+    figures = run("heldcap.sp", circuit, tmp_path)
+    assert "swing_percent" not in figures
+
+
+# vbst as a source of known shape; the deck's parameters as the sign-off header gives them
+def startup_circuit(points):
+    pwl = " ".join(f"{time} {value}" for time, value in points)
+    return "\n".join([".param vdd=1.2 fclk=200e6", ".csparam period={1/fclk}", ".csparam clock_start=100n",
+                      ".csparam vdd={vdd}", f"vvbst xdut.vbst 0 pwl({pwl})", "rload xdut.vbst 0 1meg"])
+
+
+def test_startup_settles_where_the_rise_ends(tmp_path):
+    # a straight rise from 0 to 2.4 V ending at 600 ns enters the 5 % band at 575 ns
+    figures = run("startup.sp", startup_circuit([(0, 0), (100e-9, 0), (600e-9, 2.4)]), tmp_path)
+    assert figures["settle_ns"] == pytest.approx(475, abs=1)
+    assert figures["vbst_final_v"] == pytest.approx(2.4, rel=1e-3)
+
+
+def test_startup_counts_an_overshoot(tmp_path):
+    points = [(0, 0), (200e-9, 3.0), (700e-9, 2.4)]
+    figures = run("startup.sp", startup_circuit(points), tmp_path)
+    # 3.0 V falls back into the band (2.52 V) at 200 + 500 * 0.48 / 0.6 = 600 ns
+    assert figures["settle_ns"] == pytest.approx(500, abs=1)
+
+
+@pytest.mark.parametrize("points", [
+    [(0, 0), (100e-9, 0), (1.5e-6, 2.4)],
+    [(0, 0), (100e-9, 0), (300e-9, 1.3)],
+])
+def test_startup_prints_nothing_for_a_pump_that_has_not_settled(points, tmp_path):
+    figures = run("startup.sp", startup_circuit(points), tmp_path)
+    assert "settle_ns" not in figures
+    assert "vbst_final_v" in figures
+
+
+
+# the step deck's clocks as ideal pulses and q1 as a level of known value at each falling edge of
+# clk; everything else it reads sits still
+def step_circuit(levels, tmp_period=5e-9):
+    points = ["0 0"]
+    for index, level in enumerate(levels):
+        fall = (index + 1) * tmp_period
+        value = 1.2 if level else 0.0
+        points += [f"{fall - 1e-9} {value}", f"{fall + 1e-9} {value}"]
+    return "\n".join([
+        ".param vdd=1.2 fclk=200e6 refp=1.0 refn=0.52", ".param period={1/fclk}",
+        ".param nominal={refn+(refp-refn)/32}", ".param shift=0 lead=0 calibrate=1",
+        ".csparam half={vdd/2}", ".csparam period={1/fclk}", ".csparam nominal={refn+(refp-refn)/32}",
+        "vclk clk 0 pulse(0 1.2 2.5n 50p 50p 2.45n 5n)",
+        "vphc phc 0 pulse(0 1.2 5.1n 50p 50p 1.4n 5n)",
+        "vtrk trk 0 pulse(1.2 0 4.0n 50p 50p 1.6n 5n)",
+        f"vq q1 0 pwl({' '.join(points)})",
+        "vin input_source 0 0.6", "vheld held 0 0.6", "vtap xdut.tap1 0 0.535",
+        "vprep xdut.xcomp1.pre_p 0 1.0", "vpren xdut.xcomp1.pre_n 0 1.0"])
+
+
+EXPECTED = [1, 1, 0, 0, 1, 1, 0, 0, 1, 1, 0, 0, 1]
+
+
+@pytest.mark.parametrize("levels, errors", [
+    (EXPECTED, 0),
+    ([1] * 13, 6),
+    ([1 - level for level in EXPECTED], 13),
+    (EXPECTED[:2] + [1] + EXPECTED[3:], 1),
+])
+def test_step_counts_wrong_decisions(levels, errors, tmp_path):
+    figures = run("step.sp", step_circuit(levels), tmp_path)
+    assert figures["step_decisions"] == 13
+    assert figures["step_errors"] == errors
+
+
+def test_step_counts_a_decision_at_mid_rail_as_wrong(tmp_path):
+    circuit = step_circuit(EXPECTED).replace("vq q1 0 pwl(", "vq q1 0 0.6\n* pwl(")
+    figures = run("step.sp", circuit, tmp_path)
+    assert figures["step_errors"] == 13

@@ -17,33 +17,37 @@ The ladder spans 0.52 V (refn) to 1.00 V (refp), so 1 LSB is 15 mV, and the macr
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the run that made it. The sign-off corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, slow passives) and ff (1.32 V, 85 C, fast passives). signoff/pending lists every row that is not met yet, with its figure and reason.
+The slice of four comparators with its ladder segment is drawn and extracted. signoff/rimtrip_slice.toml judges the drawn slice (DRC, LVS and the decision row on the extracted netlist), while signoff/rimtrip.toml simulates every block as a schematic with estimated wire loads, because the whole converter on the extracted slices did not run through (signoff/pending, slice_extracted_in_models). The offset, decision, heldcap and step figures below marked extracted come from `signoff sim` runs made while rimtrip.toml carried the slice's layout. The sign-off corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, slow passives) and ff (1.32 V, 85 C, fast passives). Each figure names its run: "sim" is `signoff sim` of that bench at that corner on this machine on 2026-12-21, on the design as built. signoff/pending lists every row that is not met yet, with its figure and reason.
 
-| Row | Limit | tt (1.20 V, 27 C) | ss (1.08 V, -40 C) | ff (1.32 V, 85 C) | Run |
+| Row | Limit | tt (1.20 V, 27 C) | ss (1.08 V, -40 C) | ff (1.32 V, 85 C) | Run, netlist |
 |---|---|---|---|---|---|
-| offset sigma, lowest tap | 4 mV (3 mV stretch) | | 2.89 mV, 30 samples | | offset bench, signoff run, schematic |
-| decision time at 10 mV | 1.5 ns | 0.413 ns | 0.671 ns | 0.311 ns | decision bench, signoff sim, schematic |
-| fastest decision at 200 mV | | 0.265 ns | 0.434 ns | 0.194 ns | decision bench, schematic |
-| comparator energy a decision | | 155 fJ | 99 fJ | 231 fJ | decision bench, schematic, with the preamplifier's static current |
-| codes seen in the self-test, least of both ramps | all 32 | 32 | 32 | 32 | converter bench, signoff run, schematic |
-| code reversals, both ramps | 0 | 0 | 0 | 0 | converter bench, signoff run, schematic |
-| power of the analog macro while converting | 3.2 mW at tt | 1.50 mW | 1.07 mW | 2.06 mW | converter bench, signoff run, schematic |
-| fast span from the plain histogram | 128 samples within 10 % | 129.1 (trim 6) | 126.9 (trim 9) | 124.8 (trim 4) | converter bench, signoff run, schematic |
-| shift flatness at the held node, fast pair | 0.05 LSB | 0.156 LSB | 0.077 LSB | 0.182 LSB | converter bench, signoff run, schematic |
-| shift at the held node, fast pair | about 2 LSB | 1.69 LSB | 1.75 LSB | 1.61 LSB | converter bench, signoff run, schematic |
-| shift flatness at the held node, slow pair | 0.05 LSB | 0.1631 LSB | 0.0701 LSB | 0.1686 LSB | model bench at reltol 1e-4, signoff run, schematic |
-| shift at the held node, slow pair | about 2 LSB | 1.70 LSB | 1.76 LSB | 1.57 LSB | model bench at reltol 1e-4, signoff run, schematic |
-| slow span at the held node | 512 samples within 10 % | 514.4 (trim 7) | 509.2 (trim 11) | 496.0 (trim 4) | model bench at reltol 1e-4, signoff run, schematic |
-| shifted ramp alone from power-up against the same ramp after a plain one | 0.005 LSB (plan) | 0.0141 LSB | | | make history-case, reltol 1e-4, schematic |
-| fast span, ramp with the held node's load | 128 samples within 10 % | 127 (trim 6) | 126 (trim 9) | 123 (trim 4) | make crossings, schematic |
-| slow span, ramp with the held node's load | 512 samples within 10 % | 513 (trim 7) | 506 (trim 11) | 494 (trim 4) | make crossings, schematic |
-| sampler on-resistance, switch and mux, worst over 0.52 to 1.00 V | 1 kOhm (plan) | 307 Ohm | 865 Ohm | 262 Ohm | make sampler-deck and the same deck at tt and ff, schematic |
+| offset sigma, lowest tap, 30 samples | 4 mV (3 mV stretch) | | 3.49 mV | | offset, sim, extracted |
+| decision time at 10 mV | 1.5 ns | 0.719 ns | 1.165 ns | 0.551 ns | decision, sim, extracted |
+| fastest decision at 200 mV | | 0.425 ns | 0.707 ns | 0.307 ns | decision, sim, extracted |
+| comparator energy a decision | | 239 fJ | 157 fJ | 352 fJ | decision, sim, extracted, with the preamplifier's static current |
+| held capacitance swing over 0.52 to 1.00 V | 1.5 % of the ramp node | 1.08 % | 0.78 % | 1.24 % | heldcap, sim, extracted slices |
+| wrong decisions after a full-scale step | 0 | 3 | 9 | 3 | step, sim, extracted, with the phc-pulse clocks that were tried and not taken |
+| pump start-up from 0 V | 1000 ns | 38.8 ns | 64.6 ns | 28.7 ns | startup, sim, schematic |
+| codes seen in the self-test, least of both ramps | all 32 | 32 | | | converter, sim at tt, schematic, second-stage pair of 4 um2 then |
+| code reversals, both ramps | 0 | 0 | | | converter, sim at tt, schematic |
+| power of the analog macro while converting | 3.2 mW at tt | 1.61 mW | | | converter, sim at tt, schematic |
+| fast span from the plain histogram | 128 samples within 10 % | 121.6 (trim 7) | | | converter, sim at tt, schematic |
+| shift flatness at the held node, fast pair | 0.05 LSB | 0.0504 LSB | | | converter, sim at tt, schematic |
+| shift at the held node, fast pair | about 2 LSB | 1.82 LSB | | | converter, sim at tt, schematic |
+| shift flatness at the held node, slow pair | 0.05 LSB | 0.029 LSB | 0.0505 LSB (phc-pulse clocks, not taken) | | model bench at reltol 1e-4, sim, schematic |
+| shift at the held node, slow pair | about 2 LSB | 1.86 LSB | 1.87 LSB | | model bench, sim, schematic |
+| slow span at the held node | 512 samples within 10 % | 498 (trim 7) | 502 (trim 11) | | model bench, sim, schematic |
+| fast span, ramp with the held node's load | 128 samples within 10 % | 123 (trim 7) | 132 (trim 9) | 133 (trim 4) | make crossings, schematic |
+| slow span, ramp with the held node's load | 512 samples within 10 % | 503 (trim 7) | 502 (trim 11) | 496 (trim 4) | make crossings, schematic |
+| sampler on-resistance, switch and mux, worst over 0.52 to 1.00 V | 1 kOhm (plan) | 307 Ohm | 865 Ohm | 262 Ohm | make sampler-deck and the same deck at tt and ff, schematic, before the corners work |
 
-"signoff run" is the whole sign-off run of signoff/rimtrip.toml in CI on a clean clone on this machine (2026-12-21). The whole converter shows every code with no reversal at all three corners, so the self-test works end to end on transistors. Its shift is not flat enough yet: the held node's capacitance changes with voltage, which moves alpha across the span, and that is the next piece of design work. The model bench runs at reltol 1e-4 with gear integration, because at 1e-3 its slow pair stops with "Timestep too small" (failure note "Model bench: time step too small at reltol 1e-3"), and 1e-4 gave the same slow-pair flatness at tt as 1e-5 (0.1631 LSB both, `make reltol-case`). The stretch row at 300 MS/s at ss was not measured, because its run stopped with "Timestep too small" at reltol 1e-3.
+The held node's capacitance used to rise from 0.73 to 2.0 pF over the span, which moved alpha by 10 % and made the shift flatness 0.16 LSB. The first stage now keeps its input devices saturated, and the ramp capacitor is 20 pF (failure note "Held node: capacitance that rises with voltage"). The step row is missed at every corner and stands on signoff/pending with its attempts (failure note "Full-scale step: comparator 1 keeps the last sample"). The figures of the pump start-up were taken with a fixed held load of 1.11 pF and a 10 pF ramp stand-in, before both were brought to the design as built. The crossings (ss at 1.32 V and -40 C, ff at 1.08 V and 85 C, and the passives against the transistors) are in the reference page "Crossings", where the offset misses 4 mV at three of the four, which signoff/pending lists.
 
-The logic's unit testbench passes 678 checks in Icarus, and Yosys maps it to 5993 cells (1099 flip-flops). The solver's tests pass, with one listed miss (tests/test_solver.py). signoff/pending holds every open row.
+The model bench runs at reltol 1e-4 with gear integration, because at 1e-3 its slow pair stops with "Timestep too small" (failure note "Model bench: time step too small at reltol 1e-3"); on the design before the held-node change, 1e-4 gave the same slow-pair flatness at tt as 1e-5 (0.1631 LSB both, `make reltol-case`).
 
-CPU time of each bench (this machine, one ngspice thread a run): offset 0.28 CPU minutes a sample (ss), decision 0.37 minutes (tt), a ramp trim trial 2 s (fast) to 6 s (slow), the sampler deck 2 minutes (ss). In the two whole CI runs of 2026-12-21 on clean clones (commits 3cb23e6 and e56c17f, the same figures in both) the converter's two processes took 31.6 and 33.3, then 26.5 and 27.7 CPU minutes at tt, 30.3 and 32.7, then 25.8 and 27.4 at ss, and 34.1 and 35.4, then 28.2 and 29.6 at ff; the model bench's took 54.2 and 56.5, then 38.7 and 41.2 at tt, 47.6 and 50.7, then 35.4 and 37.2 at ss, and 56.8 and 60.2, then 41.6 and 45.2 at ff. The converter's runs share the cores with the others and run at a lower priority. The signoff run took 78 and 61 minutes and the whole CI 80 and 63 minutes on 8 cores, most of it the model bench.
+The logic's unit testbench passes in Icarus, and Yosys maps it. The solver's tests pass, with one listed miss (tests/test_solver.py). The tests of the decks' own measurements (tests/test_deck_measures.py) run the heldcap, startup and step decks' analyses on circuits with known answers.
+
+CPU time of each bench (this machine, one ngspice thread a run, `signoff sim` on 2026-12-21): offset about 4.5 CPU minutes for 30 samples (ss), decision about 0.3 minutes (tt), heldcap 0.6 minutes (ss), step 1.1 to 1.4 minutes, startup 2.1 to 2.4 minutes, a ramp trim trial 2 to 6 s. The converter's two processes took 13.0 and 13.1 CPU minutes at tt (232 and 245 cycles, schematic, alone on the machine but for the model bench), against 26.5 to 33.3 before the held-node change. The model bench's took 24.9 and 26.6 at tt and, on a machine loaded with ten runs, 36.6 and 39.5 at ss. The figures at ss and ff of the converter, and at ff of the model bench, are those of the whole CI run that checks this design; signoff/pending names the rows that were not met in the runs above.
 
 ## Blocks
 

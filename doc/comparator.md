@@ -33,15 +33,17 @@ The slice connects the ladder units in series from bottom to top. Comparator 1 s
 
 ## Bias
 
-The generator is an rppd resistor from vdd into a diode-connected NMOS of the tails' length. Its current follows (vdd - vgs)/R, so it is lowest at the slow, cold, low-supply corner. rppd keeps R within 9 % over the corners, where rhigh would move it by 35 to 45 %. The first-stage tail carries 1.5 times the generator current and the second-stage tail half of it. The first-stage loads are rppd as well, so the first-stage gain holds at 3.2 to 3.4 over the corners.
+The generator is an rppd resistor from vdd into a diode-connected NMOS of the tails' length. Its current follows (vdd - vgs)/R, so it is lowest at the slow, cold, low-supply corner. rppd keeps R within 9 % over the corners, where rhigh would move it by 35 to 45 %. The first-stage tail carries 1.5 times the generator current and the second-stage tail as much as the generator. The first-stage loads are rppd as well, so the first-stage gain holds at 1.72 to 1.85 over the corners. The second stage's rhigh loads move with their sheet resistance, and its gain runs from 2.8 at ss to 1.45 at ff.
 
 | Corner | Generator | bias | First tail | Second tail |
 |---|---|---|---|---|
-| ss, 1.08 V, -40 C | 6.2 uA | 0.45 V | 9.3 uA | 3.1 uA |
-| tt, 1.20 V, 27 C | 8.5 uA | 0.40 V | 12.8 uA | 4.3 uA |
-| ff, 1.32 V, 85 C | 11.2 uA | 0.37 V | 16.8 uA | 5.6 uA |
-| ss, 1.32 V, -40 C | 8.4 uA | 0.47 V | 12.6 uA | 4.2 uA |
-| ff, 1.08 V, 85 C | 8.7 uA | 0.34 V | 13.1 uA | 4.4 uA |
+| ss, 1.08 V, -40 C | 6.2 uA | 0.45 V | 9.3 uA | 6.2 uA |
+| tt, 1.20 V, 27 C | 8.5 uA | 0.40 V | 12.8 uA | 8.5 uA |
+| ff, 1.32 V, 85 C | 11.2 uA | 0.37 V | 16.8 uA | 11.2 uA |
+| ss, 1.32 V, -40 C | 8.4 uA | 0.47 V | 12.6 uA | 8.4 uA |
+| ff, 1.08 V, 85 C | 8.7 uA | 0.34 V | 13.1 uA | 8.7 uA |
+
+The first-stage load is chosen for the held node, not for gain. The first-stage input device of a comparator whose tap lies far below held carries the whole tail, and at held = 1.00 V it must stay saturated, or its whole gate loads held and alpha moves across the span (failure note "Held node: capacitance that rises with voltage"). At ff, 1.08 V and 85 C the tail current follows the supply while the input device's source sits high, and a 25 kOhm load leaves it just saturated there. The first stage's gain is therefore near 1.8, and the second stage and the StrongARM pair are larger than the first design's to hold the offset, the second stage only as far as the first stage's speed allows.
 
 ## Sizes
 
@@ -49,13 +51,13 @@ Lengths and thresholds come from the project's gm/ID and threshold tables of the
 
 | Device | W / L (fingers) | Reason |
 |---|---|---|
-| xpre_inp, xpre_inn | 4 um / 2 um (2) | L = 2 um gives a threshold of 0.28 V at ss and -40 C (0.30 V at 0.2 V source bias), so the tail keeps 0.14 V at tap 1. 1.2 uA/um is gm/ID 17. 8 um2 gives a pair sigma of 1.5 mV. |
+| xpre_inp, xpre_inn | 3 um / 2 um (2) | L = 2 um gives a threshold of 0.28 V at ss and -40 C (0.30 V at 0.2 V source bias), so the tail keeps 0.14 V at tap 1. 1.5 uA/um is gm/ID 16. 6 um2 gives a pair sigma of 1.7 mV. Each gate loads held, so the area is kept near the offset budget's least. |
 | xpre_tail | 3 um / 1 um (2) | 1.5 times the diode, 3.1 uA/um at ss is gm/ID 15 and saturates near 0.13 V |
-| xpre_load_p, xpre_load_n | rppd 0.5 um, 4 x 24 um | 50 kOhm, gain 3.2 to 3.4, pairs match to 0.4 % (rhigh of the same value gives 3 %) |
-| xamp_inp, xamp_inn | 1 um / 1 um | 1 um2 gives 5 mV pair sigma, 1.5 mV at the input. W = 1 um keeps the gate-drain capacitance, the path of the kick, near 0.3 fF. |
-| xamp_tail | 1 um / 1 um | half the diode |
-| xamp_load_p, xamp_load_n | rhigh 1 um, 2 x 18 um | 55 kOhm at tt, gain 1.1 to 2, pairs match to 1.2 % |
-| xinp, xinn | 1.5 um / 0.26 um | threshold 0.39 V at ss under a 1.0 to 1.2 V input level. 0.39 um2 gives 7 mV pair sigma, 1 mV at the input, and a small kick. |
+| xpre_load_p, xpre_load_n | rppd 0.5 um, 14 um with 3 bends | 25 kOhm at tt, gain 1.72 to 1.85, pairs match to 0.4 % (rhigh of the same value gives 3 %), the whole tail drops at most about 0.3 V at ff, 1.08 V and 85 C |
+| xamp_inp, xamp_inn | 2 um / 1 um | 2 um2 gives 3.5 mV pair sigma, 1.9 mV at the input. The gates are most of the first stage's load, and with 4 um2 the extracted slice lost its decisions at ff with slow passives. |
+| xamp_tail | 2 um / 1 um | as the diode |
+| xamp_load_p, xamp_load_n | rhigh 1 um, 9 um | 31 kOhm at tt, gain 2.8 / 2.1 / 1.45 at ss / tt / ff, pairs match to 1.2 % |
+| xinp, xinn | 4 um / 0.26 um (2) | threshold 0.39 V at ss under a 1.0 to 1.2 V input level. 1.04 um2 gives 4.3 mV pair sigma, about 1 mV at the input. |
 | xtail | 1 um / 0.13 um | 185 uA/um at gm/ID 4 at ss, pulls the tail node down within 0.1 ns |
 | xlatch_np, xlatch_nn | 2 um / 0.26 um | 0.52 um2, so their mismatch adds under 1 mV at the input. ft of 33 GHz at gm/ID 8 at ss. |
 | xlatch_pp, xlatch_pn | 1 um / 0.13 um | 20 uA/um at gm/ID 8 at ss, restores the winning output |
@@ -65,9 +67,9 @@ Lengths and thresholds come from the project's gm/ID and threshold tables of the
 | xbias_diode | 2 um / 1 um | same length as the tails, gm/ID 11 at tt |
 | xunit1 to xunit4 | rppd, 6 um / 0.9 um | about 50 Ohm and 0.3 mA across 32 units |
 
-The first-stage outputs carry 13 fF, most of it the second-stage gates, which gives a time constant of 0.64 ns at tt and 0.69 ns at ss. The second-stage outputs carry 7 fF, 0.37 ns at tt and 0.54 ns at ss. The gain from held to the StrongARM inputs is 5.0 at tt, 6.6 at ss and 3.5 at ff. Each comparator loads held with 35 to 41 fF.
+The gain from held to the StrongARM inputs is 3.7 at tt, 5.2 at ss and 2.5 at ff (AC at the balance point, schematic). Each comparator loads held with 18 to 38 fF, most where its own input pair turns over.
 
-Wire loads are estimated with the kit's cparasitic at 0.1 fF/um: 1 fF on each preamplifier output, on each StrongARM output and on q and qb (about 10 um), 0.5 fF on each inner node, 4 fF on held, clk and bias along the slice (about 40 um) and 1 fF on each inner tap. They are removed once the slice is drawn and extracted.
+The slice is drawn (reference page "Slice layout"), and signoff/rimtrip_slice.toml simulates its extracted netlist. signoff/rimtrip.toml simulates the comparators as schematics, with wire loads estimated with the kit's cparasitic at 0.1 fF/um: 1 fF on each preamplifier output, on each StrongARM output and on q and qb (about 10 um), and 0.5 fF on each inner node. The extracted StrongARM outputs carry about 19 fF of wire each, which sets most of the decision time of the drawn slice.
 
 ## Testbenches
 
@@ -81,26 +83,26 @@ The decision testbench centres held on the simulated tap 1 from an operating poi
 
 ## Measured figures
 
-All figures are schematic simulations with estimated wire loads.
+All figures are `signoff sim` runs of 2026-12-21 on the extracted slice (the rest of each testbench schematic), made while signoff/rimtrip.toml carried the slice's layout. The crossings are `make crossing-benches` of the same time.
 
 | Figure | Value | Testbench | Corner |
 |---|---|---|---|
-| offset, nominal | -0.82 mV | offset | tt, 1.20 V, 27 C |
-| offset, nominal | +0.18 mV | offset | ss, 1.08 V, -40 C |
-| offset, nominal | -2.07 mV | offset | ff, 1.32 V, 85 C |
-| offset, 30 mismatch samples | -8.3 to +4.3 mV, sigma 2.9 mV (limit 4 mV) | offset | ss, 1.08 V, -40 C |
-| decision at 10 mV | 0.41 ns | decision | tt, 1.20 V, 27 C |
-| decision at 10 mV | 0.67 ns | decision | ss, 1.08 V, -40 C |
-| decision at 10 mV | 0.31 ns | decision | ff, 1.32 V, 85 C |
-| decision at 10 mV | 0.41 ns | decision | ss, 1.32 V, -40 C |
-| decision at 10 mV | 0.44 ns | decision | ff, 1.08 V, 85 C |
-| decision at 200 mV | 0.27, 0.43 and 0.19 ns | decision | tt, ss and ff |
-| held kick until the decision | 0.84, 0.66 and 0.95 mV | decision | tt, ss and ff |
-| supply energy a comparator and cycle | 155 fJ (26 uA at 200 MHz) | decision | tt, 1.20 V, 27 C |
-| supply energy a comparator and cycle | 99 and 231 fJ | decision | ss and ff |
-| CPU time a run | 17 s | offset | ss, 1.08 V, -40 C |
-| CPU time a run | 22 s | decision | tt, 1.20 V, 27 C |
+| offset, 30 mismatch samples | sigma 3.49 mV (limit 4 mV, stretch 3 mV) | offset | ss, 1.08 V, -40 C |
+| offset, 30 mismatch samples | sigma 3.30, 7.57, 4.18 and 4.61 mV | offset | ss 1.32 V -40 C, ff 1.08 V 85 C, ss with fast passives, ff with slow passives |
+| decision at 10 mV | 0.719 ns | decision | tt, 1.20 V, 27 C |
+| decision at 10 mV | 1.165 ns | decision | ss, 1.08 V, -40 C |
+| decision at 10 mV | 0.551 ns | decision | ff, 1.32 V, 85 C |
+| decision at 10 mV | 0.681 and 0.790 ns | decision | ss, 1.32 V, -40 C and ff, 1.08 V, 85 C |
+| decision at 10 mV | 1.153 and 0.579 ns | decision | ss with fast passives and ff with slow passives |
+| decision at 200 mV | 0.425, 0.707 and 0.307 ns | decision | tt, ss and ff |
+| held kick until the decision | 1.26, 0.96 and 1.62 mV | decision | tt, ss and ff |
+| supply energy a comparator and cycle | 239 fJ (48 uA at 200 MHz) | decision | tt, 1.20 V, 27 C |
+| supply energy a comparator and cycle | 157 and 352 fJ | decision | ss and ff |
+| CPU time a run | about 18 s | decision | tt, 1.20 V, 27 C |
+| CPU time of 30 samples | about 4.5 minutes | offset | ss, 1.08 V, -40 C |
+
+The offset misses 4 mV at three of the four crossings, although the specification gives its limit at ss and 1.08 V only. The failure note "Comparator: offset over 4 mV at the hot and fast-passive crossings" keeps the attempts, and the crossings are listed on signoff/pending.
 
 ## Open items
 
-The preamplifier does not follow a full-scale step of held within one track phase. After two cycles at refp and one at 10 mV below tap 1, comparator 1 still decides high at tt, ss and ff, because the first stage lags by 40 to 80 mV at its output and the second stage carries the kick that the StrongARM leaves on it at reset. Ramps and steps of a few LSB are followed. The comparator also draws 26 uA at tt against the 20 uA of the plan. The note "Preamplifier speed and power" gives the figures and the current that a full-scale step would need.
+The preamplifier does not follow a full-scale step of held within one track phase, so comparator 1 decides wrong after a step from refp to 7.5 mV below tap 1 at every corner (reference page "Full-scale step testbench", failure notes "Preamplifier speed and power" and "Full-scale step: comparator 1 keeps the last sample"). Ramps and steps of a few LSB are followed.

@@ -1,6 +1,6 @@
 # Ramp generator
 
-rimtrip_ramp discharges a 10 pF cap_cmim from vdd with a cascoded NMOS sink. While ramp_reset is high a thick-oxide PMOS holds the ramp at vdd. After release the sink current starts at about 1.5 times its final value and settles along an RC, so the ramp is steep at the top and flattens, and it does so as the same function of time in both ramps of a pair. The ramp's shape therefore depends on time and not on the ramp voltage, which is what keeps alpha constant across the span. In the shifted ramp ramp_step takes the bottom plate of a 0.3 pF step capacitor from ground to refp two cycles after release, which lifts the ramp by about 26 mV (1.7 LSB at tt).
+rimtrip_ramp discharges a 20 pF cap_cmim from vdd with a cascoded NMOS sink. While ramp_reset is high a thick-oxide PMOS holds the ramp at vdd. After release the sink current starts at about 1.5 times its final value and settles along an RC, so the ramp is steep at the top and flattens, and it does so as the same function of time in both ramps of a pair. The ramp's shape therefore depends on time and not on the ramp voltage, which is what keeps alpha constant across the span. In the shifted ramp ramp_step takes the bottom plate of a 0.6 pF step capacitor from ground to refp two cycles after release, which lifts the ramp by about 28 mV (1.86 LSB at tt).
 
 | Port | Function |
 |---|---|
@@ -15,28 +15,32 @@ rimtrip_ramp discharges a 10 pF cap_cmim from vdd with a cascoded NMOS sink. Whi
 
 ## Sizes and their reasons
 
-The sink and its reference are built from one unit device (2 um by 4 um, gm/ID near 19 at the fast current) with a 2 um by 2 um cascode, so that the binary trim weights are true ratios. The reference current comes from refp through rppd, whose spread and temperature coefficient are small. rhigh was tried first, and its spread of 1020 to 1700 Ohm/sq together with -2300 ppm/K doubled the current's spread, so that no trim code reached 128 samples at ss and -40 C (doc/failures/ramp_trim_range.md). The cascode bias and the start level carry enough current to return within the 32 reset cycles after each ramp, so that every ramp starts from the same bias (doc/failures/ramp_first_ramp_history.md). The sink runs against the reset switch while parked, about 17 uA in the fast setting.
+The ramp capacitor is 20 pF because held joins the ramp node in every track phase, and the comparators' input gates on held bulge by up to 0.26 pF in mid-span. 20 pF keeps that swing within 1.5 % of the node's total at every corner and crossing, so alpha stays flat (failure note "Held node: capacitance that rises with voltage"). The sink and its reference are built from one unit device (2 um by 4 um, gm/ID near 14 at the fast current) with a 2 um by 2 um cascode, so that the binary trim weights are true ratios. The reference current comes from refp through rppd, whose spread and temperature coefficient are small. rhigh was tried first, and its spread of 1020 to 1700 Ohm/sq together with -2300 ppm/K doubled the current's spread, so that no trim code reached 128 samples at ss and -40 C (failure note "Ramp: uneven trim steps and too little range at ff"). The cascode bias and the start level carry enough current to return within the 32 reset cycles after each ramp, so that every ramp starts from the same bias (failure note "Ramp: the first ramp after a long park differs from the later ones"). The sink runs against the reset switch while parked, about 34 uA in the fast setting.
 
 ## Results at the corners and crossings
 
-From `make crossings` (python/rimtrip/crossings.py), the ramp with the held node's load on its own node (the ladder, the 31 comparators' first stages and the held wire), schematic. Head is counted in samples from the window's opening (8 cycles after release) to trip 31, span is samples for 32 LSB.
+From `make crossings` (python/rimtrip/crossings.py, run of 2026-12-21 on the design as built), the ramp with the held node's load on its own node (the ladder, the 31 comparators' first stages and the held wire), schematic. Head is counted in samples from the window's opening (8 cycles after release) to trip 31, span is samples for 32 LSB.
 
 | Corner | Setting | Trim | Head (samples) | Span (samples) | Release to trip 1 (cycles) | Level at window opening (V) |
 |---|---|---|---|---|---|---|
-| tt, 1.20 V, 27 C | fast | 6 | 49.8 | 127 | 177 | 1.17 |
-| tt, 1.20 V, 27 C | slow | 7 | 224 | 513 | 713 | 1.19 |
-| ss, 1.08 V, -40 C | fast | 9 | 15.4 | 126 | 142 | 1.04 |
-| ss, 1.08 V, -40 C | slow | 11 | 89.4 | 506 | 572 | 1.07 |
-| ff, 1.32 V, 85 C | fast | 4 | 79.5 | 123 | 203 | 1.29 |
-| ff, 1.32 V, 85 C | slow | 4 | 339 | 494 | 810 | 1.31 |
-| ss, 1.32 V, -40 C | fast | 10 | 77.9 | 124 | 202 | 1.29 |
-| ss, 1.32 V, -40 C | slow | 12 | 341 | 509 | 826 | 1.31 |
-| ff, 1.08 V, 85 C | fast | 3 | 18.0 | 133 | 150 | 1.05 |
-| ff, 1.08 V, 85 C | slow | 3 | 95.5 | 525 | 596 | 1.07 |
+| tt, 1.20 V, 27 C | fast | 7 | 42.1 | 123 | 165 | 1.16 |
+| tt, 1.20 V, 27 C | slow | 7 | 195 | 503 | 675 | 1.19 |
+| ss, 1.08 V, -40 C | fast | 9 | 15.1 | 132 | 146 | 1.04 |
+| ss, 1.08 V, -40 C | slow | 11 | 83.1 | 502 | 562 | 1.07 |
+| ff, 1.32 V, 85 C | fast | 4 | 76.7 | 133 | 209 | 1.29 |
+| ff, 1.32 V, 85 C | slow | 4 | 304 | 496 | 778 | 1.31 |
+| ss, 1.32 V, -40 C | fast | 10 | 73 | 128 | 201 | 1.28 |
+| ss, 1.32 V, -40 C | slow | 12 | 308 | 499 | 784 | 1.31 |
+| ff, 1.08 V, 85 C | fast | 4 | 15.1 | 126 | 142 | 1.05 |
+| ff, 1.08 V, 85 C | slow | 3 | 87.1 | 524 | 587 | 1.07 |
+| ss devices, fast passives, 1.08 V, -40 C | fast | 5 | 14.6 | 130 | 145 | 1.04 |
+| ss devices, fast passives, 1.08 V, -40 C | slow | 6 | 83 | 516 | 575 | 1.07 |
+| ff devices, slow passives, 1.32 V, 85 C | fast | 8 | 75.5 | 128 | 204 | 1.29 |
+| ff devices, slow passives, 1.32 V, 85 C | slow | 7 | 330 | 528 | 833 | 1.31 |
 
-Every span is within 10 % of its target, and every window opens at least 55 mV above trip 31 (0.985 V). The time-outs of 384 and 1536 cycles leave at least 181 and 710 cycles of margin. In the whole converter the ramp falls about 2 % slower than in this trial at 200 MS/s (failure note "Converter and model benches: ramp slower than its trim trial").
+Every span is within 10 % of its target, and every window opens at least 55 mV above trip 31 (0.985 V). The time-outs of 384 and 1536 cycles leave at least 175 and 695 cycles of margin. In the whole converter the ramp falls about 2 % slower than in this trial at 200 MS/s (failure note "Converter and model benches: ramp slower than its trim trial").
 
-The thick-oxide reset switch leaks 0.31 to 0.33 nA over the span at ff, 1.32 V and 85 C (0.28 to 0.32 nA at 1.08 V), a change of 0.001 % to 0.003 % of the slow ramp current, against 0.2 % in the plan's budget.
+The thick-oxide reset switch, 80 um wide, leaks 0.62 to 0.66 nA over the span at ff, 1.32 V and 85 C (0.55 to 0.64 nA at 1.08 V), a change of 0.001 % to 0.0025 % of the slow ramp current, against 0.2 % in the plan's budget.
 
 ## Shift flatness of the ramp alone
 
