@@ -17,46 +17,50 @@ The ladder spans 0.52 V (refn) to 1.00 V (refp), so 1 LSB is 15 mV, and the macr
 
 ## Results
 
-The slice of four comparators with its ladder segment is drawn and extracted. signoff/rimtrip_slice.toml judges the drawn slice (DRC, LVS and the decision row on the extracted netlist), while signoff/rimtrip.toml simulates every block as a schematic with estimated wire loads, because the whole converter on the extracted slices did not run through (signoff/pending, slice_extracted_in_models). The offset, decision, heldcap and step figures below marked extracted come from `signoff sim` runs made while rimtrip.toml carried the slice's layout. The sign-off corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, slow passives) and ff (1.32 V, 85 C, fast passives). Each figure names its run: "sim" is `signoff sim` of that bench at that corner on this machine on 2026-12-21, on the design as built. signoff/pending lists every row that is not met yet, with its figure and reason.
+The slice of four comparators with its ladder segment is drawn and extracted. signoff/rimtrip_slice.toml judges the drawn slice (DRC, LVS and the decision row on the extracted netlist), while signoff/rimtrip.toml simulates every block as a schematic with estimated wire loads, because the whole converter on the extracted slices did not run through (signoff/pending, slice_extracted_in_models). The sign-off corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, slow passives) and ff (1.32 V, 85 C, fast passives).
+
+"CI" below is the whole sign-off run of signoff/rimtrip.toml in CI on a clean clone of commit c9d45d8 on this machine (2026-12-21), schematic. It ended SIGNOFF FAIL, because the converter bench stopped with "Timestep too small" at ss (failure note "Converter bench: time step too small at ss"), and the slice's own configuration was therefore not reached in that run. "sim, extracted" is a `signoff sim` run of the same day made while rimtrip.toml carried the slice's layout. signoff/pending lists every row that is not met yet, with its figure and reason.
 
 | Row | Limit | tt (1.20 V, 27 C) | ss (1.08 V, -40 C) | ff (1.32 V, 85 C) | Run, netlist |
 |---|---|---|---|---|---|
+| offset sigma, lowest tap, 30 samples | 4 mV (3 mV stretch) | | 3.58 mV | | offset, CI, schematic |
 | offset sigma, lowest tap, 30 samples | 4 mV (3 mV stretch) | | 3.49 mV | | offset, sim, extracted |
+| decision time at 10 mV | 1.5 ns | 0.414 ns | 0.674 ns | 0.310 ns | decision, CI, schematic |
 | decision time at 10 mV | 1.5 ns | 0.719 ns | 1.165 ns | 0.551 ns | decision, sim, extracted |
-| fastest decision at 200 mV | | 0.425 ns | 0.707 ns | 0.307 ns | decision, sim, extracted |
-| comparator energy a decision | | 239 fJ | 157 fJ | 352 fJ | decision, sim, extracted, with the preamplifier's static current |
-| held capacitance swing over 0.52 to 1.00 V | 1.5 % of the ramp node | 1.08 % | 0.78 % | 1.24 % | heldcap, sim, extracted slices |
-| wrong decisions after a full-scale step | 0 | 3 | 9 | 3 | step, sim, extracted, with the phc-pulse clocks that were tried and not taken |
-| pump start-up from 0 V | 1000 ns | 38.8 ns | 64.6 ns | 28.7 ns | startup, sim, schematic |
-| codes seen in the self-test, least of both ramps | all 32 | 32 | | | converter, sim at tt, schematic, second-stage pair of 4 um2 then |
-| code reversals, both ramps | 0 | 0 | | | converter, sim at tt, schematic |
-| power of the analog macro while converting | 3.2 mW at tt | 1.61 mW | | | converter, sim at tt, schematic |
-| fast span from the plain histogram | 128 samples within 10 % | 121.6 (trim 7) | | | converter, sim at tt, schematic |
-| shift flatness at the held node, fast pair | 0.05 LSB | 0.0504 LSB | | | converter, sim at tt, schematic |
-| shift at the held node, fast pair | about 2 LSB | 1.82 LSB | | | converter, sim at tt, schematic |
-| shift flatness at the held node, slow pair | 0.05 LSB | 0.029 LSB | 0.0505 LSB (phc-pulse clocks, not taken) | | model bench at reltol 1e-4, sim, schematic |
-| shift at the held node, slow pair | about 2 LSB | 1.86 LSB | 1.87 LSB | | model bench, sim, schematic |
-| slow span at the held node | 512 samples within 10 % | 498 (trim 7) | 502 (trim 11) | | model bench, sim, schematic |
+| fastest decision at 200 mV | | 0.265 ns | 0.440 ns | 0.192 ns | decision, CI, schematic |
+| comparator energy a decision | | 201 fJ | 130 fJ | 296 fJ | decision, CI, schematic, with the preamplifier's static current |
+| held capacitance swing over 0.52 to 1.00 V | 1.5 % of the ramp node | 1.10 % | 0.79 % | 1.27 % | heldcap, CI, schematic |
+| wrong decisions after a full-scale step | 0 | 3 | 6 | 3 | step, CI, schematic |
+| pump start-up from 0 V | 1000 ns | 38.8 ns | 64.6 ns | 28.7 ns | startup, CI, schematic |
+| codes seen in the self-test, least of both ramps | all 32 | 32 | no value | 32 | converter, CI, schematic |
+| code reversals, both ramps | 0 | 0 | no value | 0 | converter, CI, schematic |
+| power of the analog macro while converting | 3.2 mW at tt | 1.80 mW | | 2.47 mW | converter, CI, schematic |
+| fast span from the plain histogram | 128 samples within 10 % | 122.7 (trim 7) | no value | 132.3 (trim 4) | converter, CI, schematic |
+| shift flatness at the held node, fast pair | 0.05 LSB | 0.0496 LSB | no value | 0.0456 LSB | converter, CI, schematic |
+| shift at the held node, fast pair | about 2 LSB | 1.82 LSB | | 1.79 LSB | converter, CI, schematic |
+| shift flatness at the held node, slow pair | 0.05 LSB | 0.0291 LSB | 0.0692 LSB | 0.0289 LSB | model bench at reltol 1e-4, CI, schematic |
+| shift at the held node, slow pair | about 2 LSB | 1.86 LSB | 1.87 LSB | 1.81 LSB | model bench, CI, schematic |
+| slow span at the held node | 512 samples within 10 % | 498.2 (trim 7) | 499.1 (trim 11) | 492.0 (trim 4) | model bench, CI, schematic |
 | fast span, ramp with the held node's load | 128 samples within 10 % | 123 (trim 7) | 132 (trim 9) | 133 (trim 4) | make crossings, schematic |
 | slow span, ramp with the held node's load | 512 samples within 10 % | 503 (trim 7) | 502 (trim 11) | 496 (trim 4) | make crossings, schematic |
 | sampler on-resistance, switch and mux, worst over 0.52 to 1.00 V | 1 kOhm (plan) | 307 Ohm | 865 Ohm | 262 Ohm | make sampler-deck and the same deck at tt and ff, schematic, before the corners work |
 
-The held node's capacitance used to rise from 0.73 to 2.0 pF over the span, which moved alpha by 10 % and made the shift flatness 0.16 LSB. The first stage now keeps its input devices saturated, and the ramp capacitor is 20 pF (failure note "Held node: capacitance that rises with voltage"). The step row is missed at every corner and stands on signoff/pending with its attempts (failure note "Full-scale step: comparator 1 keeps the last sample"). The figures of the pump start-up were taken with a fixed held load of 1.11 pF and a 10 pF ramp stand-in, before both were brought to the design as built. The crossings (ss at 1.32 V and -40 C, ff at 1.08 V and 85 C, and the passives against the transistors) are in the reference page "Crossings", where the offset misses 4 mV at three of the four, which signoff/pending lists.
+The held node's capacitance used to rise from 0.73 to 2.0 pF over the span, which moved alpha by 10 % and made the shift flatness 0.16 LSB. The first stage now keeps its input devices saturated, and the ramp capacitor is 20 pF (failure note "Held node: capacitance that rises with voltage"), which brought both flatness rows within 0.05 LSB at tt and ff. The slow pair at ss is still 0.069 LSB. The step row is missed at every corner (failure note "Full-scale step: comparator 1 keeps the last sample"). The crossings (ss at 1.32 V and -40 C, ff at 1.08 V and 85 C, and the passives against the transistors) are in the reference page "Crossings", where the offset misses 4 mV at three of the four.
 
 The model bench runs at reltol 1e-4 with gear integration, because at 1e-3 its slow pair stops with "Timestep too small" (failure note "Model bench: time step too small at reltol 1e-3"); on the design before the held-node change, 1e-4 gave the same slow-pair flatness at tt as 1e-5 (0.1631 LSB both, `make reltol-case`).
 
-The logic's unit testbench passes in Icarus, and Yosys maps it. The solver's tests pass, with one listed miss (tests/test_solver.py). The tests of the decks' own measurements (tests/test_deck_measures.py) run the heldcap, startup and step decks' analyses on circuits with known answers.
+The unit tests (103 passed and 1 listed miss in CI) include the logic's testbench in Icarus, the solver's tests with one listed miss (tests/test_solver.py), and tests of the decks' own measurements (tests/test_deck_measures.py), which run the heldcap, startup and step decks' analyses on circuits with known answers. The three planted faults (alpha sign, doubled step, a pump of thick-oxide devices) were caught in CI, and the slice's layout fault (a missing via in the ladder) by LVS in an earlier run of signoff/rimtrip_slice.toml.
 
-CPU time of each bench (this machine, one ngspice thread a run, `signoff sim` on 2026-12-21): offset about 4.5 CPU minutes for 30 samples (ss), decision about 0.3 minutes (tt), heldcap 0.6 minutes (ss), step 1.1 to 1.4 minutes, startup 2.1 to 2.4 minutes, a ramp trim trial 2 to 6 s. The converter's two processes took 13.0 and 13.1 CPU minutes at tt (232 and 245 cycles, schematic, alone on the machine but for the model bench), against 26.5 to 33.3 before the held-node change. The model bench's took 24.9 and 26.6 at tt and, on a machine loaded with ten runs, 36.6 and 39.5 at ss. The figures at ss and ff of the converter, and at ff of the model bench, are those of the whole CI run that checks this design; signoff/pending names the rows that were not met in the runs above.
+CPU time of each bench (this machine, one ngspice thread a run, CI unless named): offset about 4.5 CPU minutes for 30 samples (ss), decision about 0.3 minutes, heldcap 0.6 minutes, step 1.1 to 1.4 minutes, startup 2.1 to 2.4 minutes, a ramp trim trial 2 to 6 s. The converter's two processes took 18.9 and 20.1 CPU minutes at tt (232 and 245 cycles) and 21.8 and 22.5 at ff (279 and 293 cycles), at the lower priority beside the model bench, and 13.0 and 13.1 at tt in a `signoff sim` run with fewer runs beside it. The model bench's took 27.4 and 28.9 at tt, 24.6 and 27.1 at ss and 30.0 and 31.7 at ff. The CI run took 50 minutes until the sign-off run of signoff/rimtrip.toml failed.
 
 ## Blocks
 
 | Cell | File | Contents |
 |---|---|---|
 | rimtrip_sampler | netlist/rimtrip_sampler.spice | static mux (thick-oxide NMOS at a boosted level beside a thin-oxide PMOS), sampling switch of the same kind with dummies, a charge pump for the boosted level and its level shifters |
-| rimtrip_ramp | netlist/rimtrip_ramp.spice | 10 pF cap_cmim, thick-oxide reset switch to vdd, 0.3 pF step capacitor whose bottom plate goes to refp for the shifted ramp, cascoded sink of unit legs with a 4-bit trim and a fast and a slow setting, and the sink bias that settles along an RC after release |
+| rimtrip_ramp | netlist/rimtrip_ramp.spice | 20 pF cap_cmim, thick-oxide reset switch to vdd, 0.6 pF step capacitor whose bottom plate goes to refp for the shifted ramp, cascoded sink of unit legs with a 4-bit trim and a fast and a slow setting, and the sink bias that settles along an RC after release |
 | rimtrip_comparator | netlist/rimtrip_comparator.spice | two-stage static preamplifier, NMOS-input StrongARM and NAND SR latch; the first stage is also the cell rimtrip_comparator_input |
-| rimtrip_slice | netlist/rimtrip_slice.spice | four comparators, four rppd ladder units and their preamplifiers' bias generator |
+| rimtrip_slice | netlist/rimtrip_slice.spice, layout/rimtrip_slice.py | four comparators, four rppd ladder units and their preamplifiers' bias generator, drawn by a gdstk script (reference page "Slice layout") |
 | rimtrip_clocks | netlist/rimtrip_clocks.spice | non-overlapping comparator and track phases from clk, in kit standard cells |
 | rimtrip_adc | netlist/rimtrip_adc.spice | the level above: sampler, ramp, clocks, seven slices and the top segment |
 | rimtrip_logic | rtl/ | bubble-tolerant encoder and the self-test sequencer, see doc/logic.md |
@@ -75,9 +79,9 @@ The unit tests, then `signoff run` on every configuration in signoff/, then the 
 
     make test
 
-Both commands install the Python packages they need (requirements.txt). The machine must have ngspice with d_cosim, Icarus Verilog, Yosys, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`, which the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
+Both commands install the Python packages they need (requirements.txt). The machine must have ngspice with d_cosim, Icarus Verilog, Yosys, Magic, Netgen, KLayout with a Python that has its module named by $PYTHON_EXE, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`, which the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
-Other targets: `make tables` (gm/ID, threshold, switch and delay tables in doc/tables), `make crossings` (ramp head, span, tail and leakage at the corners and crossings), `make sampler-deck` (on-resistance, pedestal and boosted level at ss and -40 C), `make reltol-case` (the model bench's slow pair at three tolerances, six processes, about an hour and a half), `make history-case` (a shifted ramp alone against the same ramp after a plain one).
+Other targets: `make tables` (gm/ID, threshold, switch and delay tables in doc/tables), `make crossings` (ramp head, span, tail and leakage at the corners and crossings), `make sampler-deck` (on-resistance, pedestal and boosted level at ss and -40 C), `make reltol-case` (the model bench's slow pair at three tolerances, six processes, about an hour and a half), `make history-case` (a shifted ramp alone against the same ramp after a plain one), `make crossing-benches` (the short benches at the crossings, reference page "Crossings"), `make layout` (the slice's GDS in build/layout, which `make test` builds first) and `make layout-png` (doc/slice_layout.png).
 
 ## Repository
 
@@ -86,7 +90,8 @@ Other targets: `make tables` (gm/ID, threshold, switch and delay tables in doc/t
 | netlist/ | the SPICE subcircuits |
 | rtl/ | rimtrip_logic, its submodules and the cosimulation wrapper |
 | python/rimtrip/ | the solver, the command benches and their shared code, the table generator |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks, and benches/crossings.toml with the passive crossings |
+| layout/ | the gdstk script of the slice, the PCell helper it runs in KLayout's Python, and the script of the layout picture |
 | tests/ | unit tests; tests/faults holds the planted bugs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | reference pages, the design review table, design failure notes and tables |

@@ -20,7 +20,9 @@ ngspice spent 13 CPU seconds a cycle at reltol 1e-4. A run of the same 30 ns wit
 | 6. the fast pair as two processes, one for each ramp, each from power-up with the logic in a one-ramp mode | whole runs | the longer of the two runs is about half a pair; taken |
 | 7. xtrtol 7 in the converter deck | 60 ns, with and without one XSPICE bridge | an XSPICE instance in the deck set trtol to xtrtol (1 by default) and doubled the time points, 6347 against 3049 for 150 ns; with xtrtol 7 the counts and iterations are those of the deck without it; taken |
 | 8. trtol 20 with gear | 60 ns | time points 1484 to 1000, iterations 6043 to 5143 (-15 %); not taken, because it loosens every node's error bound |
+| 9. trapezoidal integration at reltol 1e-3, whole fast ramp at tt with the logic (after the held-node change) | whole run | stopped with "Timestep too small" at 55.7 ns; not taken |
+| 10. slices as extracted from the drawn slice, at tt | first 260 ns | about 11 CPU s a cycle against 3.4, and "Timestep too small" at 195 ns with the phc-pulse clocks then tried; gmin 1e-11 ran through the 260 ns, reltol 5e-4 too at 12.4 s a cycle; not taken, the slice stays schematic in the converter |
 
 ## What was taken and what stays open
 
-The converter bench runs at reltol 1e-3 with gear integration and xtrtol 7, and its plain and shifted ramps run as two ngspice processes at once. The comparator gained a two-stage static preamplifier after the first attempts, and the whole converter with it and the logic costs about 6.5 CPU seconds a cycle at tt (a 42-cycle run took 301 CPU seconds with its operating point). A ramp run at tt is 245 cycles (plain) or 258 (shifted) from power-up, about 26 CPU minutes each, against 15 in the plan, so the CPU budget stays open on signoff/pending. The model bench's slow ramps run at reltol 1e-4 and cost 35.4 to 60.2 CPU minutes each over the three corners (two whole CI runs, 2026-12-21).
+The converter bench runs at reltol 1e-3 with gear integration and xtrtol 7, and its plain and shifted ramps run as two ngspice processes at once. After the held node's capacitance was cut (failure note "Held node: capacitance that rises with voltage"), a ramp run at tt took 13.0 and 13.1 CPU minutes (232 and 245 cycles, signoff sim, 2026-12-21), within the 25 CPU minutes asked of it. The comparator gained a two-stage static preamplifier after the first attempts, and the whole converter with it and the logic costs about 6.5 CPU seconds a cycle at tt (a 42-cycle run took 301 CPU seconds with its operating point). A ramp run at tt is 245 cycles (plain) or 258 (shifted) from power-up, about 26 CPU minutes each, against 15 in the plan, so the CPU budget stays open on signoff/pending. The model bench's slow ramps run at reltol 1e-4 and cost 35.4 to 60.2 CPU minutes each over the three corners (two whole CI runs, 2026-12-21).

@@ -1,0 +1,17 @@
+# Crossings
+
+Each block's shortest bench runs once outside CI at the crossings that the specification's ranges allow: ss at 1.32 V and -40 C, ff at 1.08 V and 85 C, ss devices with fast passives at 1.08 V and -40 C, and ff devices with slow passives at 1.32 V and 85 C. `make crossing-benches` runs the offset, decision, step, heldcap and startup decks there through `signoff sim` (the supply crossings with `--at vdd`, the passive crossings through benches/crossings.toml), and the sampler deck through python/rimtrip/deck.py. `make crossings` runs the ramp's trim search at the corners and crossings.
+
+The runs below are those of 2026-12-21 on the design as built, while signoff/rimtrip.toml carried the slice's layout, so offset, decision, step and heldcap simulated the extracted slice. The step and startup decks ran with the phc-pulse clocks that were tried for the step row and not taken (failure note "Full-scale step: comparator 1 keeps the last sample").
+
+| Bench, figure | Limit | ss, 1.32 V, -40 C | ff, 1.08 V, 85 C | ss, fast passives | ff, slow passives |
+|---|---|---|---|---|---|
+| offset sigma, 30 samples | 4 mV at ss and 1.08 V | 3.30 mV | 7.57 mV | 4.18 mV | 4.61 mV |
+| decision at 10 mV | 1.5 ns | 0.681 ns | 0.790 ns | 1.153 ns | 0.579 ns |
+| step_errors | 0 | 3 | 3 | 9 | 3 |
+| held capacitance swing | 1.5 % | 0.93 % | 1.27 % | 1.05 % | 0.97 % |
+| pump start-up settle_ns | 1000 ns | 43.2 ns | 38.9 ns | 69.2 ns | not measured in this run (30.8 ns in an earlier run of the deck) |
+
+The ramp's spans at the crossings are in the reference page "Ramp generator" (section "Results at the corners and crossings"), every one within 10 % of its target. The sampler deck was not run at the crossings on the design as built.
+
+Two blocks miss at the crossings. The offset sigma exceeds 4 mV at three of the four (failure note "Comparator: offset over 4 mV at the hot and fast-passive crossings"), and the step bench misses as it does at the corners. Both are listed on signoff/pending. An earlier comparator, with a second-stage pair of 4 um2, lost every decision of the decision bench at ff with slow passives on its extracted slice, and the design as built was chosen to keep that crossing working.
