@@ -16,7 +16,10 @@ Not found yet. The run is at reltol 1e-3 with gear integration (failure note "Co
 | 2. tt, phc-pulse clocks, extracted slices, reltol 5e-4 | first 260 ns | ran through, 12.4 CPU s a cycle |
 | 3. tt, phc-pulse clocks, schematic slices, gmin 1e-11 | first 260 ns | stopped at 45 ns |
 
-The clocks and the sampler went back to their committed design after attempt 3, and the slice stays schematic in signoff/rimtrip.toml. Runs of the failing ss deck to 620 ns with gmin 1e-11 and with reltol 7e-4 were started at the end of this work and are not recorded here.
+| 4. ss, the failing plain-ramp deck of the CI run (committed clocks, schematic slices), gmin 1e-11 | first 620 ns | ran through, 539 CPU s for 124 cycles (4.3 s a cycle) |
+| 5. ss, the same deck at reltol 7e-4 | first 620 ns | ran through, 648 CPU s (5.2 s a cycle) |
+
+The clocks and the sampler went back to their committed design after attempt 3, and the slice stays schematic in signoff/rimtrip.toml. Attempts 4 and 5 pass the instant where the CI run stopped, but neither has been run over a whole ramp at every corner, so the bench keeps its options until one has.
 
 ## What stays open
 
