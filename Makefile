@@ -63,10 +63,11 @@ reltol-case:
 history-case:
 	$(PYTHON) -m rimtrip.history_case build/history_case
 
-# the slice's GDS, and the schematic it is matched against without the estimated wire loads
+# the picture of the slice's layout in doc/
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/rimtrip_slice.gds doc/slice_layout.png
 
+# the slice's GDS, and the schematic it is matched against without the estimated wire loads
 layout:
 	$(PYTHON) layout/rimtrip_slice.py
 	@mkdir -p build/layout/schematic

@@ -10,7 +10,7 @@ xpre_inn pre_p inn pre_tail vss sg13_lv_nmos w=3u l=2u ng=2 as=1.02p ad=0.57p ps
 * tail: 1.5 times the bias diode, 9.3/12.8/16.8 uA at ss/tt/ff; L 1u as the diode, 3.1 uA/um at ss
 * saturates near 0.13 V (gm/ID 15, gm/ID table, ss, L 1u)
 xpre_tail pre_tail bias vss vss sg13_lv_nmos w=3u l=1u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-* load: rppd, 25 kOhm at tt, gain 1.8 to 1.9; a pair matches to 0.4 % where rhigh of the same value
+* load: rppd, 25 kOhm at tt, gain 1.72 to 1.85; a pair matches to 0.4 % where rhigh of the same value
 * gives 3 %, and it tracks the bias resistor, which holds the gain over the corners.
 * The whole tail must not drop more than about 0.3 V in it at ff 1.08 V 85 C, or the input device of a
 * comparator whose tap lies far below held goes into triode near 1.00 V and its whole gate loads held

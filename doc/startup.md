@@ -28,7 +28,7 @@ The measurement was checked with a piecewise-linear vbst in place of the circuit
 
 ## Results
 
-Run with `signoff sim signoff/rimtrip.toml startup --corner CORNER`, schematic. The supply crossings add `--at vdd=1.32` to the ss corner and `--at vdd=1.08` to the ff corner. The passive crossings use benches/crossings.toml, which includes signoff/rimtrip.toml and adds the ss corner with fast passives (res, cap and hbt bcs) and the ff corner with slow passives (wcs), at the corners' own supply and temperature. CPU minutes are user and system time of the whole command, one ngspice thread. The crossings ran two at a time on a loaded machine.
+Run with `signoff sim signoff/rimtrip.toml startup --corner CORNER`, schematic. The supply crossings add `--at vdd=1.32` to the ss corner and `--at vdd=1.08` to the ff corner. The passive crossings use benches/crossings.toml, which includes signoff/rimtrip.toml and adds the ss corner with fast passives (res, cap and hbt bcs) and the ff corner with slow passives (wcs), at the corners' own supply and temperature. CPU minutes are user and system time of the whole command, one ngspice thread. The crossings ran two at a time on a loaded machine. These runs had a held load of 1.11 pF and a 10 pF ramp stand-in; with the present deck (1.5 pF and 20 pF) the CI run on a clean clone of commit c9d45d8 gave 38.8, 64.6 and 28.7 ns at tt, ss and ff, and make crossing-benches 43.2, 38.9 and 69.2 ns at ss 1.32 V, ff 1.08 V and ss with fast passives.
 
 | Corner | vbst_final_v (V) | settle_ns | CPU minutes |
 |---|---|---|---|

@@ -49,7 +49,7 @@ The track phase ends where trk starts to fall, because the PMOS switch and its d
 
 ## Results
 
-Runs of `signoff sim signoff/rimtrip.toml step --corner CORNER` on the design as built (extracted slice, the rest schematic), one ngspice thread. While the deck was written, a run took 64 to 84 CPU seconds (user time of the whole command, two runs at a time on a shared machine).
+Runs of `signoff sim signoff/rimtrip.toml step --corner CORNER` with the comparator as built on the extracted slice, but with the phc-pulse clocks and the wider sampler that were tried and not taken (the rest schematic), one ngspice thread. While the deck was written, a run took 64 to 84 CPU seconds (user time of the whole command, two runs at a time on a shared machine).
 
 | Figure | tt, 1.20 V, 27 C | ss, 1.08 V, -40 C | ff, 1.32 V, 85 C |
 |---|---|---|---|
@@ -63,4 +63,4 @@ Runs of `signoff sim signoff/rimtrip.toml step --corner CORNER` on the design as
 | held_move_up_mv | 10.5 | 9.5 | 15.5 |
 | stage_edge_up_mv | 2.2 | -1.5 | 8.6 |
 
-The row is missed at every corner. Every wrong decision follows a step down: held has settled at tt and ff, but the first stage still carries the sign of refp at phc's rising edge, and at ss held itself is still 8.6 mV above the input. The attempts and their figures are in the failure note "Full-scale step: comparator 1 keeps the last sample", and the row stands on signoff/pending.
+In the CI run on a clean clone of commit c9d45d8 (design as built, schematic) the deck counted 3, 6 and 3 wrong decisions at tt, ss and ff. The row is missed at every corner. Every wrong decision follows a step down: held has settled at tt and ff, but the first stage still carries the sign of refp at phc's rising edge, and at ss held itself is still 8.6 mV above the input. The attempts and their figures are in the failure note "Full-scale step: comparator 1 keeps the last sample", and the row stands on signoff/pending.
