@@ -30,7 +30,17 @@ SHIFT_ALLOWANCE = 3 * LSB
 # The whole converter runs at reltol 1e-3, 2.4 times faster than at 1e-4. ngspice sets trtol
 # to xtrtol, 1 by default, once an XSPICE instance is in the deck, which doubles the time
 # points of the analog part, so xtrtol is put back to ngspice's own trtol of 7.
-CONVERTER_OPTIONS = ".options reltol=1e-3 method=gear rshunt=1e12 xtrtol=7"
+# With the slow devices at -40 C, Newton fails at 1e-3 about 1.1 ns after a falling clock
+# edge, where trk rises and the sampler's pump switches, and the run stops with "Timestep too
+# small" (failure note "Converter bench: time step too small at ss"); there it runs at 2e-4.
+CONVERTER_RELTOL = {"ss": 2e-4}
+
+
+def converter_options(corner):
+    """The converter deck's options at a corner; the process is the corner name's first part."""
+    process = corner.name.split("_")[0]
+    reltol = CONVERTER_RELTOL.get(process, 1e-3)
+    return f".options reltol={reltol:g} method=gear rshunt=1e12 xtrtol=7"
 
 
 @dataclass(frozen=True)

@@ -12,6 +12,15 @@ The runs below are those of 2026-12-21 on the design as built, while signoff/rim
 | held capacitance swing | 1.5 % | 0.93 % | 1.27 % | 1.05 % | 0.97 % |
 | pump start-up settle_ns | 1000 ns | 43.2 ns | 38.9 ns | 69.2 ns | not measured in this run (30.8 ns in an earlier run of the deck) |
 
-The ramp's spans at the crossings are in the reference page "Ramp generator" (section "Results at the corners and crossings"), every one within 10 % of its target. The sampler deck was not run at the crossings on the design as built.
+The ramp's spans at the crossings are in the reference page "Ramp generator" (section "Results at the corners and crossings"), every one within 10 % of its target.
+
+The sampler deck (benches/sampler.sp through python/rimtrip/deck.py, the same commands as the last loop of `make crossing-benches`, schematic, run on 2026-12-21 on the design as built, under 3 minutes of wall time each on a loaded machine):
+
+| Sampler figure | Plan | ss, 1.32 V, -40 C | ff, 1.08 V, 85 C | ss, fast passives | ff, slow passives |
+|---|---|---|---|---|---|
+| switch and mux at 0.52 / 0.76 / 1.00 V (Ohm) | 1 kOhm | 207 / 247 / 244 | 380 / 329 / 273 | 671 / 876 / 439 | 256 / 230 / 201 |
+| held minus input after opening at 0.52 / 0.76 / 1.00 V (mV) | | -0.11 / 0.82 / 2.04 | 1.02 / 2.02 / 2.54 | 2.08 / 4.75 / 2.20 | -0.94 / 0.45 / 1.72 |
+
+The worst on-resistance, 876 Ohm at 0.76 V with ss devices and fast passives, is within the plan's 1 kOhm. The pedestal bows at mid-span only with ss devices at 1.08 V, as at the ss corner (failure note "Shift flatness at ss: the sampler's pedestal bends where the PMOS switch turns on").
 
 Two blocks miss at the crossings. The offset sigma exceeds 4 mV at three of the four (failure note "Comparator: offset over 4 mV at the hot and fast-passive crossings"), and the step bench misses as it does at the corners. Both are listed on signoff/pending. An earlier comparator, with a second-stage pair of 4 um2, lost every decision of the decision bench at ff with slow passives on its extracted slice, and the design as built was chosen to keep that crossing working.

@@ -60,4 +60,4 @@ Between 1e-3 and 1e-4 each held-node curve moved by up to 0.39 mV, and the shift
 
 ## A ramp alone and a ramp after another
 
-The converter and model benches run the plain and the shifted ramp as two processes, each from power-up. `make history-case` (tt, reltol 1e-4, schematic, the ramp with the sampler, the clocks and the held node's load, fast setting, trim 6) runs a fast pair in one process and the shifted ramp alone in another. The two shifted ramps agree at release and drift apart along the ramp, by 0.006 LSB at trip 31 and 0.014 LSB at trip 1 (0.0141 LSB at most inside the span, 0.0087 LSB from end to end). The plan asks for 0.005 LSB, so this is listed on signoff/pending. Both benches start both ramps from the same state, so the drift does not enter their shift figures, but a self-test on the chip runs its first plain ramp from a longer park than the ramps after it.
+The converter and model benches run the plain and the shifted ramp as two processes, each from power-up. `make history-case` (tt, reltol 1e-4, schematic, the ramp with the sampler, the clocks and the held node's load, fast setting) runs a fast pair in one process and the shifted ramp alone in another. On the design before the ramp capacitor went to 20 pF (trim 6) the two shifted ramps drifted apart along the ramp, by 0.006 LSB at trip 31 and 0.014 LSB at trip 1 (0.0141 LSB at most inside the span). On the design as built (trim 7, 191 cycles a ramp, run of 2026-12-21, about 14 and 9 minutes of wall time for the pair and the lone ramp on a loaded machine) they differ by 0.0014 LSB at trip 31 and 0.0058 LSB at trip 1, 0.0068 LSB at most inside the span. The plan asks for 0.005 LSB, so this is listed on signoff/pending. Both benches start both ramps from the same state, so the drift does not enter their shift figures, but a self-test on the chip runs its first plain ramp from a longer park than the ramps after it.

@@ -25,4 +25,4 @@ ngspice spent 13 CPU seconds a cycle at reltol 1e-4. A run of the same 30 ns wit
 
 ## What was taken and what stays open
 
-The converter bench runs at reltol 1e-3 with gear integration and xtrtol 7, and its plain and shifted ramps run as two ngspice processes at once. After the held node's capacitance was cut (failure note "Held node: capacitance that rises with voltage"), a ramp run at tt took 13.0 and 13.1 CPU minutes (232 and 245 cycles, signoff sim, 2026-12-21), within the 25 CPU minutes asked of it. The comparator gained a two-stage static preamplifier after the first attempts, and the whole converter with it and the logic costs about 6.5 CPU seconds a cycle at tt (a 42-cycle run took 301 CPU seconds with its operating point). A ramp run at tt is 245 cycles (plain) or 258 (shifted) from power-up, about 26 CPU minutes each, against 15 in the plan, so the CPU budget stays open on signoff/pending. The model bench's slow ramps run at reltol 1e-4 and cost 35.4 to 60.2 CPU minutes each over the three corners (two whole CI runs, 2026-12-21).
+The converter bench runs at reltol 1e-3 with gear integration and xtrtol 7, and its plain and shifted ramps run as two ngspice processes at once. After the held node's capacitance was cut (failure note "Held node: capacitance that rises with voltage"), a ramp run at tt took 13.0 and 13.1 CPU minutes (232 and 245 cycles, signoff sim, 2026-12-21), within the 25 CPU minutes asked of it. The comparator gained a two-stage static preamplifier after the first attempts, and the whole converter with it and the logic costs about 6.5 CPU seconds a cycle at tt (a 42-cycle run took 301 CPU seconds with its operating point). A ramp run at tt is 245 cycles (plain) or 258 (shifted) from power-up, about 26 CPU minutes each, against 15 in the plan, so the CPU budget stays open on signoff/pending. At ss the converter runs at reltol 2e-4 (failure note "Converter bench: time step too small at ss"), and its ramps there took 33.7 and 34.7 CPU minutes (212 and 226 cycles, signoff sim, 2026-12-21). The model bench's slow ramps run at reltol 1e-4 and cost 35.4 to 60.2 CPU minutes each over the three corners (two whole CI runs, 2026-12-21).
