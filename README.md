@@ -19,7 +19,7 @@ The ladder spans 0.52 V (refn) to 1.00 V (refp), so 1 LSB is 15 mV, and the macr
 
 The slice of four comparators with its ladder segment is drawn and extracted. signoff/rimtrip_slice.toml judges the drawn slice (DRC, LVS and the decision row on the extracted netlist), while signoff/rimtrip.toml simulates every block as a schematic with estimated wire loads, because the whole converter on the extracted slices did not run through (signoff/pending, slice_extracted_in_models). The sign-off corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, slow passives) and ff (1.32 V, 85 C, fast passives).
 
-"CI" below is the whole sign-off run of signoff/rimtrip.toml in CI on a clean clone of commit c9d45d8 on this machine (2026-12-21), schematic. It ended SIGNOFF FAIL, because the converter bench stopped with "Timestep too small" at ss (failure note "Converter bench: time step too small at ss"), and the slice's own configuration was therefore not reached in that run. "sim, extracted" is a `signoff sim` run of the same day made while rimtrip.toml carried the slice's layout. "sim" is a `signoff sim` run of the design as committed here, on 2026-12-21; the converter bench at ss ran so, at reltol 2e-4, after the CI run's stop (failure note "Converter bench: time step too small at ss"). signoff/pending lists every row that is not met yet, with its figure and reason.
+"CI" below is the whole CI run on a clean clone of commit 435c00e on this machine (2026-12-21), schematic: `signoff run signoff/rimtrip.toml` ended SIGNOFF OPEN, with everything that failed on signoff/pending, and `signoff run signoff/rimtrip_slice.toml` ended SIGNOFF PASS; the whole run took 73 minutes. The converter bench runs at reltol 2e-4 at ss, where 1e-3 stops with "Timestep too small" (failure note "Converter bench: time step too small at ss"). "sim, extracted" is a `signoff sim` run of an earlier commit of the same day, made while rimtrip.toml carried the slice's layout, on the same circuit. signoff/pending lists every row that is not met yet, with its figure and reason.
 
 | Row | Limit | tt (1.20 V, 27 C) | ss (1.08 V, -40 C) | ff (1.32 V, 85 C) | Run, netlist |
 |---|---|---|---|---|---|
@@ -32,13 +32,13 @@ The slice of four comparators with its ladder segment is drawn and extracted. si
 | held capacitance swing over 0.52 to 1.00 V | 1.5 % of the ramp node | 1.10 % | 0.79 % | 1.27 % | heldcap, CI, schematic |
 | wrong decisions after a full-scale step | 0 | 3 | 6 | 3 | step, CI, schematic |
 | pump start-up from 0 V | 1000 ns | 38.8 ns | 64.6 ns | 28.7 ns | startup, CI, schematic |
-| codes seen in the self-test, least of both ramps | all 32 | 32 | 32 (sim) | 32 | converter, CI (ss: sim, reltol 2e-4), schematic |
-| code reversals, both ramps | 0 | 0 | 0 (sim) | 0 | converter, CI (ss: sim, reltol 2e-4), schematic |
-| codes seen at 300 MS/s, least of both ramps (stretch) | all 32 | | 32 (trim 15, sim) | | converter at 300 MHz, sim, reltol 2e-4, schematic |
-| power of the analog macro while converting | 3.2 mW at tt | 1.80 mW | 1.28 mW (sim) | 2.47 mW | converter, CI (ss: sim, reltol 2e-4), schematic |
-| fast span from the plain histogram | 128 samples within 10 % | 122.7 (trim 7) | 130.1 (trim 9, sim) | 132.3 (trim 4) | converter, CI (ss: sim, reltol 2e-4), schematic |
-| shift flatness at the held node, fast pair | 0.05 LSB | 0.0496 LSB | 0.0612 LSB (sim) | 0.0456 LSB | converter, CI (ss: sim, reltol 2e-4), schematic |
-| shift at the held node, fast pair | about 2 LSB | 1.82 LSB | 1.84 LSB (sim) | 1.79 LSB | converter, CI (ss: sim, reltol 2e-4), schematic |
+| codes seen in the self-test, least of both ramps | all 32 | 32 | 32 | 32 | converter, CI, schematic |
+| code reversals, both ramps | 0 | 0 | 0 | 0 | converter, CI, schematic |
+| codes seen at 300 MS/s, least of both ramps (stretch) | all 32 | | 32 (trim 15) | | converter at 300 MHz, CI, schematic |
+| power of the analog macro while converting | 3.2 mW at tt | 1.80 mW | 1.28 mW | 2.47 mW | converter, CI, schematic |
+| fast span from the plain histogram | 128 samples within 10 % | 122.7 (trim 7) | 130.1 (trim 9) | 132.3 (trim 4) | converter, CI, schematic |
+| shift flatness at the held node, fast pair | 0.05 LSB | 0.0496 LSB | 0.0612 LSB | 0.0456 LSB | converter, CI, schematic |
+| shift at the held node, fast pair | about 2 LSB | 1.82 LSB | 1.84 LSB | 1.79 LSB | converter, CI, schematic |
 | shift flatness at the held node, slow pair | 0.05 LSB | 0.0291 LSB | 0.0692 LSB | 0.0289 LSB | model bench at reltol 1e-4, CI, schematic |
 | shift at the held node, slow pair | about 2 LSB | 1.86 LSB | 1.87 LSB | 1.81 LSB | model bench, CI, schematic |
 | slow span at the held node | 512 samples within 10 % | 498.2 (trim 7) | 499.1 (trim 11) | 492.0 (trim 4) | model bench, CI, schematic |
@@ -50,9 +50,9 @@ The held node's capacitance used to rise from 0.73 to 2.0 pF over the span, whic
 
 The model bench runs at reltol 1e-4 with gear integration, because at 1e-3 its slow pair stops with "Timestep too small" (failure note "Model bench: time step too small at reltol 1e-3"); on the design before the held-node change, 1e-4 gave the same slow-pair flatness at tt as 1e-5 (0.1631 LSB both, `make reltol-case`).
 
-The unit tests (103 passed and 1 listed miss in CI) include the logic's testbench in Icarus, the solver's tests with one listed miss (tests/test_solver.py), and tests of the decks' own measurements (tests/test_deck_measures.py), which run the heldcap, startup and step decks' analyses on circuits with known answers. The three planted faults (alpha sign, doubled step, a pump of thick-oxide devices) were caught in CI, and the slice's layout fault (a missing via in the ladder) by LVS in an earlier run of signoff/rimtrip_slice.toml.
+The unit tests (104 passed and 1 listed miss in CI) include the logic's testbench in Icarus, the solver's tests with one listed miss (tests/test_solver.py), and tests of the decks' own measurements (tests/test_deck_measures.py), which run the heldcap, startup and step decks' analyses on circuits with known answers. The three planted faults (alpha sign, doubled step, a pump of thick-oxide devices) and the slice's layout fault (a missing via in the ladder, caught by LVS) were caught in CI.
 
-CPU time of each bench (this machine, one ngspice thread a run, CI unless named): offset about 4.5 CPU minutes for 30 samples (ss), decision about 0.3 minutes, heldcap 0.6 minutes, step 1.1 to 1.4 minutes, startup 2.1 to 2.4 minutes, a ramp trim trial 2 to 6 s. The converter's two processes took 18.9 and 20.1 CPU minutes at tt (232 and 245 cycles) and 21.8 and 22.5 at ff (279 and 293 cycles), at the lower priority beside the model bench, and 13.0 and 13.1 at tt in a `signoff sim` run with fewer runs beside it; at ss, at reltol 2e-4, they took 33.7 and 34.7 (212 and 226 cycles, sim), and 31.0 and 33.2 at 300 MS/s (217 and 232 cycles, sim). The model bench's took 27.4 and 28.9 at tt, 24.6 and 27.1 at ss and 30.0 and 31.7 at ff. The CI run took 50 minutes until the sign-off run of signoff/rimtrip.toml failed.
+CPU time of each bench (this machine, one ngspice thread a run, CI unless named): offset about 4.5 CPU minutes for 30 samples (ss), decision about 0.3 minutes, heldcap 0.6 minutes, step 1.1 to 1.4 minutes, startup 2.1 to 2.4 minutes, a ramp trim trial 2 to 6 s (these from the CI run of c9d45d8, on the same circuit). The converter's two processes took 20.5 and 22.0 CPU minutes at tt (232 and 245 cycles), 38.6 and 41.7 at ss at reltol 2e-4 (212 and 226 cycles), 25.2 and 27.4 at ff (279 and 293 cycles), and 35.6 and 38.4 at ss and 300 MS/s (217 and 232 cycles), at the lower priority beside the model bench; with fewer runs beside it (`signoff sim`) the ss pair took 33.7 and 34.7 and a tt pair 13.0 and 13.1. The model bench's took 28.7 and 32.0 at tt, 25.4 and 28.9 at ss and 30.9 and 32.6 at ff. The spec group of signoff/rimtrip.toml took 67 minutes of the CI run's 73.
 
 ## Blocks
 

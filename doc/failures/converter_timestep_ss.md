@@ -30,7 +30,7 @@ The clocks and the sampler went back to their committed design after attempt 3, 
 
 ## Fix
 
-The converter bench runs at reltol 2e-4 at the ss corners and at 1e-3 elsewhere (python/rimtrip/bench.py, converter_options). 2e-4 is the tolerance at which the model bench's slow pair ran past its own stops at ss (failure note "Model bench: time step too small at reltol 1e-3"), and the sampler deck and the whole converter at ss ran through with it. It costs 2.2 times the CPU of 1e-3 there: 34.7 CPU minutes for the longer ramp, where the plan gives 25 at tt; tt stays at 1e-3 (19.1 and 20.7 CPU minutes in attempt 6). The cause, a Newton failure at the trk edge with the slow devices at -40 C, was not found, so a tighter tolerance stands in for it.
+The converter bench runs at reltol 2e-4 at the ss corners and at 1e-3 elsewhere (python/rimtrip/bench.py, converter_options). 2e-4 is the tolerance at which the model bench's slow pair ran past its own stops at ss (failure note "Model bench: time step too small at reltol 1e-3"), and the sampler deck and the whole converter at ss ran through with it. It costs 2.2 times the CPU of 1e-3 there: 34.7 CPU minutes for the longer ramp, where the plan gives 25 at tt; tt stays at 1e-3 (19.1 and 20.7 CPU minutes in attempt 6). The cause, a Newton failure at the trk edge with the slow devices at -40 C, was not found, so a tighter tolerance stands in for it. In the whole CI run on a clean clone of 435c00e the converter ran through at ss at 200 and 300 MS/s with the figures of attempt 11; its ss processes took 38.6 and 41.7 CPU minutes at the lower priority beside the model bench, and the whole run 73 minutes.
 
 ## What stays open
 
