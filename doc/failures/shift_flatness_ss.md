@@ -15,12 +15,12 @@ The shift at ss does not fall steadily along the ramp, as a finite output resist
 
 So the ramp meets the limit at ss, and the sampler adds the rest. Held minus the ramp node on the plain ramp is +2.5 mV from 0.98 to 0.84 V and falls to -4.7 mV at 0.54 V, with its knee between 0.8 and 0.65 V. The shifted ramp sits about 28 mV higher, so a pedestal whose slope changes by s across the span bends the shift by s times 28 mV; 24 mV/V gives 0.045 LSB.
 
-The knee is where the thin-oxide PMOS half of the sampling switch turns on. A deck of the sampler alone at ss (input through the ramp side of the mux from 0.52 to 1.00 V in 13 steps of 20 cycles, held on a 1.3 pF cap_cmim, pedestal = held in the hold phase minus the input; written outside the repository, about 2.5 CPU minutes a run) gives:
+The knee is where the thin-oxide PMOS half of the sampling switch turns on. A deck of the sampler alone at ss (input through the ramp side of the mux from 0.52 to 1.00 V in 13 steps of 20 cycles, held on a 1.3 pF cap_cmim, pedestal = held in the hold phase minus the input; written outside the repository, 2 to 9 minutes of wall time a run on a loaded machine, CPU time not taken) gives:
 
 | Variant | Pedestal at 0.52 / 0.64 / 0.76 / 0.88 / 1.00 V (mV) | Swing of the pedestal's slope across the span |
 |---|---|---|
 | as built | 1.43 / 2.94 / 4.22 / 3.16 / 2.00 | 31 mV/V |
-| NMOS switch and its dummy only | -0.78 / -0.68 / -0.20 / -0.22 / (does not track above 0.9 V) | under 5 mV/V up to 0.88 V |
+| NMOS switch and its dummy only | -0.78 / -0.68 / -0.20 / -0.22 / (does not track above 0.9 V) | about 7 mV/V up to 0.88 V |
 | PMOS switch without its dummy | 3.55 / 5.68 / 7.76 / 7.44 / 6.76 | 33 mV/V |
 
 With the PMOS off below about 0.55 V, the NMOS half alone is nearly flat; the PMOS switch adds about 4.3 mV of gate feedthrough at any level and another 3.6 mV of channel charge that rises from 0.52 to 0.76 V and then stays. A dummy's channel charge grows in a straight line with held, so no dummy size takes out that bend.
@@ -31,9 +31,9 @@ All on the sampler deck above at ss, 1.08 V, -40 C (schematic, 2026-12-21):
 
 | Attempt | Swing of the pedestal's slope | Result |
 |---|---|---|
-| 1. PMOS dummy 4, 8, 12, 16 and 20 um instead of 6 um | 32, 31, 30, 29, 29 mV/V | adds a straight slope, leaves the bend |
-| 2. NMOS dummy 12 um instead of 10 um | 29 mV/V | the same |
-| 3. NMOS gate pull-down 4, 6 and 16 um instead of 8 um | 28, 30, 40 mV/V | a slower opening helps a little, a faster one hurts |
+| 1. PMOS dummy 4, 8, 12, 16 and 20 um instead of 6 um | 32, 31, 30, 30, 31 mV/V | adds a straight slope, leaves the bend |
+| 2. NMOS dummy 12 um instead of 10 um | 30 mV/V | the same |
+| 3. NMOS gate pull-down 4, 6 and 16 um instead of 8 um | 28, 29, 40 mV/V | a slower opening helps a little, a faster one hurts |
 | 4. PMOS switch 8 um with a 4 um dummy | 28 mV/V | the same; the PMOS is needed for the top of the span at ss, where the NMOS alone stops tracking above 0.9 V |
 
 None of them is taken. What would reach the bend is a PMOS that stays on across the whole span (a gate below vss) or a held node large enough to dilute it (1.5 pF more on held halves it but doubles the sampler's time constant, which the full-scale step can not afford; failure note "Full-scale step: comparator 1 keeps the last sample").
