@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: deps test unit signoff layout layout-png selftest tables crossings crossing-benches sampler-deck reltol-case \
-  history-case
+  history-case decision-curve datasheet-plots replica-check ladder-mismatch
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -63,6 +63,14 @@ reltol-case:
 history-case:
 	$(PYTHON) -m rimtrip.history_case build/history_case
 
+# trip sweep of the lowest slice through its sampler copy and through the whole converter, at tt
+replica-check:
+	$(PYTHON) -m rimtrip.replica_check build/replica_check
+
+# relative sigma of one ladder unit from the kit's mismatch models
+ladder-mismatch:
+	$(PYTHON) -m rimtrip.ladder_mismatch build/ladder_mismatch
+
 # the picture of the slice's layout in doc/
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/rimtrip_slice.gds doc/slice_layout.png
@@ -74,3 +82,14 @@ layout:
 	@for cell in rimtrip_slice rimtrip_comparator; do \
 	  grep -v cparasitic netlist/$$cell.spice > build/layout/schematic/$$cell.spice; \
 	done
+
+# comparator 1's decision time from 1 to 200 mV overdrive at tt, ss and ff, schematic, one run at a time;
+# LABEL names the run in the figure and defaults to the commit
+decision-curve:
+	$(PYTHON) -m rimtrip.decision_curve build/decision_curve doc/tables/decision_curve.csv \
+	  doc/plots/decision_curve.png $(if $(LABEL),--label "$(LABEL)")
+
+# ramp, histogram and trip-point plots from a model bench run folder:
+# make datasheet-plots RUN=folder LABEL="run, corner, netlist" [ONLY="ramps histograms trips"]
+datasheet-plots:
+	$(PYTHON) -m rimtrip.plots "$(RUN)" doc/plots --label "$(LABEL)" $(if $(ONLY),--only $(ONLY))

@@ -47,16 +47,18 @@ xmref2 dslow dref vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4
 xmslow dref fast_b dslow vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * time-varying sink bias
-* During reset the sink gate sits on dhi, which gives about 1.5 times the final current; after release it
-* settles to dref through rf and cf, so the sink current falls along the same curve of time in
-* both ramps. This is the deliberate nonlinearity. The sink runs against the reset switch in
-* reset and while parked (about 34 uA fast, 40 uW), which is the price of a prompt start.
+* During reset the sink gate sits on dhi, which gives about 1.5 times the final current fast and twice
+* it slow; after release it settles to dref through rf and cf, so the sink current falls along the same
+* curve of time in both ramps. This is the deliberate nonlinearity. At 1.5 times the slow ramp bent
+* only 0.38 LSB from a straight line, too little to show what a plain histogram gets wrong. The sink
+* runs against the reset switch in reset and while parked (about 34 uA fast, 40 uW), which is the price
+* of a prompt start.
 * dhi carries 20 uA so that it recharges the filter and sink gates (1.5 pF) within the reset, and rf
 * stays on dref through the reset so its own capacitance is recharged too; otherwise the first ramp
 * after a long park starts from a different bias than the ones after it.
 xrhi refp dhi vss rppd w=0.5u l=68u b=0
 xmhi dhi dhi vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=10
-xmhi2 dhslow dhi vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=40
+xmhi2 dhslow dhi vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m=27
 xmhslow dhi fast_b dhslow vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmpre dhi on_b gsink vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * rf 400 kOhm and cf 0.5 pF give 200 ns fast; the slow setting adds 1.2 MOhm for 800 ns

@@ -43,15 +43,17 @@ module rimtrip_sequencer (
   logic        pair_done;
   logic [2:0]  zeros;
   logic        sample_valid, sample_last;
-  logic        code_valid, code_last;
+  logic        taken_valid, taken_last;
+  logic        partial_valid, partial_last;
   logic        window_valid, window_last;
   logic [10:0] timeout;
   logic        zero_close;
   logic        window_close;
+  logic        sequencer_clk;
 
   // In Run, count is the index of the sample taken at the coming edge, counted
-  // from the release edge as sample 0. A sample's flags travel two stages, so
-  // they meet its code as it leaves the encoder register.
+  // from the release edge as sample 0. A sample's flags travel three stages, so
+  // they meet its code as it leaves the encoder.
   assign timeout = ramp_fast ? 11'(FastTimeout) : 11'(SlowTimeout);
   assign sample_valid = state == Run && count >= 11'(WindowStart) && count < timeout;
   assign sample_last = count == timeout - 11'd1;
@@ -64,7 +66,15 @@ module rimtrip_sequencer (
   assign hist_count = window_valid;
   assign hist_bin = {shifted, code};
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Gated in idle. start opens the gate for the edge that sees it, and busy keeps
+  // it open up to the end edge of the last ramp, after which no register changes.
+  sg13g2_lgcp_1 clock_gate (
+    .CLK  (clk),
+    .GATE (busy || start),
+    .GCLK (sequencer_clk)
+  );
+
+  always_ff @(posedge sequencer_clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= Idle;
       count <= '0;
@@ -72,8 +82,10 @@ module rimtrip_sequencer (
       single_run <= 1'b0;
       one_ramp <= 1'b0;
       zeros <= '0;
-      code_valid <= 1'b0;
-      code_last <= 1'b0;
+      taken_valid <= 1'b0;
+      taken_last <= 1'b0;
+      partial_valid <= 1'b0;
+      partial_last <= 1'b0;
       window_valid <= 1'b0;
       window_last <= 1'b0;
       busy <= 1'b0;
@@ -86,10 +98,12 @@ module rimtrip_sequencer (
       ramp_fast <= 1'b0;
       ramp_trim <= '0;
     end else begin
-      code_valid <= sample_valid;
-      code_last <= sample_last;
-      window_valid <= code_valid;
-      window_last <= code_last;
+      taken_valid <= sample_valid;
+      taken_last <= sample_last;
+      partial_valid <= taken_valid;
+      partial_last <= taken_last;
+      window_valid <= partial_valid;
+      window_last <= partial_last;
       if (window_valid)
         zeros <= (code == 5'd0) ? zeros + 3'd1 : 3'd0;
 
@@ -130,7 +144,8 @@ module rimtrip_sequencer (
           if (window_close) begin
             count <= 11'd1;
             zeros <= '0;
-            code_valid <= 1'b0;
+            taken_valid <= 1'b0;
+            partial_valid <= 1'b0;
             window_valid <= 1'b0;
             ramp_reset <= 1'b1;
             ramp_on <= 1'b0;

@@ -15,9 +15,10 @@ BUILD = ROOT / "build" / "logic"
 TESTBENCH = ROOT / "tests" / "logic" / "tb_rimtrip_logic.sv"
 SMOKE_DECK = ROOT / "tests" / "logic" / "cosim_smoke.sp"
 DOC = ROOT / "doc" / "logic.md"
-LOGIC_SOURCES = [RTL / name for name in ("rimtrip_logic.sv", "rimtrip_encoder.sv",
-                                         "rimtrip_sequencer.sv", "rimtrip_histogram.sv")]
-SYNTH = "read_slang rtl/rimtrip_*.sv --top rimtrip_logic; synth -top rimtrip_logic; stat"
+# the kit's cells are black boxes to Yosys, read from their typical Liberty
+LIBERTY = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+SYNTH = ("read_liberty -lib {liberty}; read_slang rtl/rimtrip_*.sv --top rimtrip_logic; "
+         "synth -top rimtrip_logic; stat")
 PERIOD = 5e-9
 
 
@@ -48,7 +49,7 @@ def test_testbench_passes():
     folder = build_folder("testbench")
     image = folder / "tb_rimtrip_logic.vvp"
     compiled = run([tool("iverilog"), "-g2012", "-s", "tb_rimtrip_logic", "-o", str(image),
-                    str(TESTBENCH), *map(str, LOGIC_SOURCES)], timeout=120)
+                    str(TESTBENCH), *map(str, cosim.logic_sources())], timeout=120)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
 
     result = run([tool("vvp"), "-n", str(image)], timeout=300)
@@ -61,11 +62,139 @@ def test_testbench_passes():
     assert passed >= 250, f"only {passed} checks ran"
 
 
+# clock gating
+
+def test_logic_sources_hold_the_kit_cells():
+    sources = cosim.logic_sources()
+    assert [path.name for path in sources[:4]] == ["rimtrip_logic.sv", "rimtrip_encoder.sv",
+                                                   "rimtrip_sequencer.sv", "rimtrip_histogram.sv"]
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    assert sources[4:] == [kit / "sg13g2_stdcell.v", kit / "sg13g2_udp.v"]
+    assert all(path.is_file() for path in sources)
+
+
+def test_logic_sources_without_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError, match="PDK_ROOT"):
+        cosim.logic_sources()
+
+
+def test_logic_sources_with_a_missing_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(RuntimeError, match="cell models missing"):
+        cosim.logic_sources()
+
+
+GATING_BENCH = """\
+`timescale 1ns/1ps
+module gating_check;
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        start = 1'b0;
+  logic [30:0] d = '0;
+  logic [5:0]  hist_addr = 6'd0;
+  wire  [4:0]  code, pairs;
+  wire  [15:0] hist_data;
+  wire  [3:0]  ramp_trim;
+  wire         busy, truncated, sel_ramp, ramp_on, ramp_reset, ramp_step, ramp_fast;
+  int          edges = 0;
+  int          sequencer_edges = 0;
+  int          errors = 0;
+  int          seed = 7;
+  int          counted;
+
+  rimtrip_logic dut (.clk(clk), .rst_n(rst_n), .d(d), .start(start), .fast(1'b1),
+    .single(1'b1), .ramps(2'd0), .trim(4'd0), .hist_addr(hist_addr), .code(code),
+    .busy(busy), .pairs(pairs), .truncated(truncated), .hist_data(hist_data),
+    .sel_ramp(sel_ramp), .ramp_on(ramp_on), .ramp_reset(ramp_reset), .ramp_step(ramp_step),
+    .ramp_fast(ramp_fast), .ramp_trim(ramp_trim));
+
+  always #2.5 clk = !clk;
+  always @(posedge dut.histogram.counts_clk) if (rst_n) edges++;
+  always @(posedge dut.sequencer.sequencer_clk) if (rst_n) sequencer_edges++;
+
+  task automatic check(input bit condition, input string message);
+    if (!condition) begin
+      errors++;
+      $display("FAIL at %.1f ns: %s", $realtime, message);
+    end
+  endtask
+
+  task automatic convert(input int cycles);
+    repeat (cycles) begin
+      @(posedge clk);
+      #0.5 d = (31'(1) << ($urandom(seed) % 32)) - 31'(1);
+    end
+    @(posedge clk);
+    #0.5 d = '0;
+  endtask
+
+  initial begin
+    repeat (3) @(posedge clk);
+    #1 rst_n = 1'b1;
+    @(negedge clk);
+    check(!$isunknown(dut.histogram.counts_clk), "histogram clock unknown after reset");
+    check(!$isunknown(dut.sequencer.sequencer_clk), "sequencer clock unknown after reset");
+
+    convert(200);
+    check(edges == 0, $sformatf("%0d histogram clock edges while converting", edges));
+    check(sequencer_edges == 0, $sformatf("%0d sequencer clock edges while converting", sequencer_edges));
+
+    // one pair on code 0: the clearing edge and eight window samples a ramp
+    @(posedge clk);
+    #1 start = 1'b1;
+    @(posedge clk);
+    #1 start = 1'b0;
+    wait (!busy);
+    check(edges == 17, $sformatf("%0d histogram clock edges in a pair on code 0", edges));
+
+    // the sequencer runs from the start edge to the end edge of the shifted ramp
+    check(sequencer_edges == 101, $sformatf("%0d sequencer clock edges in a pair", sequencer_edges));
+    #1 check(hist_data == 16'd8, $sformatf("plain bin 0 holds %0d", hist_data));
+
+    counted = sequencer_edges;
+    convert(200);
+    check(edges == 17, $sformatf("%0d histogram clock edges after the pair", edges));
+    check(sequencer_edges == counted, $sformatf("%0d sequencer clock edges after the pair",
+                                                sequencer_edges - counted));
+    check(hist_data == 16'd8, $sformatf("plain bin 0 holds %0d after converting", hist_data));
+
+    // the reset clears the counts with the clock gated
+    counted = edges;
+    @(posedge clk);
+    #1 rst_n = 1'b0;
+    #1 check(hist_data == 16'd0, $sformatf("plain bin 0 holds %0d in reset", hist_data));
+    check(edges == counted, "histogram clock ran in reset");
+
+    $display("%0d gating errors", errors);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_clock_gating():
+    folder = build_folder("gating")
+    bench = folder / "gating_check.sv"
+    bench.write_text(GATING_BENCH)
+    image = folder / "gating_check.vvp"
+    compiled = run([tool("iverilog"), "-g2012", "-s", "gating_check", "-o", str(image),
+                    str(bench), *map(str, cosim.logic_sources())], timeout=120)
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    result = run([tool("vvp"), "-n", str(image)], timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert re.search(r"^0 gating errors$", result.stdout, re.M), result.stdout[-3000:]
+
+
 # synthesis
 
 def test_yosys_synthesis():
+    liberty = Path(os.path.expandvars(LIBERTY))
+    if not liberty.is_file():
+        pytest.fail(f"kit Liberty missing: {liberty}")
     environment = dict(os.environ, TMPDIR="/tmp")
-    result = run([tool("yosys"), "-p", SYNTH], timeout=600, cwd=ROOT, env=environment)
+    result = run([tool("yosys"), "-p", SYNTH.format(liberty=liberty)], timeout=600, cwd=ROOT,
+                 env=environment)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr
     log = result.stdout
     cells = re.findall(r"^\s+(\d+) cells$", log, re.M)
@@ -73,6 +202,10 @@ def test_yosys_synthesis():
     assert int(cells[-1]) > 1000
     assert not re.search(r"\$_DLATCH|\$dlatch", log), "latch in the synthesised logic"
     assert "Found and reported 0 problems" in log
+
+    # the histogram's and the sequencer's clock gates stay kit cells
+    gates = re.findall(r"^\s+(\d+)\s+sg13g2_lgcp_1$", log, re.M)
+    assert gates and int(gates[-1]) == 2, "not two sg13g2_lgcp_1 in the synthesised logic"
 
 
 # cosim wrapper build and bit order
@@ -221,7 +354,7 @@ def test_wrapper_bit_order():
     bench = folder / "order_check.sv"
     bench.write_text(order_testbench())
     image = folder / "order_check.vvp"
-    sources = [RTL / name for name in cosim.SOURCES]
+    sources = [RTL / "rimtrip_cosim.sv", *cosim.logic_sources()]
     compiled = run([tool("iverilog"), "-g2012", "-s", "order_check", "-o", str(image),
                     *map(str, sources), str(bench)], timeout=120)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
@@ -268,10 +401,10 @@ def test_cosim_smoke():
 
     # every comparator low, so the window holds samples 8 to 15, all code 0
     assert cycles("release_plain", "busy_rise") == pytest.approx(32, abs=0.02)
-    assert cycles("end_plain", "release_plain") == pytest.approx(17, abs=0.02)
+    assert cycles("end_plain", "release_plain") == pytest.approx(18, abs=0.02)
     assert cycles("release_shifted", "end_plain") == pytest.approx(32, abs=0.02)
     assert cycles("step_shifted", "release_shifted") == pytest.approx(2, abs=0.02)
-    assert cycles("busy_fall", "release_shifted") == pytest.approx(17, abs=0.02)
+    assert cycles("busy_fall", "release_shifted") == pytest.approx(18, abs=0.02)
     assert values["ramp_on_end"] == pytest.approx(0.0, abs=0.01)
 
     # d[30] alone gives code 1, and bin 0 of the plain histogram ends at 8

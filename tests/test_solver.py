@@ -1,4 +1,5 @@
 import functools
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -36,11 +37,12 @@ def shape(u):
 
 
 def ramp_codes(bins=32, span=512, ramps=16, alpha=2.0, head=4.0, noise=NOISE,
-               timeout=None, seed=1):
+               timeout=None, seed=1, profile=shape, trip=None):
     # The ramp falls from head LSB above the top tap to TAIL_LSB below the ladder and
     # spends span samples on the ladder. A window opens at the ramp's start with a
     # random sample phase and closes after 8 samples of code 0, as the logic does.
-    trip = trip_points(bins)
+    if trip is None:
+        trip = trip_points(bins)
     lsb = lsb_volts(bins)
     rng = np.random.default_rng(seed)
     top = LADDER_BOTTOM + LADDER_SPAN + (head - 1.0) * lsb
@@ -54,7 +56,7 @@ def ramp_codes(bins=32, span=512, ramps=16, alpha=2.0, head=4.0, noise=NOISE,
         runs[kind] = []
         for _ in range(ramps):
             t = rng.uniform(0.0, 1.0) + np.arange(timeout)
-            held = top + shift - drop * shape(t / duration)
+            held = top + shift - drop * profile(t / duration)
             held = held[:, None] + noise * rng.standard_normal((timeout, bins - 1))
             code = np.count_nonzero(held > trip, axis=1)
             zeros = np.convolve(code == 0, np.ones(8, dtype=int))[:timeout]
@@ -119,6 +121,69 @@ def test_linear_reading_misplaces_trip_points():
     assert np.max(np.abs(solved - truth)) < 0.2 * np.max(np.abs(linear - truth))
 
 
+# order rule
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def recorded_profile(process):
+    """Shape of the design's own slow ramp at a corner, as a fraction of its drop against
+    time as a fraction of the record, continued at its last slope."""
+    held = np.loadtxt(CASES / f"slow_ramp_{process}.txt")
+    fraction = (held[0] - held) / (held[0] - held[-1])
+    record = np.linspace(0.0, 1.0, len(held))
+    last_slope = (fraction[-1] - fraction[-2]) * (len(held) - 1)
+
+    def profile(u):
+        beyond = np.clip(u - 1.0, 0.0, None)
+        return np.interp(u, record, fraction) + last_slope * beyond
+
+    return profile
+
+
+@pytest.mark.parametrize("process", [
+    "tt",
+    pytest.param("ss", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: the rule stops at order 3 (residual within the quantization rms), 0.023 LSB "
+        "rms against 0.009 at order 5, mean of three seeds"))),
+    pytest.param("ff", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: the rule stops at order 3, 0.025 LSB rms against 0.015 at order 5, mean "
+        "of three seeds")))])
+def test_order_rule_on_the_design_ramp(process):
+    # mean over three noise seeds, because one seed moves either figure by 0.003 LSB
+    truth = corrected(trip_points())
+    automatic, fifth, orders = [], [], []
+    for seed in (1, 2, 3):
+        plain, shifted = (histogram(runs) for runs in ramp_codes(profile=recorded_profile(process), seed=seed))
+        solution = solve(plain, shifted, ramps=16)
+        orders.append(solution.order)
+        automatic.append(rms(solution.trip_lsb - truth))
+        fifth.append(rms(solve(plain, shifted, ramps=16, order=5).trip_lsb - truth))
+
+    assert max(automatic) < 0.05
+    assert np.mean(automatic) <= np.mean(fifth), (
+        f"orders {orders} give {np.mean(automatic):.4f} LSB rms, order 5 {np.mean(fifth):.4f}")
+
+
+def wiggle(u):
+    # monotonic, with a bow and one and a half periods of ripple
+    return u + 0.25 * np.sin(3.0 * np.pi * u) / (3.0 * np.pi)
+
+
+def test_order_rule_on_a_bowed_long_record():
+    bins = 128
+    trip = trip_points(bins)
+    plain, shifted = (histogram(runs, bins) for runs in ramp_codes(bins=bins, span=16 * bins, profile=wiggle,
+                                                                      trip=trip))
+    solution = solve(plain, shifted, ramps=16)
+
+    assert solution.order > 5
+    assert rms(solution.trip_lsb - corrected(trip)) < 0.1
+    assert solution.residual_lsb <= solution.residual_bound_lsb / np.sqrt(3.0)
+    with pytest.raises(SolverError, match="above its bound"):
+        solve(plain, shifted, ramps=16, order=5)
+
+
 def test_single_fast_pair():
     plain, shifted = ramp_codes(span=128, ramps=1)
     solution = solve(histogram(plain), histogram(shifted), ramps=1, window=384)
@@ -146,8 +211,9 @@ def test_solution_fields():
     plain, shifted = slow_pairs()
     solution = solve(plain, shifted, ramps=(16, 16))
 
-    assert solution.order == 5
-    assert solve(plain, shifted, ramps=16, order=3).order == 3
+    # the synthetic ramp is a cubic, so the order rule stops at 3
+    assert solution.order == 3
+    assert solve(plain, shifted, ramps=16, order=5).order == 5
     assert len(solution.t_plain) == len(solution.t_shifted) == 31
     assert solution.t_plain[0] == pytest.approx(plain[1:].sum() / 16)
     assert np.all(np.diff(solution.t_plain) < 0)

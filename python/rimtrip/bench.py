@@ -167,8 +167,9 @@ def reference_lines(corner):
             "xrrefn refn_s tap0 0 rppd w=10u l=0.5u b=0"]
 
 
-def ramp_deck(corner, trim, fast, tstop):
-    """The ramp alone, released once without a step, loaded with the held node's load.
+def ramp_deck(corner, trim, fast, tstop, step=False):
+    """The ramp alone, released once, loaded with the held node's load; with step, the
+    step capacitor's bottom plate rises two cycles after release as in a shifted ramp.
 
     Held joins the ramp in every track phase and takes its share of the charge each
     sample, so here the first stages sit on the ramp node itself. Without the clocks
@@ -185,8 +186,12 @@ def ramp_deck(corner, trim, fast, tstop):
               "xbrst rst rst_s vdd 0 sg13g2_buf_1",
               "xbon on on_s vdd 0 sg13g2_buf_1",
               f"vfast fast 0 {vdd if fast else 0}"]
+    rise = release + 2 * period
+    level = vdd if step else 0
+    lines += [f"vstep step_s 0 pwl(0 0 {rise} 0 {rise + 50e-12} {level})",
+              "xbstep step step_s vdd 0 sg13g2_buf_1"]
     lines += [f"vtrim{bit} trim{bit} 0 {vdd * value}" for bit, value in enumerate(bits)]
-    lines += ["xramp vdd 0 refp ramp on rst 0 fast trim0 trim1 trim2 trim3 rimtrip_ramp"]
+    lines += ["xramp vdd 0 refp ramp on rst step fast trim0 trim1 trim2 trim3 rimtrip_ramp"]
     lines += held_load("ramp")
     lines += [".save v(ramp)",
               f".tran {period} {tstop}",

@@ -8,25 +8,29 @@ as ``name = number``.
 
 import numpy as np
 
-from rimtrip import bench, cosim
+from rimtrip import bench, cosim, model, trip_figures, trip_sweep
 from rimtrip.solver import SolverError, solve
 from rimtrip.spice import run_parallel
 
 PRE_CYCLES = 4
 RESET_CYCLES = 32
 ZERO_RUN = 8
-# the last window sample is counted two edges after it is taken, and busy falls then
-PIPELINE_CYCLES = 3
+# the last window sample is counted three edges after it is taken, and busy falls then
+PIPELINE_CYCLES = 4
 MARGIN_CYCLES = 6
 # the converter's ramp reaches trip 1 2 % (200 MS/s) to 5.7 % (300 MS/s) later than its trial
 MARGIN_SHARE = 0.08
 READ_STEP = 1e-9
-CODE_LATENCY = 1.5
+# a sample's code leaves the encoder two edges after its own and is read half a period later
+CODE_LATENCY = 2.5
 LOGIC_FROM_RUN = "../logic/rimtrip_cosim.vvp"
 # A converter ramp run takes about half the CPU time of a model bench slow ramp, and a whole
 # sign-off run starts both benches' runs at once on 8 cores, so the converter's runs give
 # way to the model bench's (nice 5: about a third of a core each while the model bench runs).
 NICE = 5
+COMPARED_RATE = 200e6
+# a 128-sample ramp crosses a code in about 4 samples
+SAMPLES_PER_LSB = 4
 
 # logic ramps input of each one-ramp run
 RAMPS = {"plain": 1, "shifted": 2}
@@ -223,7 +227,19 @@ def main():
         cycles[kind] = run_cycles(trial, kind)
         deck, read_starts[kind] = converter_deck(corner, trim, cycles[kind], LOGIC_FROM_RUN, kind)
         jobs.append((deck, work / kind))
-    for kind, (_, seconds) in zip(RAMPS, run_parallel(jobs, timeout=5400, nice=NICE)):
+
+    # The model is held against the transistors at the specification's rate only, so the
+    # sweep that it needs runs beside the two ramps at 200 MS/s alone. A sampler copy places
+    # the trips 0.3 to 0.4 mV higher than the whole converter (failure note "Trip sweep: a
+    # sampler copy misses the other comparators' kick"), so each group of copies is referred
+    # to its first trip swept through the whole converter.
+    compared = abs(corner.fclk - COMPARED_RATE) < 1.0
+    sweep_jobs = []
+    if compared:
+        sweep_jobs = trip_sweep.jobs(corner, work / "sweep", SAMPLES_PER_LSB)
+        sweep_jobs.append(trip_sweep.reference_job(corner, work / "sweep", SAMPLES_PER_LSB))
+    results = run_parallel(jobs + sweep_jobs, timeout=5400, nice=NICE)
+    for kind, (_, seconds) in zip(RAMPS, results):
         print(f"* {kind} ramp: {cycles[kind]} cycles, {seconds / 60:.1f} CPU minutes")
 
     ramps = {}
@@ -244,6 +260,27 @@ def main():
         print(f"* solved alpha {solution.alpha_lsb:.3f} LSB")
     except SolverError as error:
         print(f"* solver refused one fast pair: {error}")
+
+    if compared:
+        copies = trip_sweep.collect(results[len(jobs):-1])
+        reference_log, reference_seconds = results[-1]
+        print(f"* trip sweep of taps {', '.join(map(str, trip_sweep.REFERENCE_TAPS))} through the whole "
+              f"converter: {reference_seconds / 60:.1f} CPU minutes")
+        trips = trip_sweep.referred(copies, reference_log)
+        trip_sweep.write(work / "swept_trips.txt", trips)
+        dnl, inl = trip_figures.static_linearity(trips)
+        figures["dnl_worst_lsb"] = float(np.max(np.abs(dnl)))
+        figures["inl_worst_lsb"] = float(np.max(np.abs(inl)))
+        for kind in RAMPS:
+            model_codes = model.codes(trips, ramps[kind]["held"], work / "model" / kind)
+            count, largest = trip_figures.code_differences(model_codes, ramps[kind]["codes"])
+            print(f"* {kind} ramp against the model: {count} samples differ, by {largest} codes at most")
+            figures[f"model_diff_samples_{kind}"] = count
+            figures["model_diff_samples"] = max(figures.get("model_diff_samples", 0), count)
+            figures["model_max_code_diff"] = max(figures.get("model_max_code_diff", 0), largest)
+    else:
+        print(f"* the model is compared at {COMPARED_RATE / 1e6:.0f} MS/s only, not at this run's "
+              f"{corner.fclk / 1e6:.0f} MS/s")
 
     print(f"trim = {trim}")
     for name, value in figures.items():

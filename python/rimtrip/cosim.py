@@ -6,6 +6,7 @@ constant is an index into the input or the output list of the d_cosim instance; 
 is a tuple whose item k is the index of bit k.
 """
 
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -13,9 +14,32 @@ from pathlib import Path
 import numpy as np
 
 RTL = Path(__file__).resolve().parents[2] / "rtl"
-SOURCES = ("rimtrip_cosim.sv", "rimtrip_logic.sv", "rimtrip_encoder.sv",
-           "rimtrip_sequencer.sv", "rimtrip_histogram.sv")
 TOP = "rimtrip_cosim"
+LOGIC = ("rimtrip_logic.sv", "rimtrip_encoder.sv", "rimtrip_sequencer.sv", "rimtrip_histogram.sv")
+CELL_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
+
+
+def cell_models():
+    """The kit's standard-cell Verilog models, which hold the histogram's clock-gating cell."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set, so the kit's cell models cannot be found")
+    folder = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    paths = [folder / name for name in CELL_MODELS]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise RuntimeError(f"kit cell models missing: {', '.join(missing)}")
+    return paths
+
+
+def logic_sources(rtl=RTL):
+    """Every file Icarus needs for rimtrip_logic, the kit's cell models last.
+
+    The cell models carry their own timescale, so they follow the project's files to
+    leave those under the timescale of whatever is compiled ahead of them.
+    """
+    return [Path(rtl) / name for name in LOGIC] + cell_models()
+
 
 # input vector
 IN_CLK = 0
@@ -89,7 +113,7 @@ def compile_wrapper(folder, rtl=RTL):
         raise RuntimeError("iverilog is not installed")
 
     # the wrapper goes first so that its timescale covers the other modules
-    sources = [str(Path(rtl) / name) for name in SOURCES]
+    sources = [str(Path(rtl) / "rimtrip_cosim.sv"), *map(str, logic_sources(rtl))]
     result = subprocess.run([iverilog, "-g2012", "-s", TOP, "-o", str(output), *sources],
                             capture_output=True, text=True)
     if result.returncode != 0 or not output.is_file():

@@ -1,14 +1,18 @@
-"""Model bench: the slow ramp pair on transistors, whose held-node curves feed the model.
+"""Model bench: the slow ramp pair and the trip sweep on transistors, then the model.
 
 The ramp, the sampler and the clocks run the slow plain and the slow shifted ramp as two
 ngspice processes at once, each from power-up, with the comparators' input stages and the
-ladder as the held node's load. Run through signoff (command bench) with the SIGNOFF_*
-variables set. Prints its figures as ``name = number``.
+ladder as the held node's load, beside the trip sweep of the comparators. The model then
+plays the two held-node curves against the swept trip points for sixteen slow pairs, with
+the comparator noise estimated from .noise, and the solver's trip points are compared with
+the swept ones. Run through signoff (command bench) with the SIGNOFF_* variables set.
+Prints its figures as ``name = number``.
 """
 
 import numpy as np
 
-from rimtrip import bench
+from rimtrip import bench, model, noise, trip_figures, trip_sweep
+from rimtrip.solver import solve
 from rimtrip.spice import run_parallel
 
 PRE_CYCLES = 4
@@ -23,6 +27,19 @@ MARGIN_SHARE = 0.03
 OPTIONS = bench.OPTIONS
 
 KINDS = {"plain": False, "shifted": True}
+
+PAIRS = 16
+SLOW_TIMEOUT = 1536
+SAMPLES_PER_LSB = 16
+SEED = 1
+
+# The offset bench's figure is not visible here, so the yield draws offsets at the
+# specification's bound of 4 mV, which the offset row holds.
+YIELD_OFFSET_MV = 4.0
+# one rppd unit of the ladder, 640 units from the kit's mismatch models (make ladder-mismatch)
+LADDER_SIGMA = 0.0065
+YIELD_SAMPLES = 1000
+YIELD_SEED = 7
 
 
 def ramp_cycles(trial, kind):
@@ -73,17 +90,19 @@ def sampled_ramp(time, held, phc, release, end, vdd):
     return np.interp(chosen, time, held)
 
 
-def run_pair(corner, trim, trial, workdir, options=OPTIONS, log=print):
-    """The plain and the shifted ramp side by side; returns their held-node samples."""
+def pair_jobs(corner, trim, trial, workdir, options=OPTIONS):
+    """(deck, folder) of the plain and the shifted ramp, their windows and their cycles."""
     jobs, windows, cycles = [], {}, {}
     for kind in KINDS:
         cycles[kind] = ramp_cycles(trial, kind)
         deck, releases, end = model_deck(corner, trim, cycles[kind], (KINDS[kind],), options=options)
         jobs.append((deck, workdir / kind))
         windows[kind] = (releases[0], end)
-    for kind, (_, seconds) in zip(KINDS, run_parallel(jobs, timeout=3600 * 4)):
-        log(f"* {kind} ramp: {PRE_CYCLES + RESET_CYCLES + cycles[kind]} cycles, {seconds / 60:.1f} CPU minutes")
+    return jobs, windows, cycles
 
+
+def read_pair(corner, workdir, windows):
+    """Held-node samples of the plain and the shifted ramp from their runs."""
     curves = []
     for kind in KINDS:
         time, columns = bench.read_columns(workdir / kind / "model.txt", 2)
@@ -91,12 +110,15 @@ def run_pair(corner, trim, trial, workdir, options=OPTIONS, log=print):
     return curves
 
 
-def main():
-    corner = bench.corner_from_environment()
-    work = corner.workdir
-    trim, trial = bench.trimmed(corner, fast=False)
-    plain, shifted = run_pair(corner, trim, trial, work)
+def run_pair(corner, trim, trial, workdir, options=OPTIONS, log=print):
+    """The plain and the shifted ramp side by side; returns their held-node samples."""
+    jobs, windows, cycles = pair_jobs(corner, trim, trial, workdir, options)
+    for kind, (_, seconds) in zip(KINDS, run_parallel(jobs, timeout=3600 * 4)):
+        log(f"* {kind} ramp: {PRE_CYCLES + RESET_CYCLES + cycles[kind]} cycles, {seconds / 60:.1f} CPU minutes")
+    return read_pair(corner, workdir, windows)
 
+
+def check_pair(plain, shifted):
     index = np.arange(len(plain), dtype=float)
     top = bench.crossings(index, plain, bench.TAPS[-1], rising=False)
     bottom = bench.crossings(index, plain, bench.TAPS[0], rising=False)
@@ -104,16 +126,70 @@ def main():
         raise RuntimeError("the plain ramp does not cross both end trips at the held node: the run was sized too short")
     if shifted[-1] > bench.TAPS[0]:
         raise RuntimeError("the shifted ramp ends above trip 1 at the held node: the run was sized too short")
+    return (bottom[0] - top[0]) * 32 / 30
+
+
+def main():
+    corner = bench.corner_from_environment()
+    work = corner.workdir
+    trim, trial = bench.trimmed(corner, fast=False)
+    noise_mv = noise.estimate(corner, work / "noise")
+
+    # the slow pair and the trip sweep side by side
+    jobs, windows, cycles = pair_jobs(corner, trim, trial, work)
+    sweep_jobs = trip_sweep.jobs(corner, work / "sweep", SAMPLES_PER_LSB)
+    results = run_parallel(jobs + sweep_jobs, timeout=3600 * 4)
+    for kind, (_, seconds) in zip(KINDS, results):
+        print(f"* {kind} ramp: {PRE_CYCLES + RESET_CYCLES + cycles[kind]} cycles, {seconds / 60:.1f} CPU minutes")
+    plain, shifted = read_pair(corner, work, windows)
+    trips = trip_sweep.collect(results[len(jobs):])
+    trip_sweep.write(work / "swept_trips.txt", trips)
+
+    span = check_pair(plain, shifted)
     flatness, alpha = bench.shift_figures(plain, shifted)
     count = min(len(plain), len(shifted))
     np.savetxt(work / "held_curves.txt", np.column_stack([plain[:count], shifted[:count]]),
                header="held node at each sample after release: plain, shifted (V)")
 
+    # the model's sixteen slow pairs, with the comparators' noise
+    histograms = model.histograms(trips, plain, shifted, work / "model", pairs=PAIRS, fast=False,
+                                  noise_mv=noise_mv, seed=SEED, trim=trim)
+    if histograms["pairs"] != PAIRS or histograms["truncated"]:
+        raise RuntimeError(f"the model's self-test kept {histograms['pairs']} pairs, truncated "
+                           f"{bool(histograms['truncated'])}")
+    np.savetxt(work / "histograms.txt",
+               np.column_stack([np.arange(32), histograms["plain"], histograms["shifted"]]), fmt="%d",
+               header="bin, plain count, shifted count (model, sixteen slow pairs)")
+    print("* plain histogram:   " + " ".join(str(int(count)) for count in histograms["plain"]))
+    print("* shifted histogram: " + " ".join(str(int(count)) for count in histograms["shifted"]))
+    solution = solve(histograms["plain"], histograms["shifted"], ramps=PAIRS, window=SLOW_TIMEOUT)
+    trip_rms, trip_worst = trip_figures.trip_errors(solution.trip_lsb, trips)
+    reading = trip_figures.plain_reading_lsb(histograms["plain"], PAIRS)
+    np.savetxt(work / "trips.txt",
+               np.column_stack([np.arange(1, 32), trip_figures.endpoint_corrected(trips), solution.trip_lsb, reading]),
+               fmt=["%d", "%.5f", "%.5f", "%.5f"],
+               header="trip, swept, solved, straight-ramp reading of the plain histogram (LSB, endpoint-corrected)")
+    alpha_error = abs(solution.alpha_lsb - trip_figures.curve_alpha_lsb(plain, shifted, trips))
+
+    # yield free of missing codes, at the specification's offset bound
+    good, samples = model.yield_free_of_missing_codes(trips, YIELD_OFFSET_MV, LADDER_SIGMA, YIELD_SAMPLES,
+                                                      YIELD_SEED, refp=corner.refp, refn=corner.refn,
+                                                      folder=work / "yield")
+
     print(f"trim = {trim}")
     print(f"shift_flatness_lsb = {flatness:.6g}")
     print(f"alpha_lsb = {alpha:.6g}")
     print(f"ramp_inl_lsb = {bench.ramp_inl(plain):.6g}")
-    print(f"span_samples = {(bottom[0] - top[0]) * 32 / 30:.6g}")
+    print(f"span_samples = {span:.6g}")
+    print(f"noise_mv = {noise_mv:.6g}")
+    print(f"solver_order = {solution.order}")
+    print(f"solved_alpha_lsb = {solution.alpha_lsb:.6g}")
+    print(f"trip_rms_lsb = {trip_rms:.6g}")
+    print(f"trip_worst_lsb = {trip_worst:.6g}")
+    print(f"alpha_error_lsb = {alpha_error:.6g}")
+    print(f"plain_worst_lsb = {trip_figures.plain_worst_lsb(histograms['plain'], trips, PAIRS):.6g}")
+    print(f"yield_samples = {samples}")
+    print(f"yield = {good / samples:.6g}")
 
 
 if __name__ == "__main__":

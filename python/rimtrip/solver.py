@@ -69,6 +69,36 @@ def _ramp_count(ramps):
     return int(pair[0])
 
 
+@dataclass(frozen=True)
+class _Fit:
+    full: np.ndarray
+    coefficients: np.ndarray
+    residual_rms: float
+    bound_rms: float
+
+
+def _fit(t_plain, t_shifted, scaled, order, time_scale):
+    """Least-squares ramp of one order through the crossing times, alpha as the unit."""
+    def basis(t):
+        return legendre.legvander(scaled(t), order)[:, 1:]
+
+    design = basis(t_plain) - basis(t_shifted)
+    coefficients, _, rank, _ = linalg.lstsq(design, np.ones(len(t_plain)))
+    if rank < order:
+        raise SolverError(f"ramp fit of order {order} is singular on these crossing times")
+    full = np.concatenate(([0.0], coefficients))
+    derivative = legendre.legder(full)
+    residual = design @ coefficients - 1.0
+
+    # Each crossing time is off by at most half a sample a ramp, so each equation is off
+    # by at most half a sample of ramp travel at both crossings. The fit's residual is a
+    # projection of those errors, so its rms cannot exceed theirs.
+    bound = 0.5 * time_scale * (np.abs(legendre.legval(scaled(t_plain), derivative)) +
+                                np.abs(legendre.legval(scaled(t_shifted), derivative)))
+    return _Fit(full, coefficients, float(np.sqrt(np.mean(residual ** 2))),
+                float(np.sqrt(np.mean(bound ** 2))))
+
+
 def solve(unshifted, shifted, ramps=1, window=None, order=None):
     plain_bins = _counts(unshifted, "plain")
     shifted_bins = _counts(shifted, "shifted")
@@ -81,12 +111,15 @@ def solve(unshifted, shifted, ramps=1, window=None, order=None):
 
     ramps = _ramp_count(ramps)
 
-    # order 5 is a cubic with two spare terms for a settling sink current, capped at a
-    # third of the trip points so that a 2 LSB shift still pins every term
+    # order=None raises the order from 3 until the residual is within the rms of uniform
+    # quantization, up to a third of the trip points so that a 2 LSB shift still pins every term
+    highest = max(1, (bins - 1) // 3)
     if order is None:
-        order = min(5, max(1, (bins - 1) // 3))
-    if not _whole(order) or not 1 <= order <= bins - 3:
+        orders = list(range(min(3, highest), highest + 1))
+    elif not _whole(order) or not 1 <= order <= bins - 3:
         raise SolverError(f"order must be an integer from 1 to {bins - 3}, not {order!r}")
+    else:
+        orders = [order]
 
     # range checks
     if window is not None:
@@ -126,14 +159,12 @@ def solve(unshifted, shifted, ramps=1, window=None, order=None):
     def scaled(t):
         return 2.0 * (t - low) / (high - low) - 1.0
 
-    def basis(t):
-        return legendre.legvander(scaled(t), order)[:, 1:]
-
-    design = basis(t_plain) - basis(t_shifted)
-    coefficients, _, rank, _ = linalg.lstsq(design, np.ones(bins - 1))
-    if rank < order:
-        raise SolverError(f"ramp fit of order {order} is singular on these crossing times")
-    full = np.concatenate(([0.0], coefficients))
+    for order in orders:
+        fit = _fit(t_plain, t_shifted, scaled, order, 2.0 / (high - low))
+        # the worst-case bound over the square root of 3 is the rms of uniform quantization
+        if fit.residual_rms <= fit.bound_rms / np.sqrt(3.0):
+            break
+    full, coefficients, residual_rms, bound_rms = fit.full, fit.coefficients, fit.residual_rms, fit.bound_rms
 
     def level(t):
         return legendre.legval(scaled(t), full)
@@ -148,15 +179,6 @@ def solve(unshifted, shifted, ramps=1, window=None, order=None):
         raise SolverError(
             f"fitted ramp does not fall at {rising[0]:.1f} samples, inside the span "
             f"of {low:.1f} to {high:.1f} samples")
-
-    residual = design @ coefficients - 1.0
-
-    # Each crossing time is off by at most half a sample a ramp, so each equation is off
-    # by at most half a sample of ramp travel at both crossings. The fit's residual is a
-    # projection of those errors, so its rms cannot exceed theirs.
-    bound = 0.5 * (np.abs(slope(t_plain)) + np.abs(slope(t_shifted)))
-    residual_rms = float(np.sqrt(np.mean(residual ** 2)))
-    bound_rms = float(np.sqrt(np.mean(bound ** 2)))
 
     # trip points and endpoint correction
     plain_level = level(t_plain)

@@ -36,9 +36,9 @@ def corner_header(process, temp, vdd, stdcells=False):
     return "\n".join(lines)
 
 
-def write_spiceinit(workdir):
-    """The kit's compiled models, loaded the way its own .spiceinit does."""
-    lines = ["set ngbehavior=hsa", "set num_threads=1"]
+def write_spiceinit(workdir, init=()):
+    """The kit's compiled models, loaded the way its own .spiceinit does, and any more lines."""
+    lines = ["set ngbehavior=hsa", "set num_threads=1", *init]
     lines += [f"osdi '{OSDI / name}'" for name in ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     Path(workdir, ".spiceinit").write_text("\n".join(lines) + "\n")
 
@@ -50,7 +50,7 @@ FATAL = re.compile(r"^(Error|ERROR)\b|Simulation interrupted|Timestep too small|
                    r"mismatched XSPICE/co-simulator|Unable to open input file|d_cosim failed", re.M)
 
 
-def run_ngspice(deck, workdir, name="run.sp", timeout=1800, nice=0):
+def run_ngspice(deck, workdir, name="run.sp", timeout=1800, nice=0, init=()):
     """Runs one deck in batch mode in workdir and returns its log.
 
     nice lowers the run's scheduling priority by that many steps, so that shorter runs
@@ -60,7 +60,7 @@ def run_ngspice(deck, workdir, name="run.sp", timeout=1800, nice=0):
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(workdir)
+    write_spiceinit(workdir, init)
     (workdir / name).write_text(deck)
     try:
         result = subprocess.run(["ngspice", "-b", name], cwd=workdir, capture_output=True,

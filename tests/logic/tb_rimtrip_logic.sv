@@ -214,10 +214,10 @@ module tb_rimtrip_logic;
       expected_truncated = 1'b1;
     end
 
-    // the ramp ends on the edge that counts the last window sample, two after its own
-    check(sample_index == last + 2,
+    // the ramp ends on the edge that counts the last window sample, three after its own
+    check(sample_index == last + 3,
           $sformatf("ramp %0d released for %0d cycles, expected %0d (last window sample %0d)",
-                    ramp_count, sample_index, last + 2, last));
+                    ramp_count, sample_index, last + 3, last));
     if (kind == 1)
       check(step_edge == release_edge + 2,
             $sformatf("ramp_step rose %0d cycles after release of shifted ramp %0d",
@@ -443,18 +443,21 @@ module tb_rimtrip_logic;
 
     use_model = 1'b0;
 
-    // latency, a sample is taken on edge k and its code is out after edge k+1
+    // latency, a sample is taken on edge k and its code is out after edge k+2
     @(posedge clk);
     #1.5 d_direct = thermometer(20);
     @(posedge clk);
     #0.1;
-    check(code == 20, $sformatf("code %0d one edge after a sample of 20", code));
+    check(code != 20, $sformatf("code %0d already one edge after a sample of 20", code));
+    @(posedge clk);
+    #0.1;
+    check(code == 20, $sformatf("code %0d two edges after a sample of 20", code));
 
     // capture on the falling edge, a change after it waits for the next one
     @(posedge clk);
     #1.5 d_direct = thermometer(3);
     #1.5 d_direct = thermometer(27);
-    @(posedge clk);
+    repeat (2) @(posedge clk);
     #0.1;
     check(code == 3, $sformatf("code %0d after a change past the falling edge, expected 3", code));
     @(posedge clk);
@@ -464,7 +467,7 @@ module tb_rimtrip_logic;
     for (int level = 0; level <= 31; level++) begin
       @(posedge clk);
       #1.5 d_direct = thermometer(level);
-      @(posedge clk);
+      repeat (2) @(posedge clk);
       #0.1;
       if (code != level)
         errors++;
@@ -479,7 +482,7 @@ module tb_rimtrip_logic;
         pattern[flip] = !pattern[flip];
         @(posedge clk);
         #1.5 d_direct = pattern;
-        @(posedge clk);
+        repeat (2) @(posedge clk);
         #0.1;
         result = code;
         if ((int'(result) - level) > 1 || (level - int'(result)) > 1) begin
@@ -518,8 +521,8 @@ module tb_rimtrip_logic;
     check(last_ramp_length[0] == 202 && last_ramp_length[1] == 211,
           $sformatf("window lengths %0d and %0d, expected 202 and 211",
                     last_ramp_length[0], last_ramp_length[1]));
-    check(last_ramp_cycles[0] == 211 && last_ramp_cycles[1] == 220,
-          $sformatf("ramps released for %0d and %0d cycles, expected 211 and 220",
+    check(last_ramp_cycles[0] == 212 && last_ramp_cycles[1] == 221,
+          $sformatf("ramps released for %0d and %0d cycles, expected 212 and 221",
                     last_ramp_cycles[0], last_ramp_cycles[1]));
 
     // trip times from the top: the shifted ramp crosses every tap later
@@ -574,9 +577,9 @@ module tb_rimtrip_logic;
     check(truncated, $sformatf("%s: truncated set", name));
     check(counts[31] == timeout - 8 && counts[63] == timeout - 8,
           $sformatf("%s: top bins %0d and %0d, expected %0d", name, counts[31], counts[63], timeout - 8));
-    check(last_ramp_cycles[0] == timeout + 1 && last_ramp_cycles[1] == timeout + 1,
+    check(last_ramp_cycles[0] == timeout + 2 && last_ramp_cycles[1] == timeout + 2,
           $sformatf("%s: ramps released for %0d and %0d cycles, expected %0d", name,
-                    last_ramp_cycles[0], last_ramp_cycles[1], timeout + 1));
+                    last_ramp_cycles[0], last_ramp_cycles[1], timeout + 2));
     cycles(10);
     check(truncated, $sformatf("%s: truncated sticky in idle", name));
   endtask
@@ -632,7 +635,7 @@ module tb_rimtrip_logic;
           && window_total[kind] == count * last_ramp_length[kind],
           $sformatf("%s: last window %0d samples, %0d in all", name, last_ramp_length[kind],
                     window_total[kind]));
-    check(last_ramp_cycles[kind] == (kind ? 220 : 211),
+    check(last_ramp_cycles[kind] == (kind ? 221 : 212),
           $sformatf("%s: last ramp released for %0d cycles", name, last_ramp_cycles[kind]));
 
     cycles(20);
@@ -644,8 +647,8 @@ module tb_rimtrip_logic;
     run_selftest(1'b1, 1'b1, 4'd6, 3.3e-3, "ramps 3", 2'd3);
     wait_idle(1000, "ramps 3");
     compare_histograms("ramps 3", 1);
-    check(last_ramp_cycles[0] == 211 && last_ramp_cycles[1] == 220,
-          $sformatf("ramps 3: ramps released for %0d and %0d cycles, expected 211 and 220",
+    check(last_ramp_cycles[0] == 212 && last_ramp_cycles[1] == 221,
+          $sformatf("ramps 3: ramps released for %0d and %0d cycles, expected 212 and 221",
                     last_ramp_cycles[0], last_ramp_cycles[1]));
   endtask
 

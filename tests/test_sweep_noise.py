@@ -1,0 +1,93 @@
+import numpy as np
+import pytest
+
+from rimtrip import bench, ladder_mismatch, noise, trip_sweep
+from rimtrip.spice import run_ngspice
+
+PERIOD = 5e-9
+VDD = 1.2
+# held-node trips of two ideal comparators, a few mV below taps 1 and 2
+THRESHOLDS = (0.52713, 0.54347)
+
+
+def bisection_deck(thresholds, sense=">"):
+    lines = ["bisection of two ideal comparators",
+             "vin vin 0 dc 0.53",
+             "rin vin held 100",
+             f"vphc phc 0 pulse(0 {VDD} {PERIOD / 2 + 0.3e-9} 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})"]
+    for position, threshold in enumerate(thresholds, 1):
+        lines.append(f"bq{position} q{position} 0 v = (v(held) {sense} {threshold}) ? {VDD} : 0")
+    lines += trip_sweep.bisection((1, 2), VDD, PERIOD, 0.00375, "held", "phc", ["q1", "q2"])
+    return "\n".join(lines) + "\n"
+
+
+def test_bisection_finds_known_trips(tmp_path):
+    log = run_ngspice(bisection_deck(THRESHOLDS), tmp_path)
+    trips = trip_sweep.parse_trips(log, (1, 2))
+    assert trips == pytest.approx(THRESHOLDS, abs=0.05e-3)
+
+
+def test_bisection_with_the_sense_swapped_does_not_bracket(tmp_path):
+    log = run_ngspice(bisection_deck(THRESHOLDS, sense="<"), tmp_path)
+    with pytest.raises(RuntimeError, match="did not bracket"):
+        trip_sweep.parse_trips(log, (1, 2))
+
+
+def test_trips_out_of_the_search_range_are_refused(tmp_path):
+    log = run_ngspice(bisection_deck((THRESHOLDS[0], 0.60)), tmp_path)
+    with pytest.raises(RuntimeError, match="tap 2"):
+        trip_sweep.parse_trips(log, (1, 2))
+
+
+def test_parse_trips_needs_every_trip():
+    assert trip_sweep.parse_trips("trip0 = 0.5\ntrip1 = 0.52\n", (1, 2)) == [0.5, 0.52]
+    assert trip_sweep.parse_trips("trip1 = 0.52\ntrip0 = 0.5\n", (1, 2)) == [0.5, 0.52]
+    with pytest.raises(RuntimeError):
+        trip_sweep.parse_trips("trip0 = 0.5\n", (1, 2))
+    with pytest.raises(ValueError):
+        trip_sweep.parse_trips("trip0 = 0.5\ntrip1 = nope\n", (1, 2))
+
+
+def test_collect_orders_the_groups():
+    groups = [(1, 2), (3,)]
+    results = [("trip0 = 0.51\ntrip1 = 0.52\n", 60.0), ("trip0 = 0.53\n", 30.0)]
+    with pytest.raises(RuntimeError, match="31"):
+        trip_sweep.collect(results, groups, log=lambda text: None)
+    with pytest.raises(RuntimeError):
+        trip_sweep.collect(results[:1], groups, log=lambda text: None)
+
+
+def test_input_noise_of_a_known_log():
+    log = "gain_dc = 3.0\nsomething else\nonoise_total = 2.1e-3\n"
+    assert noise.input_noise_mv(log) == pytest.approx(0.7)
+    # a gain of 1.5 doubles it
+    assert noise.input_noise_mv("gain_dc = 1.5\nonoise_total = 2.1e-3\n") == pytest.approx(1.4)
+
+
+@pytest.mark.parametrize("log", ["gain_dc = 3.0\n", "onoise_total = 2.1e-3\n", "",
+                                 "gain_dc = x\nonoise_total = 2.1e-3\n",
+                                 "gain_dc = 0\nonoise_total = 2.1e-3\n"])
+def test_input_noise_refuses_a_broken_log(log):
+    with pytest.raises(RuntimeError):
+        noise.input_noise_mv(log)
+
+
+def test_ladder_units_from_their_currents():
+    units = ladder_mismatch.UNITS
+    log = "\n".join(f"current{unit} = {-1.0 / (50.0 + unit)}" for unit in range(units))
+    assert ladder_mismatch.resistances(log) == pytest.approx(50.0 + np.arange(units))
+    with pytest.raises(RuntimeError):
+        ladder_mismatch.resistances("\n".join(log.splitlines()[1:]))
+
+
+def test_copies_referred_to_the_whole_converter():
+    copies = bench.TAPS - 0.009
+    # the whole converter finds each group's first trip 0.3 mV lower, the top group's 0.5 mV higher
+    through_converter = [copies[tap - 1] - 0.3e-3 for tap in trip_sweep.REFERENCE_TAPS]
+    through_converter[-1] = copies[28] + 0.5e-3
+    log = "\n".join(f"trip{position} = {value:.7f}" for position, value in enumerate(through_converter))
+    trips = trip_sweep.referred(copies, log, log=lambda text: None)
+    assert trips[:28] == pytest.approx(copies[:28] - 0.3e-3, abs=1e-9)
+    assert trips[28:] == pytest.approx(copies[28:] + 0.5e-3, abs=1e-9)
+    with pytest.raises(RuntimeError):
+        trip_sweep.referred(copies, "\n".join(log.splitlines()[:-1]), log=lambda text: None)

@@ -50,6 +50,8 @@ The held node's capacitance used to rise from 0.73 to 2.0 pF over the span, whic
 
 The model bench runs at reltol 1e-4 with gear integration, because at 1e-3 its slow pair stops with "Timestep too small" (failure note "Model bench: time step too small at reltol 1e-3"); on the design before the held-node change, 1e-4 gave the same slow-pair flatness at tt as 1e-5 (0.1631 LSB both, `make reltol-case`).
 
+The real-number model (model/) plays the simulated plain and shifted held-node curves through the sampler, the ladder and the comparators into the unchanged rimtrip_logic in Icarus. Its trip points come from a sweep that bisects each comparator's input to 0.05 mV at the held node at the rising edge of phc (python/rimtrip/trip_sweep.py). The model bench plays sixteen slow pairs with the comparator noise estimated from .noise and solves them; in a `signoff sim` run at tt (schematic) the solved trip points were within 0.046 LSB rms and 0.084 LSB worst of the swept ones, alpha within 0.0008 LSB of the held-node shift, and a plain histogram read as from a straight ramp missed by 0.77 LSB. The converter bench compares the model without noise with the transistors on both 128-sample ramps: 1 and 0 samples differed, by one code, at tt (`signoff sim`, schematic). The logic bench (model/rimtrip_logic_bench.sv) and the reset test run in Icarus, and the flow bench (flow/run.py) places and routes rimtrip_logic with the kit's stock OpenROAD flow: 0 route violations, setup slack 0.413 ns and hold slack 0.105 ns at the slow and fast corners with a 5 % derate, 1.34 mW while converting (`signoff sim`, doc/logic.md). The datasheet (doc/datasheet.md) gathers the figures and the curves.
+
 The unit tests (104 passed and 1 listed miss in CI) include the logic's testbench in Icarus, the solver's tests with one listed miss (tests/test_solver.py), and tests of the decks' own measurements (tests/test_deck_measures.py), which run the heldcap, startup and step decks' analyses on circuits with known answers. The three planted faults (alpha sign, doubled step, a pump of thick-oxide devices) and the slice's layout fault (a missing via in the ladder, caught by LVS) were caught in CI.
 
 CPU time of each bench (this machine, one ngspice thread a run, CI unless named): offset about 4.5 CPU minutes for 30 samples (ss), decision about 0.3 minutes, heldcap 0.6 minutes, step 1.1 to 1.4 minutes, startup 2.1 to 2.4 minutes, a ramp trim trial 2 to 6 s (these from the CI run of c9d45d8, on the same circuit). The converter's two processes took 20.5 and 22.0 CPU minutes at tt (232 and 245 cycles), 38.6 and 41.7 at ss at reltol 2e-4 (212 and 226 cycles), 25.2 and 27.4 at ff (279 and 293 cycles), and 35.6 and 38.4 at ss and 300 MS/s (217 and 232 cycles), at the lower priority beside the model bench; with fewer runs beside it (`signoff sim`) the ss pair took 33.7 and 34.7 and a tt pair 13.0 and 13.1. The model bench's took 28.7 and 32.0 at tt, 25.4 and 28.9 at ss and 30.9 and 32.6 at ff. The spec group of signoff/rimtrip.toml took 67 minutes of the CI run's 73.
@@ -64,9 +66,10 @@ CPU time of each bench (this machine, one ngspice thread a run, CI unless named)
 | rimtrip_slice | netlist/rimtrip_slice.spice, layout/rimtrip_slice.py | four comparators, four rppd ladder units and their preamplifiers' bias generator, drawn by a gdstk script (reference page "Slice layout") |
 | rimtrip_clocks | netlist/rimtrip_clocks.spice | non-overlapping comparator and track phases from clk, in kit standard cells |
 | rimtrip_adc | netlist/rimtrip_adc.spice | the level above: sampler, ramp, clocks, seven slices and the top segment |
-| rimtrip_logic | rtl/ | bubble-tolerant encoder and the self-test sequencer, see doc/logic.md |
+| rimtrip_logic | rtl/ | bubble-tolerant encoder, the self-test sequencer and the clock-gated histograms, see doc/logic.md; placed and routed by the kit's OpenROAD flow from flow/ |
+| real-number model | model/ | the sampler, the ramp, the ladder and the comparators in SystemVerilog around the unchanged rimtrip_logic, run in Icarus by python/rimtrip/model.py |
 
-The solver is `rimtrip.solver.solve(unshifted, shifted, ramps=1, window=None, order=None)` in python/rimtrip/solver.py. It takes two lists of bin counts summed over ramps (any power of two of bins) and returns `trip_lsb` (endpoint-corrected trip points) and `alpha_lsb`. It refuses unequal ramp counts, an end bin with fewer than 2 samples a ramp, a shifted crossing that is not later than the plain one, a bin above ramps times the window, and a fit residual above its bound.
+The solver is `rimtrip.solver.solve(unshifted, shifted, ramps=1, window=None, order=None)` in python/rimtrip/solver.py. It takes two lists of bin counts summed over ramps (any power of two of bins) and returns `trip_lsb` (endpoint-corrected trip points) and `alpha_lsb`. With order=None it raises the ramp polynomial's order from 3 until the fit's residual rms is within the rms of uniform quantization. It refuses unequal ramp counts, an end bin with fewer than 2 samples a ramp, a shifted crossing that is not later than the plain one, a bin above ramps times the window, and a fit residual above its bound.
 
 ## Using it
 
@@ -82,7 +85,9 @@ The unit tests, then `signoff run` on every configuration in signoff/, then the 
 
 Both commands install the Python packages they need (requirements.txt). The machine must have ngspice with d_cosim, Icarus Verilog, Yosys, Magic, Netgen, KLayout with a Python that has its module named by $PYTHON_EXE, the IHP SG13G2 kit under $PDK_ROOT, and the sign-off command `signoff`, which the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
-Other targets: `make tables` (gm/ID, threshold, switch and delay tables in doc/tables), `make crossings` (ramp head, span, tail and leakage at the corners and crossings), `make sampler-deck` (on-resistance, pedestal and boosted level at ss and -40 C), `make reltol-case` (the model bench's slow pair at three tolerances, six processes, about an hour and a half), `make history-case` (a shifted ramp alone against the same ramp after a plain one), `make crossing-benches` (the short benches at the crossings, reference page "Crossings"), `make layout` (the slice's GDS in build/layout, which `make test` builds first) and `make layout-png` (doc/slice_layout.png).
+Other targets: `make tables` (gm/ID, threshold, switch and delay tables in doc/tables), `make crossings` (ramp head, span, tail and leakage at the corners and crossings), `make sampler-deck` (on-resistance, pedestal and boosted level at ss and -40 C), `make reltol-case` (the model bench's slow pair at three tolerances, six processes, about an hour and a half), `make history-case` (a shifted ramp alone against the same ramp after a plain one), `make crossing-benches` (the short benches at the crossings, reference page "Crossings"), `make layout` (the slice's GDS in build/layout, which `make test` builds first), `make layout-png` (doc/slice_layout.png), `make decision-curve` (comparator 1's decision time from 1 to 200 mV at tt, ss and ff, doc/tables/decision_curve.csv and its plot), `make datasheet-plots RUN=folder LABEL=text` (the datasheet's ramp, histogram and trip-point plots from a model bench run folder), `make replica-check` (the trip sweep of the lowest slice through its sampler copy against the whole converter) and `make ladder-mismatch` (one ladder unit's mismatch from the kit's models).
+
+The datasheet is doc/datasheet.md.
 
 ## Repository
 
@@ -90,9 +95,11 @@ Other targets: `make tables` (gm/ID, threshold, switch and delay tables in doc/t
 |---|---|
 | netlist/ | the SPICE subcircuits |
 | rtl/ | rimtrip_logic, its submodules and the cosimulation wrapper |
-| python/rimtrip/ | the solver, the command benches and their shared code, the table generator |
+| model/ | the real-number SystemVerilog model, its run harnesses, the logic bench and the reset test |
+| flow/ | the OpenROAD configuration of rimtrip_logic, its constraints and the script of the flow bench |
+| python/rimtrip/ | the solver, the command benches and their shared code, the trip sweep, the model's driver, the table and plot generators |
 | benches/ | ngspice decks, and benches/crossings.toml with the passive crossings |
 | layout/ | the gdstk script of the slice, the PCell helper it runs in KLayout's Python, and the script of the layout picture |
-| tests/ | unit tests; tests/faults holds the planted bugs |
+| tests/ | unit tests; tests/cases holds inputs the project writes, tests/faults the planted bugs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | reference pages, the design review table, design failure notes and tables |
+| doc/ | the datasheet, reference pages, the design review table, design failure notes, tables and plots |

@@ -1,6 +1,6 @@
 # Ramp generator
 
-rimtrip_ramp discharges a 20 pF cap_cmim from vdd with a cascoded NMOS sink. While ramp_reset is high a thick-oxide PMOS holds the ramp at vdd. After release the sink current starts at about 1.5 times its final value and settles along an RC, so the ramp is steep at the top and flattens, and it does so as the same function of time in both ramps of a pair. The ramp's shape therefore depends on time and not on the ramp voltage, which is what keeps alpha constant across the span. In the shifted ramp ramp_step takes the bottom plate of a 0.6 pF step capacitor from ground to refp two cycles after release, which lifts the ramp by about 28 mV (1.86 LSB at tt).
+rimtrip_ramp discharges a 20 pF cap_cmim from vdd with a cascoded NMOS sink. While ramp_reset is high a thick-oxide PMOS holds the ramp at vdd. After release the sink current starts at about 1.5 times its final value in the fast setting and about twice it in the slow one, and settles along an RC, so the ramp is steep at the top and flattens, and it does so as the same function of time in both ramps of a pair. The ramp's shape therefore depends on time and not on the ramp voltage, which is what keeps alpha constant across the span. In the shifted ramp ramp_step takes the bottom plate of a 0.6 pF step capacitor from ground to refp two cycles after release, which lifts the ramp by about 28 mV (1.86 LSB at tt).
 
 | Port | Function |
 |---|---|
@@ -19,26 +19,26 @@ The ramp capacitor is 20 pF because held joins the ramp node in every track phas
 
 ## Results at the corners and crossings
 
-From `make crossings` (python/rimtrip/crossings.py, run of 2026-12-21 on the design as built), the ramp with the held node's load on its own node (the ladder, the 31 comparators' first stages and the held wire), schematic. Head is counted in samples from the window's opening (8 cycles after release) to trip 31, span is samples for 32 LSB.
+From `make crossings` (python/rimtrip/crossings.py, run of 2026-12-21 after the slow start went to about twice the final current), the ramp with the held node's load on its own node (the ladder, the 31 comparators' first stages and the held wire), schematic. Head is counted in samples from the window's opening (8 cycles after release) to trip 31, span is samples for 32 LSB.
 
 | Corner | Setting | Trim | Head (samples) | Span (samples) | Release to trip 1 (cycles) | Level at window opening (V) |
 |---|---|---|---|---|---|---|
 | tt, 1.20 V, 27 C | fast | 7 | 42.1 | 123 | 165 | 1.16 |
-| tt, 1.20 V, 27 C | slow | 7 | 195 | 503 | 675 | 1.19 |
+| tt, 1.20 V, 27 C | slow | 5 | 183 | 517 | 676 | 1.19 |
 | ss, 1.08 V, -40 C | fast | 9 | 15.1 | 132 | 146 | 1.04 |
-| ss, 1.08 V, -40 C | slow | 11 | 83.1 | 502 | 562 | 1.07 |
+| ss, 1.08 V, -40 C | slow | 8 | 77.3 | 499 | 553 | 1.07 |
 | ff, 1.32 V, 85 C | fast | 4 | 76.7 | 133 | 209 | 1.29 |
-| ff, 1.32 V, 85 C | slow | 4 | 304 | 496 | 778 | 1.31 |
+| ff, 1.32 V, 85 C | slow | 3 | 277 | 505 | 758 | 1.31 |
 | ss, 1.32 V, -40 C | fast | 10 | 73 | 128 | 201 | 1.28 |
-| ss, 1.32 V, -40 C | slow | 12 | 308 | 499 | 784 | 1.31 |
+| ss, 1.32 V, -40 C | slow | 9 | 290 | 511 | 777 | 1.31 |
 | ff, 1.08 V, 85 C | fast | 4 | 15.1 | 126 | 142 | 1.05 |
-| ff, 1.08 V, 85 C | slow | 3 | 87.1 | 524 | 587 | 1.07 |
+| ff, 1.08 V, 85 C | slow | 2 | 76.9 | 515 | 568 | 1.07 |
 | ss devices, fast passives, 1.08 V, -40 C | fast | 5 | 14.6 | 130 | 145 | 1.04 |
-| ss devices, fast passives, 1.08 V, -40 C | slow | 6 | 83 | 516 | 575 | 1.07 |
+| ss devices, fast passives, 1.08 V, -40 C | slow | 4 | 77.3 | 532 | 584 | 1.07 |
 | ff devices, slow passives, 1.32 V, 85 C | fast | 8 | 75.5 | 128 | 204 | 1.29 |
-| ff devices, slow passives, 1.32 V, 85 C | slow | 7 | 330 | 528 | 833 | 1.31 |
+| ff devices, slow passives, 1.32 V, 85 C | slow | 6 | 285 | 494 | 756 | 1.31 |
 
-Every span is within 10 % of its target, and every window opens at least 55 mV above trip 31 (0.985 V). The time-outs of 384 and 1536 cycles leave at least 175 and 695 cycles of margin. In the whole converter the ramp falls about 2 % slower than in this trial at 200 MS/s (failure note "Converter and model benches: ramp slower than its trim trial").
+Every span is within 10 % of its target, and every window opens at least 55 mV above trip 31 (0.985 V). The time-outs of 384 and 1536 cycles leave at least 175 and 759 cycles of margin after trip 1. The slow setting's lowest trim is 2, at ff and 1.08 V. In the whole converter the ramp falls about 2 % slower than in this trial at 200 MS/s (failure note "Converter and model benches: ramp slower than its trim trial").
 
 The thick-oxide reset switch, 80 um wide, leaks 0.62 to 0.66 nA over the span at ff, 1.32 V and 85 C (0.55 to 0.64 nA at 1.08 V), a change of 0.001 % to 0.0025 % of the slow ramp current, against 0.2 % in the plan's budget.
 

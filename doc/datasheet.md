@@ -1,0 +1,150 @@
+# rimtrip datasheet
+
+rimtrip is a 5-bit, 200 MS/s single-ended flash ADC macro for IHP SG13G2 that measures its own trip points. It is meant for a mixed-signal SoC whose converter no tester can reach. In self-test the macro converts an on-chip ramp that is deliberately not linear, once plain and once shifted up by an unknown constant alpha of about 2 LSB, and accumulates a 32-bin histogram of each. A solver off the macro turns the two histograms into the 31 trip points, endpoint-corrected, without knowing the ramp's shape (stimulus-error identification, after K. L. Parthasarathy et al., "A Histogram Based AM-BIST Algorithm for ADC Characterization Using Imprecise Stimulus", section 2). The self-test measures the trip points that conversion uses, because both share the sampler, the comparators and the ladder.
+
+The macro is the analog block rimtrip_adc (netlist/rimtrip_adc.spice) and the logic block rimtrip_logic (rtl/). The ladder spans refn (0.52 V) to refp (1.00 V), so 1 LSB is 15 mV. The supply range is 1.08 to 1.32 V and the temperature range -40 to 85 C.
+
+## Block diagram
+
+```
+ vin  --[mux]--+                                   refp
+               |                                     |
+ ramp --[mux]--+--[boosted NMOS + PMOS switch]--held-+--[comparator 31]--d31--+
+   ^                      ^                          |   ...                    |
+   |                 rimtrip_clocks                  +--[comparator 1]---d1 ---+--[rimtrip_logic]--code[4:0]
+   |                                                 |                              |  hist_data[15:0]
+ [rimtrip_ramp]<-------------------------------- refn     sel_ramp, ramp_on, ramp_reset,
+                                                           ramp_step, ramp_fast, ramp_trim[3:0]
+```
+
+| Block | Function | Reference page |
+|---|---|---|
+| rimtrip_sampler | static mux of the input and the ramp, sampling switch with dummies, charge pump for the switches' boosted gate level | "Sampler and clocks" |
+| rimtrip_clocks | comparator clock phc and track phases trk, trk_b from clk | "Sampler and clocks" |
+| rimtrip_ramp | 20 pF ramp capacitor, cascoded sink with a 4-bit trim, fast and slow settings, 0.6 pF step capacitor for alpha | "Ramp generator" |
+| rimtrip_comparator | two-stage static preamplifier, StrongARM, SR latch | "Comparator and slice" |
+| rimtrip_slice | four comparators, four rppd ladder units, preamplifier bias | "Comparator and slice", "Slice layout" |
+| rimtrip_logic | bubble-tolerant encoder, self-test sequencer, two 32-bin histograms | "rimtrip_logic" |
+
+## Pins
+
+### rimtrip_adc
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| refp, refn | in | ladder ends, 1.00 V and 0.52 V, from low-impedance references |
+| vin | in | converter input, 0.52 to 1.00 V for codes 0 to 31 |
+| clk | in | 200 MHz sample clock |
+| sel_ramp | in | high: the ramp is the converter's input |
+| ramp_on, ramp_reset, ramp_step, ramp_fast, trim0 to trim3 | in | ramp control from rimtrip_logic |
+| d1 to d31 | out | comparator decisions, high when held lies above the trip |
+
+### rimtrip_logic
+
+| Pin | Direction | Width | Function |
+|---|---|---|---|
+| clk, rst_n | in | 1 each | sample clock, asynchronous reset active low |
+| d | in | 31 | comparator decisions, captured on the falling edge of clk |
+| start | in | 1 | starts a self-test when high at a rising edge in idle, ignored while busy |
+| fast | in | 1 | 128-sample ramps when high, 512-sample ramps when low |
+| single | in | 1 | one ramp pair when high, sixteen when low |
+| ramps | in | 2 | 0 or 3: pairs; 1: plain ramps only; 2: shifted ramps only |
+| trim | in | 4 | ramp current trim |
+| hist_addr | in | 6 | bit 5 selects the shifted histogram, bits 4 to 0 the bin |
+| code | out | 5 | converted code |
+| busy, pairs, truncated | out | 1, 5, 1 | self-test running; pairs (or ramps) completed; a window ended at its time-out |
+| hist_data | out | 16 | count of the addressed bin, valid while busy is low |
+| sel_ramp, ramp_on, ramp_reset, ramp_step, ramp_fast, ramp_trim | out | 1 each, trim 4 | to rimtrip_adc |
+
+## Operation
+
+### Conversion
+
+While busy is low the mux passes vin. The sampler tracks while clk is low and holds from just before the rising edge, the comparators decide while clk is high, and the logic captures their decisions on the falling edge and counts the ones, so a single bubble or sparkle moves the code by one at most. The latency from a sample to its code is given in the reference page "rimtrip_logic", section "Latency".
+
+### Self-test
+
+A pulse on start runs the self-test with the settings latched at that edge. Each ramp is held in reset at vdd for 32 cycles and released. In a shifted ramp ramp_step rises two cycles after release, and the step capacitor lifts the ramp by alpha. From 8 cycles after release every sample is counted in the histogram of its kind, until 8 samples of code 0 have been seen or the time-out of 384 cycles (fast) or 1536 cycles (slow) is reached, which sets truncated. With single high one pair runs, otherwise sixteen. busy falls after the last ramp, and the histograms are then read through hist_addr, 64 addresses of 16 bits.
+
+| Setting | Samples for 32 LSB | Use |
+|---|---|---|
+| fast, one pair | 128 | a quick look at the trip points (about 4 samples a code) |
+| slow, sixteen pairs | 512 | the trip points to 0.1 LSB (256 samples a code over both histograms) |
+| ramps = 1, plain only | 128 or 512 | a missing-code check: a bin at zero marks a code that no sample gave |
+| ramps = 2, shifted only | 128 or 512 | the same with the shifted ramp |
+
+The trim sets the ramp current. It must be chosen, once per part and setting, so that the span is 128 or 512 samples within 10 %: a plain-only ramp is run at a trim and the samples between codes 31 and 0 are counted. The trims chosen by the benches are given with the figures below.
+
+### Solving
+
+`rimtrip.solver.solve(plain, shifted, ramps, window)` in python/rimtrip/solver.py takes the two histograms, the number of ramps of each kind and the time-out, and returns the trip points in endpoint-corrected LSB and alpha. It fits the ramp as a Legendre polynomial of the crossing times, starting at order 3 and raising the order until the fit's residual is within the rms of uniform quantization. It refuses unequal ramp counts, end bins with fewer than 2 samples a ramp, a shifted crossing that is not later than the plain one, a bin above ramps times the window, and a residual above its worst-case bound, because each of these comes from a broken or misread self-test.
+
+## Timing
+
+| Quantity | Value |
+|---|---|
+| clock | 200 MHz (5 ns), 300 MHz shown at ss as a stretch figure |
+| comparators evaluate | while phc is high, phc about 0.63 ns after clk rises at tt |
+| decision at 10 mV | at most 1.5 ns after phc rises, 0.674 ns at ss (schematic) |
+| capture of d | falling edge of clk |
+| reset of a ramp | 32 cycles |
+| step after release | 2 cycles |
+| window opens | 8 cycles after release |
+| window closes | 8 samples of code 0, or the time-out of 384 (fast) or 1536 (slow) cycles |
+
+## Figures
+
+Every figure names its run and its netlist. "CI 435c00e" is the whole CI run on a clean clone of that commit (schematic). "sim" is a `signoff sim` run of the design as committed here, at tt, schematic. The model rows use the real-number model in model/, which takes the swept trip points and the held-node curves of the same bench run.
+
+| Figure | Limit | tt (1.20 V, 27 C) | ss (1.08 V, -40 C) | ff (1.32 V, 85 C) | Run, netlist |
+|---|---|---|---|---|---|
+| offset sigma, lowest tap, 30 samples | 4 mV | | 3.58 mV | | CI 435c00e, schematic |
+| decision time at 10 mV | 1.5 ns | 0.414 ns | 0.674 ns | 0.310 ns | CI 435c00e, schematic |
+| decision time at 10 mV | 1.5 ns | 0.719 ns | 1.165 ns | 0.551 ns | sim, extracted slice (reference page "Comparator and slice") |
+| codes seen, both ramps | all 32 | 32 | 32 | 32 | CI 435c00e, schematic |
+| code reversals | 0 | 0 | 0 | 0 | CI 435c00e, schematic |
+| shift flatness, fast pair | 0.05 LSB | 0.0496 LSB | 0.0612 LSB | 0.0456 LSB | CI 435c00e, schematic |
+| shift flatness, slow pair | 0.05 LSB | 0.0295 LSB | | | sim, schematic |
+| model against transistors, samples differing on a 128-sample ramp | 4 | 1 | | | sim, model and schematic |
+| largest code difference | 1 | 1 | | | sim, model and schematic |
+| solved trip points, 256 samples a code, rms | 0.1 LSB | 0.046 LSB | | | sim, model |
+| solved trip points, worst | 0.25 LSB | 0.084 LSB | | | sim, model |
+| solved alpha against the held-node shift | 0.05 LSB | 0.0008 LSB | | | sim, model |
+| plain histogram read as a straight ramp, worst error | at least 0.5 LSB | 0.77 LSB | | | sim, model |
+| DNL, worst, from the swept trip points | | 0.011 LSB | | | sim, schematic (sweep through the whole converter) |
+| INL, worst, endpoint-corrected | | 0.024 LSB | | | sim, schematic (sweep through the whole converter) |
+| comparator noise, input-referred, estimate from .noise | | 0.67 mV | 0.50 mV | 0.93 mV | python/rimtrip/noise.py, schematic |
+| power of the analog macro converting | 3.2 mW with the logic | 1.80 mW | 1.28 mW | 2.47 mW | CI 435c00e, schematic |
+
+The comparator noise is the two preamplifier stages' output noise from 10 kHz to 100 GHz over their gain, from .noise with the comparator in reset. ngspice has no periodic noise analysis, so the StrongARM's own noise is left out. The model's histograms use it as a seeded Gaussian on every decision.
+
+### Yield
+
+A Monte Carlo of 1000 samples in the model (fixed seed) draws each comparator's offset with a sigma of 4 mV, the specification's bound for the offset, and each ladder unit with a relative sigma of 0.65 % (640 units from the kit's mismatch models, `make ladder-mismatch`), around the swept trip points. At tt 848 of 1000 samples (sim, model) are free of missing codes.
+
+## Curves
+
+![Held-node ramps](plots/ramps.png)
+
+The plain and shifted held-node ramps of a slow pair and their difference in LSB (model bench, tt, schematic). The difference is alpha, and its change across the span is the shift flatness.
+
+![Histograms](plots/histograms.png)
+
+The model's two histograms of sixteen slow pairs with comparator noise (model bench, tt). The uneven bins are the trip points' own spacing and the ramp's bend.
+
+![Trip points](plots/trips.png)
+
+The solved trip points and the plain histogram's straight-ramp reading, each against the swept trip points (model bench, tt). The solver's residual bow is the order-3 fit that its order rule chose.
+
+![Decision time](plots/decision_curve.png)
+
+Decision time of comparator 1 against overdrive (`make decision-curve`, schematic, doc/tables/decision_curve.csv).
+
+![Slice layout](slice_layout.png)
+
+The drawn slice of four comparators and four ladder units (reference page "Slice layout").
+
+## Open items
+
+signoff/pending lists every row that is not met, with its figure and reason. Among them are the shift flatness at ss, the full-scale step and the logic's total power goal.
