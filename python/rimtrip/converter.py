@@ -238,7 +238,7 @@ def main():
     if compared:
         sweep_jobs = trip_sweep.jobs(corner, work / "sweep", SAMPLES_PER_LSB)
         sweep_jobs.append(trip_sweep.reference_job(corner, work / "sweep", SAMPLES_PER_LSB))
-    results = run_parallel(jobs + sweep_jobs, timeout=5400, nice=NICE)
+    results = run_parallel(jobs + sweep_jobs, timeout=9000, nice=NICE)
     for kind, (_, seconds) in zip(RAMPS, results):
         print(f"* {kind} ramp: {cycles[kind]} cycles, {seconds / 60:.1f} CPU minutes")
 

@@ -22,7 +22,7 @@ FRONT_END = MODEL / "rimtrip_frontend.sv"
 TAPS = 31
 BINS = 32
 MAX_SAMPLES = 8192
-TIMEOUT_SECONDS = 600
+TIMEOUT_SECONDS = 1800
 
 # harness top, its own file, and whether it holds the logic
 HARNESSES = {
