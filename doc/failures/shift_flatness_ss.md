@@ -41,3 +41,5 @@ None of them is taken. What would reach the bend is a PMOS that stays on across 
 ## What stays open
 
 shift_flatness (slow pair, 0.0692 LSB) and shift_flatness_converter (fast pair, 0.0612 LSB) at ss stay on signoff/pending with these as their best figures; tt and ff are met.
+
+With the model in place the same bend reaches the trip rows. In the CI run of 6092c99 the model bench at ss gave a slow-pair flatness of 0.0680 LSB and trip points solved within 0.101 LSB rms (0.167 LSB worst) of the swept ones, against 0.1. The solver's order does not help: orders 3 to 7 on the same histograms give 0.101 to 0.103 LSB. A shift that changes by a fraction e of alpha across the span bows the solved trips by about 2.9e LSB rms, and 0.068 LSB of 1.87 LSB is e = 0.036, or 0.105 LSB. trip_rms at ss stays on signoff/pending with this figure.

@@ -18,6 +18,18 @@ Held at the rising edge of phc is still moving, about 0.03 mV a picosecond, beca
 
 All three runs were at tt with the schematic. Attempt 3 shows that half of the difference is the static load of the second stages and the StrongARM gates, and the rest is the kick, which only clocked comparators give. With the clocked comparators a copy costs as much as the converter.
 
-## Fix
+## Referring the copies to the whole converter
 
-A sweep of all 31 trips through the whole converter, in four processes of eight trips, met the row at tt (1 and 0 samples differing, `signoff sim`, schematic), but at ss (reltol 2e-4) each process of seven or eight trips took 25 CPU minutes or more in a one-off run, about 110 for the sweep, too much for CI beside the rest. There the trips lay 1.6 to 2.7 mV below taps 25 to 31, against 9 to 11 mV at tt. Over the whole ladder at tt the copies lie 0.32 to 0.81 mV above the whole converter, rising towards the top, and within a group the difference changes by 0.2 mV at most. The converter bench therefore runs the copies and, beside them, one sweep through the whole converter of the first trip of each group (taps 1, 5, 9, 13, 17, 21, 25 and 29), and moves each group's trips by its first trip's difference. Applied to copies run at tt and to the sweep through the whole converter of the earlier converter bench run, this left every trip within 0.17 mV of that sweep, and against that run's held samples and transistor codes no sample of either ramp differed. The model bench keeps the copies alone, because its trip points and its held-node curves share one kind of held load, and the replica check stays listed in signoff/pending with its figure.
+A sweep of all 31 trips through the whole converter, in four processes of eight consecutive trips, met the row at tt (1 and 0 samples differing, `signoff sim`, schematic), but at ss (reltol 2e-4) each process of seven or eight trips took 25 CPU minutes or more in a one-off run, about 110 for the sweep, too much for CI beside the rest. There the trips lay 1.6 to 2.7 mV below taps 25 to 31, against 9 to 11 mV at tt. Over the whole ladder at tt the copies lie 0.32 to 0.81 mV above the whole converter, rising towards the top, and within a group the difference changes by 0.2 mV at most. Applied to copies run at tt and to the earlier sweep through the whole converter, moving each group by its first trip's difference left every trip within 0.17 mV, and against that run's held samples and codes no sample of either ramp differed.
+
+The converter bench therefore ran the copies and, beside them, one process through the whole converter that swept only the first trip of each group (taps 1, 5, 9, 13, 17, 21, 25 and 29). In the CI run of 6092c99 that process found taps 5 to 29 about 1.2 mV lower at tt than the sweep of consecutive trips had, and the model then differed from the transistors in 8 and 9 samples at tt and 21 and 21 at ff, against 4. Tap 1, whose trial follows the trial of tap 29 at a higher level, agreed within 0.1 mV. The comparator remembers the sample two before the judged one (the preamplifier's memory of the full-scale step bench): a trial that follows one 60 mV lower reads about 1.2 mV low, while the sweep of consecutive trips, whose trials follow one 15 mV lower, agreed with the ramp's codes. A sweep is only as good as the history of its trials, which should be that of a falling ramp.
+
+## Attempts on the model rows
+
+| Attempt | Trips of the converter bench | Samples differing, plain and shifted | Run |
+|---|---|---|---|
+| 1 | sampler copies | 5 and 5 at tt | `signoff sim`, tt |
+| 2 | 31 trips through the whole converter, consecutive taps | 1 and 0 at tt | `signoff sim`, tt, twice |
+| 3 | copies moved by a sweep of one trip a group through the whole converter | 8 and 9 at tt, 21 and 21 at ff | CI of 6092c99 |
+
+The bench as committed is attempt 3, and the model_samples row stays on signoff/pending. The next step is a sweep whose every trial comes after samples above it, as on a falling ramp, through the whole converter for the reference trips.
