@@ -19,42 +19,54 @@ The ladder spans 0.52 V (refn) to 1.00 V (refp), so 1 LSB is 15 mV, and the macr
 
 The slice of four comparators with its ladder segment is drawn and extracted. signoff/rimtrip_slice.toml judges the drawn slice (DRC, LVS and the decision row on the extracted netlist), while signoff/rimtrip.toml simulates every block as a schematic with estimated wire loads, because the whole converter on the extracted slices did not run through (signoff/pending, slice_extracted_in_models). The sign-off corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, slow passives) and ff (1.32 V, 85 C, fast passives).
 
-"CI" below is the whole CI run on a clean clone of commit 435c00e on this machine (2026-12-21), schematic: `signoff run signoff/rimtrip.toml` ended SIGNOFF OPEN, with everything that failed on signoff/pending, and `signoff run signoff/rimtrip_slice.toml` ended SIGNOFF PASS; the whole run took 73 minutes. The converter bench runs at reltol 2e-4 at ss, where 1e-3 stops with "Timestep too small" (failure note "Converter bench: time step too small at ss"). "sim, extracted" is a `signoff sim` run of an earlier commit of the same day, made while rimtrip.toml carried the slice's layout, on the same circuit. signoff/pending lists every row that is not met yet, with its figure and reason.
+"CI" below is the whole CI run on a clean clone of commit 6092c99 on this machine (2026-12-21, 72 minutes for signoff/rimtrip.toml), schematic unless named. `signoff run signoff/rimtrip.toml` ended SIGNOFF FAIL there only because trip_rms and model_samples were not yet on signoff/pending, and the run stopped before signoff/rimtrip_slice.toml; the commit after it (8bea032) adds those two rows and changes nothing else that runs. The slice's configuration, unchanged since, ended SIGNOFF PASS in the CI run of 435c00e. The converter bench runs at reltol 2e-4 at ss, where 1e-3 stops with "Timestep too small" (failure note "Converter bench: time step too small at ss"). "sim, extracted" is a `signoff sim` run of an earlier commit, made while rimtrip.toml carried the slice's layout, on the same circuit. signoff/pending lists every row that is not met yet, with its figure and reason. The datasheet (doc/datasheet.md) gathers these figures with the model's and the logic's.
 
 | Row | Limit | tt (1.20 V, 27 C) | ss (1.08 V, -40 C) | ff (1.32 V, 85 C) | Run, netlist |
 |---|---|---|---|---|---|
-| offset sigma, lowest tap, 30 samples | 4 mV (3 mV stretch) | | 3.58 mV | | offset, CI, schematic |
+| offset sigma, lowest tap, 30 samples | 4 mV (3 mV stretch) | | 3.58 mV | | offset, CI |
 | offset sigma, lowest tap, 30 samples | 4 mV (3 mV stretch) | | 3.49 mV | | offset, sim, extracted |
-| decision time at 10 mV | 1.5 ns | 0.414 ns | 0.674 ns | 0.310 ns | decision, CI, schematic |
+| decision time at 10 mV | 1.5 ns | 0.414 ns | 0.674 ns | 0.310 ns | decision, CI |
 | decision time at 10 mV | 1.5 ns | 0.719 ns | 1.165 ns | 0.551 ns | decision, sim, extracted |
-| fastest decision at 200 mV | | 0.265 ns | 0.440 ns | 0.192 ns | decision, CI, schematic |
-| comparator energy a decision | | 201 fJ | 130 fJ | 296 fJ | decision, CI, schematic, with the preamplifier's static current |
-| held capacitance swing over 0.52 to 1.00 V | 1.5 % of the ramp node | 1.10 % | 0.79 % | 1.27 % | heldcap, CI, schematic |
-| wrong decisions after a full-scale step | 0 | 3 | 6 | 3 | step, CI, schematic |
-| pump start-up from 0 V | 1000 ns | 38.8 ns | 64.6 ns | 28.7 ns | startup, CI, schematic |
-| codes seen in the self-test, least of both ramps | all 32 | 32 | 32 | 32 | converter, CI, schematic |
-| code reversals, both ramps | 0 | 0 | 0 | 0 | converter, CI, schematic |
-| codes seen at 300 MS/s, least of both ramps (stretch) | all 32 | | 32 (trim 15) | | converter at 300 MHz, CI, schematic |
-| power of the analog macro while converting | 3.2 mW at tt | 1.80 mW | 1.28 mW | 2.47 mW | converter, CI, schematic |
-| fast span from the plain histogram | 128 samples within 10 % | 122.7 (trim 7) | 130.1 (trim 9) | 132.3 (trim 4) | converter, CI, schematic |
-| shift flatness at the held node, fast pair | 0.05 LSB | 0.0496 LSB | 0.0612 LSB | 0.0456 LSB | converter, CI, schematic |
-| shift at the held node, fast pair | about 2 LSB | 1.82 LSB | 1.84 LSB | 1.79 LSB | converter, CI, schematic |
-| shift flatness at the held node, slow pair | 0.05 LSB | 0.0291 LSB | 0.0692 LSB | 0.0289 LSB | model bench at reltol 1e-4, CI, schematic |
-| shift at the held node, slow pair | about 2 LSB | 1.86 LSB | 1.87 LSB | 1.81 LSB | model bench, CI, schematic |
-| slow span at the held node | 512 samples within 10 % | 498.2 (trim 7) | 499.1 (trim 11) | 492.0 (trim 4) | model bench, CI, schematic |
-| fast span, ramp with the held node's load | 128 samples within 10 % | 123 (trim 7) | 132 (trim 9) | 133 (trim 4) | make crossings, schematic |
-| slow span, ramp with the held node's load | 512 samples within 10 % | 503 (trim 7) | 502 (trim 11) | 496 (trim 4) | make crossings, schematic |
-| sampler on-resistance, switch and mux, worst over 0.52 to 1.00 V | 1 kOhm (plan) | 307 Ohm | 865 Ohm | 262 Ohm | make sampler-deck and the same deck at tt and ff, schematic, before the corners work; 876 Ohm at worst over the four crossings (reference page "Crossings") |
+| fastest decision at 200 mV | | 0.265 ns | 0.440 ns | 0.192 ns | decision, CI |
+| held capacitance swing over 0.52 to 1.00 V | 1.5 % of the ramp node | 1.10 % | 0.79 % | 1.27 % | heldcap, CI |
+| wrong decisions after a full-scale step | 0 | 3 | 6 | 3 | step, CI |
+| pump start-up from 0 V | 1000 ns | 38.8 ns | 64.6 ns | 28.7 ns | startup, CI |
+| codes seen in the self-test, least of both ramps | all 32 | 32 | 32 | 32 | converter, CI |
+| code reversals, both ramps | 0 | 0 | 0 | 0 | converter, CI |
+| codes seen at 300 MS/s, least of both ramps (stretch) | all 32 | | 32 (trim 15) | | converter at 300 MHz, CI |
+| power of the analog macro while converting | 3.2 mW at tt with the logic | 1.80 mW | 1.28 mW | 2.47 mW | converter, CI |
+| power of the routed logic while converting | | 1.34 mW | | | flow, CI, routed netlist with parasitics |
+| total power while converting (goal) | 3.2 mW | 3.14 mW | | | CI |
+| fast span from the plain histogram | 128 samples within 10 % | 122.7 (trim 7) | 130.1 (trim 9) | 132.3 (trim 4) | converter, CI |
+| shift flatness at the held node, fast pair | 0.05 LSB | 0.0546 LSB | 0.0613 LSB | 0.0474 LSB | converter, CI |
+| shift at the held node, fast pair | about 2 LSB | 1.82 LSB | 1.84 LSB | 1.79 LSB | converter, CI |
+| model against transistors, samples differing on a 128-sample ramp | 4 | 9 | 17 | 21 | converter, CI, model |
+| the same, all 31 trips swept through the whole converter | 4 | 1 | | | converter, sim, model |
+| largest code difference, model against transistors | 1 | 1 | 1 | 1 | converter, CI, model |
+| shift flatness at the held node, slow pair | 0.05 LSB | 0.0295 LSB | 0.0680 LSB | 0.0293 LSB | model bench at reltol 1e-4, CI |
+| shift at the held node, slow pair | about 2 LSB | 1.86 LSB | 1.87 LSB | 1.81 LSB | model bench, CI |
+| slow span at the held node | 512 samples within 10 % | 511.4 (trim 5) | 496.6 (trim 8) | 499.6 (trim 3) | model bench, CI |
+| trip points solved from sixteen slow pairs, rms | 0.1 LSB | 0.046 LSB | 0.101 LSB | 0.025 LSB | model bench, CI, model |
+| the same, worst trip point | 0.25 LSB | 0.084 LSB | 0.167 LSB | 0.046 LSB | model bench, CI, model |
+| solved alpha against the held-node shift | 0.05 LSB | 0.0008 LSB | 0.0035 LSB | 0.0006 LSB | model bench, CI, model |
+| plain histogram read as a straight ramp, worst error | at least 0.5 LSB | 0.77 LSB | 0.61 LSB | 0.67 LSB | model bench, CI, model |
+| yield free of missing codes, 1000 samples, offset sigma 4 mV | | 0.848 | 0.879 | 0.845 | model bench, CI, model |
+| comparator noise at the input, estimate from .noise | | 0.67 mV | 0.50 mV | 0.93 mV | model bench, CI |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, CI, Icarus |
+| route violations; setup and hold slack at the slow and fast corners, 5 % derate | 0; 0; 0 | 0; 0.413 ns; 0.105 ns | | | flow, CI |
+| fast span, ramp with the held node's load | 128 samples within 10 % | 123 (trim 7) | 132 (trim 9) | 133 (trim 4) | make crossings |
+| slow span, ramp with the held node's load | 512 samples within 10 % | 517 (trim 5) | 499 (trim 8) | 505 (trim 3) | make crossings |
+| sampler on-resistance, switch and mux, worst over 0.52 to 1.00 V | 1 kOhm (plan) | 307 Ohm | 865 Ohm | 262 Ohm | make sampler-deck and the same deck at tt and ff, before the corners work; 876 Ohm at worst over the four crossings (reference page "Crossings") |
 
-The held node's capacitance used to rise from 0.73 to 2.0 pF over the span, which moved alpha by 10 % and made the shift flatness 0.16 LSB. The first stage now keeps its input devices saturated, and the ramp capacitor is 20 pF (failure note "Held node: capacitance that rises with voltage"), which brought both flatness rows within 0.05 LSB at tt and ff. At ss the slow pair is still 0.069 LSB and the fast pair 0.061 LSB: the ramp node alone gives 0.025 LSB there, and the rest is the sampler's pedestal, which bends at mid-span where the PMOS half of the switch turns on (failure note "Shift flatness at ss: the sampler's pedestal bends where the PMOS switch turns on"). The step row is missed at every corner (failure note "Full-scale step: comparator 1 keeps the last sample"). The crossings (ss at 1.32 V and -40 C, ff at 1.08 V and 85 C, and the passives against the transistors) are in the reference page "Crossings", where the offset misses 4 mV at three of the four.
+The held node's capacitance used to rise from 0.73 to 2.0 pF over the span, which moved alpha by 10 % and made the shift flatness 0.16 LSB. The first stage now keeps its input devices saturated, and the ramp capacitor is 20 pF (failure note "Held node: capacitance that rises with voltage"), which brought the slow pair's flatness within 0.05 LSB at tt and ff. At ss the slow pair is still 0.068 LSB and the fast pair 0.061 LSB: the ramp node alone gives 0.025 LSB there, and the rest is the sampler's pedestal, which bends at mid-span where the PMOS half of the switch turns on (failure note "Shift flatness at ss: the sampler's pedestal bends where the PMOS switch turns on"). The same bend bows the trip points that the model solves at ss to 0.101 LSB rms. The fast pair at tt moved from 0.0496 to 0.0546 LSB when the logic's pipeline grew by one stage, by where its samples fall at the top of the span. The step row is missed at every corner (failure note "Full-scale step: comparator 1 keeps the last sample"). The crossings are in the reference page "Crossings", where the offset misses 4 mV at three of the four.
+
+The real-number model (model/) plays the simulated plain and shifted held-node curves through the sampler, the ladder and the comparators into the unchanged rimtrip_logic in Icarus. Its trip points come from a sweep that bisects each comparator's input to 0.05 mV at the held node at the rising edge of phc (python/rimtrip/trip_sweep.py), run on sampler copies that carry the whole held load of first stages. The converter bench moves each group of copies by a sweep of its first trip through the whole converter; in CI those reference trials followed one 60 mV lower, which the comparator remembers, so the model missed the transistors in 9 to 21 samples, where all 31 trips swept through the whole converter gave 1 at tt (failure note "Trip sweep: a sampler copy misses the other comparators' kick"). The logic bench and the reset test run in Icarus, and the flow bench (flow/run.py) places and routes rimtrip_logic with the kit's stock OpenROAD flow (doc/logic.md).
 
 The model bench runs at reltol 1e-4 with gear integration, because at 1e-3 its slow pair stops with "Timestep too small" (failure note "Model bench: time step too small at reltol 1e-3"); on the design before the held-node change, 1e-4 gave the same slow-pair flatness at tt as 1e-5 (0.1631 LSB both, `make reltol-case`).
 
-The real-number model (model/) plays the simulated plain and shifted held-node curves through the sampler, the ladder and the comparators into the unchanged rimtrip_logic in Icarus. Its trip points come from a sweep that bisects each comparator's input to 0.05 mV at the held node at the rising edge of phc (python/rimtrip/trip_sweep.py). The model bench plays sixteen slow pairs with the comparator noise estimated from .noise and solves them; in a `signoff sim` run at tt (schematic) the solved trip points were within 0.046 LSB rms and 0.084 LSB worst of the swept ones, alpha within 0.0008 LSB of the held-node shift, and a plain histogram read as from a straight ramp missed by 0.77 LSB. The converter bench compares the model without noise with the transistors on both 128-sample ramps: 1 and 0 samples differed, by one code, at tt (`signoff sim`, schematic). The logic bench (model/rimtrip_logic_bench.sv) and the reset test run in Icarus, and the flow bench (flow/run.py) places and routes rimtrip_logic with the kit's stock OpenROAD flow: 0 route violations, setup slack 0.413 ns and hold slack 0.105 ns at the slow and fast corners with a 5 % derate, 1.34 mW while converting (`signoff sim`, doc/logic.md). The datasheet (doc/datasheet.md) gathers the figures and the curves.
+The unit tests (215 passed and 3 listed misses in CI) include the logic's testbench in Icarus, the gating testbench, Yosys synthesis, the model's and the flow script's readers, the solver's tests with three listed misses (tests/test_solver.py), and tests of the decks' own measurements (tests/test_deck_measures.py). The planted faults (alpha sign and doubled step in the solver, a pump of thick-oxide devices, an inverted ramp_step caught through the model by tests/test_ramp_model.py, and a window that closes one sample of code 0 early, caught by the logic bench) were all caught in CI; the slice's layout fault (a missing via in the ladder, caught by LVS) was caught in the CI run of 435c00e.
 
-The unit tests (104 passed and 1 listed miss in CI) include the logic's testbench in Icarus, the solver's tests with one listed miss (tests/test_solver.py), and tests of the decks' own measurements (tests/test_deck_measures.py), which run the heldcap, startup and step decks' analyses on circuits with known answers. The three planted faults (alpha sign, doubled step, a pump of thick-oxide devices) and the slice's layout fault (a missing via in the ladder, caught by LVS) were caught in CI.
-
-CPU time of each bench (this machine, one ngspice thread a run, CI unless named): offset about 4.5 CPU minutes for 30 samples (ss), decision about 0.3 minutes, heldcap 0.6 minutes, step 1.1 to 1.4 minutes, startup 2.1 to 2.4 minutes, a ramp trim trial 2 to 6 s (these from the CI run of c9d45d8, on the same circuit). The converter's two processes took 20.5 and 22.0 CPU minutes at tt (232 and 245 cycles), 38.6 and 41.7 at ss at reltol 2e-4 (212 and 226 cycles), 25.2 and 27.4 at ff (279 and 293 cycles), and 35.6 and 38.4 at ss and 300 MS/s (217 and 232 cycles), at the lower priority beside the model bench; with fewer runs beside it (`signoff sim`) the ss pair took 33.7 and 34.7 and a tt pair 13.0 and 13.1. The model bench's took 28.7 and 32.0 at tt, 25.4 and 28.9 at ss and 30.9 and 32.6 at ff. The spec group of signoff/rimtrip.toml took 67 minutes of the CI run's 73.
+CPU time of each bench (this machine, one ngspice thread a run, CI): offset about 4.5 CPU minutes for 30 samples (ss), decision about 0.3 minutes, heldcap 0.6, step 1.1 to 1.4, startup 2.1 to 2.4, a ramp trim trial 2 to 6 s (these from the CI run of c9d45d8, on the same circuit). The converter's two ramps took 12.8 and 13.6 CPU minutes at tt, 22.8 and 24.3 at ss (reltol 2e-4), 15.0 and 15.9 at ff, and 21.0 and 22.4 at ss and 300 MS/s; its eight copy sweeps 1.3 to 1.9 minutes each at tt and ff and 2.2 to 3.2 at ss, and its sweep through the whole converter 13.1, 22.6 and 13.5 minutes at tt, ss and ff. The model bench's ramps took 19.7 and 20.8 at tt, 17.8 and 19.2 at ss and 20.6 and 22.3 at ff, and its copy sweeps 1.1 to 3.1 minutes each. The flow bench took 23 minutes of wall time and 19 CPU minutes, the logic bench about 8 CPU seconds, and the five faults 346 s.
 
 ## Blocks
 

@@ -95,47 +95,62 @@ The trim sets the ramp current. It must be chosen, once per part and setting, so
 
 ## Figures
 
-Every figure names its run and its netlist. "CI 435c00e" is the whole CI run on a clean clone of that commit (schematic). "sim" is a `signoff sim` run of the design as committed here, at tt, schematic. The model rows use the real-number model in model/, which takes the swept trip points and the held-node curves of the same bench run.
+Every figure names its run and its netlist. "CI" is the whole CI run on a clean clone of commit 6092c99 (2026-12-21), schematic, whose figures the later commits do not change. "sim" is a `signoff sim` run of the same day at tt, schematic. The model rows use the real-number model in model/, which takes the swept trip points and the held-node curves of the same bench run.
 
 | Figure | Limit | tt (1.20 V, 27 C) | ss (1.08 V, -40 C) | ff (1.32 V, 85 C) | Run, netlist |
 |---|---|---|---|---|---|
-| offset sigma, lowest tap, 30 samples | 4 mV | | 3.58 mV | | CI 435c00e, schematic |
-| decision time at 10 mV | 1.5 ns | 0.414 ns | 0.674 ns | 0.310 ns | CI 435c00e, schematic |
-| decision time at 10 mV | 1.5 ns | 0.719 ns | 1.165 ns | 0.551 ns | sim, extracted slice (reference page "Comparator and slice") |
-| codes seen, both ramps | all 32 | 32 | 32 | 32 | CI 435c00e, schematic |
-| code reversals | 0 | 0 | 0 | 0 | CI 435c00e, schematic |
-| shift flatness, fast pair | 0.05 LSB | 0.0496 LSB | 0.0612 LSB | 0.0456 LSB | CI 435c00e, schematic |
-| shift flatness, slow pair | 0.05 LSB | 0.0295 LSB | | | sim, schematic |
-| model against transistors, samples differing on a 128-sample ramp | 4 | 1 | | | sim, model and schematic |
-| largest code difference | 1 | 1 | | | sim, model and schematic |
-| solved trip points, 256 samples a code, rms | 0.1 LSB | 0.046 LSB | | | sim, model |
-| solved trip points, worst | 0.25 LSB | 0.084 LSB | | | sim, model |
-| solved alpha against the held-node shift | 0.05 LSB | 0.0008 LSB | | | sim, model |
-| plain histogram read as a straight ramp, worst error | at least 0.5 LSB | 0.77 LSB | | | sim, model |
-| DNL, worst, from the swept trip points | | 0.011 LSB | | | sim, schematic (sweep through the whole converter) |
-| INL, worst, endpoint-corrected | | 0.024 LSB | | | sim, schematic (sweep through the whole converter) |
-| comparator noise, input-referred, estimate from .noise | | 0.67 mV | 0.50 mV | 0.93 mV | python/rimtrip/noise.py, schematic |
-| power of the analog macro converting | 3.2 mW with the logic | 1.80 mW | 1.28 mW | 2.47 mW | CI 435c00e, schematic |
+| offset sigma, lowest tap, 30 samples | 4 mV (3 mV stretch) | | 3.58 mV | | offset, CI, schematic |
+| decision time at 10 mV | 1.5 ns | 0.414 ns | 0.674 ns | 0.310 ns | decision, CI, schematic |
+| decision time at 10 mV | 1.5 ns | 0.719 ns | 1.165 ns | 0.551 ns | decision, sim, extracted slice (reference page "Comparator and slice") |
+| fastest decision, 200 mV | | 0.265 ns | 0.440 ns | 0.192 ns | decision, CI, schematic |
+| held capacitance swing over the span | 1.5 % of the ramp node | 1.10 % | 0.79 % | 1.27 % | heldcap, CI, schematic |
+| wrong decisions after a full-scale step | 0 | 3 | 6 | 3 | step, CI, schematic |
+| pump start-up from 0 V | 1000 ns | 38.8 ns | 64.6 ns | 28.7 ns | startup, CI, schematic |
+| codes seen, both fast ramps | all 32 | 32 | 32 | 32 | converter, CI, schematic |
+| code reversals | 0 | 0 | 0 | 0 | converter, CI, schematic |
+| codes seen at 300 MS/s (stretch) | all 32 | | 32 (trim 15) | | converter, CI, schematic |
+| fast span (trim) | 128 samples within 10 % | 122.7 (7) | 130.1 (9) | 132.3 (4) | converter, CI, schematic |
+| shift flatness, fast pair | 0.05 LSB | 0.0546 LSB | 0.0613 LSB | 0.0474 LSB | converter, CI, schematic |
+| shift, fast pair | about 2 LSB | 1.82 LSB | 1.84 LSB | 1.79 LSB | converter, CI, schematic |
+| slow span (trim) | 512 samples within 10 % | 511.4 (5) | 496.6 (8) | 499.6 (3) | model bench, CI, schematic |
+| shift flatness, slow pair | 0.05 LSB | 0.0295 LSB | 0.0680 LSB | 0.0293 LSB | model bench, CI, schematic |
+| solved trip points, 256 samples a code, rms | 0.1 LSB | 0.046 LSB | 0.101 LSB | 0.025 LSB | model bench, CI, model |
+| solved trip points, worst | 0.25 LSB | 0.084 LSB | 0.167 LSB | 0.046 LSB | model bench, CI, model |
+| solved alpha against the held-node shift | 0.05 LSB | 0.0008 LSB | 0.0035 LSB | 0.0006 LSB | model bench, CI, model |
+| plain histogram read as a straight ramp, worst error | at least 0.5 LSB | 0.77 LSB | 0.61 LSB | 0.67 LSB | model bench, CI, model |
+| model against transistors, samples differing on a 128-sample ramp | 4 | 9 | 17 | 21 | converter, CI, model and schematic |
+| the same with all 31 trips swept through the whole converter | 4 | 1 | | | converter, sim, model and schematic |
+| largest code difference | 1 | 1 | 1 | 1 | converter, CI, model and schematic |
+| DNL, worst, from trips swept through the whole converter | | 0.011 LSB | | | converter, sim, schematic |
+| INL, worst, endpoint-corrected, the same trips | | 0.024 LSB | | | converter, sim, schematic |
+| comparator noise, input-referred, estimate from .noise | | 0.67 mV | 0.50 mV | 0.93 mV | model bench, CI, schematic |
+| power of the analog macro converting | | 1.80 mW | 1.28 mW | 2.47 mW | converter, CI, schematic |
+| power of the routed logic converting | | 1.34 mW | | | flow, CI, routed netlist with extracted parasitics |
+| total power converting | 3.2 mW | 3.14 mW | | | goal total_power_mw, CI |
+| logic: route violations, setup and hold slack (slow and fast, 5 % derate) | 0, 0, 0 | 0, 0.413 ns, 0.105 ns | | | flow, CI |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, CI, Icarus |
+
+The model misses the transistors in CI because the converter bench's trip points in that run came from sampler copies moved by a sweep through the whole converter whose trials followed one 60 mV lower, which the comparator remembers (failure note "Trip sweep: a sampler copy misses the other comparators' kick"). The solved trip points at ss miss 0.1 LSB rms by the bow that the shift's 0.068 LSB change across the span gives. Both rows, the shift flatness at ss and the full-scale step are on signoff/pending. The DNL and INL of the CI run (0.08 to 0.39 LSB) come from the same moved trips and are not the converter's, so the table gives the sweep through the whole converter.
 
 The comparator noise is the two preamplifier stages' output noise from 10 kHz to 100 GHz over their gain, from .noise with the comparator in reset. ngspice has no periodic noise analysis, so the StrongARM's own noise is left out. The model's histograms use it as a seeded Gaussian on every decision.
 
 ### Yield
 
-A Monte Carlo of 1000 samples in the model (fixed seed) draws each comparator's offset with a sigma of 4 mV, the specification's bound for the offset, and each ladder unit with a relative sigma of 0.65 % (640 units from the kit's mismatch models, `make ladder-mismatch`), around the swept trip points. At tt 848 of 1000 samples (sim, model) are free of missing codes.
+A Monte Carlo of 1000 samples in the model (fixed seed) draws each comparator's offset with a sigma of 4 mV, the specification's bound for the offset, and each ladder unit with a relative sigma of 0.65 % (640 units from the kit's mismatch models, `make ladder-mismatch`), around the swept trip points of each corner. At ss, the corner at 1.08 V, 879 of 1000 samples are free of missing codes; 848 at tt and 845 at ff (model bench, CI, model).
 
 ## Curves
 
 ![Held-node ramps](plots/ramps.png)
 
-The plain and shifted held-node ramps of a slow pair and their difference in LSB (model bench, tt, schematic). The difference is alpha, and its change across the span is the shift flatness.
+The plain and shifted held-node ramps of a slow pair and their difference in LSB (model bench, tt, schematic, CI). The difference is alpha, and its change across the span is the shift flatness.
 
 ![Histograms](plots/histograms.png)
 
-The model's two histograms of sixteen slow pairs with comparator noise (model bench, tt). The uneven bins are the trip points' own spacing and the ramp's bend.
+The model's two histograms of sixteen slow pairs with comparator noise (model bench, tt, CI). The uneven bins are the trip points' own spacing and the ramp's bend.
 
 ![Trip points](plots/trips.png)
 
-The solved trip points and the plain histogram's straight-ramp reading, each against the swept trip points (model bench, tt). The solver's residual bow is the order-3 fit that its order rule chose.
+The solved trip points and the plain histogram's straight-ramp reading, each against the swept trip points (model bench, tt, CI). The solved points' bow is what the shift's change across the span gives: 0.0295 LSB of 1.86 LSB bows them by about 2.9 times that share, 0.046 LSB rms.
 
 ![Decision time](plots/decision_curve.png)
 
