@@ -72,7 +72,6 @@ def _ramp_count(ramps):
 @dataclass(frozen=True)
 class _Fit:
     full: np.ndarray
-    coefficients: np.ndarray
     residual_rms: float
     bound_rms: float
 
@@ -95,7 +94,7 @@ def _fit(t_plain, t_shifted, scaled, order, time_scale):
     # projection of those errors, so its rms cannot exceed theirs.
     bound = 0.5 * time_scale * (np.abs(legendre.legval(scaled(t_plain), derivative)) +
                                 np.abs(legendre.legval(scaled(t_shifted), derivative)))
-    return _Fit(full, coefficients, float(np.sqrt(np.mean(residual ** 2))),
+    return _Fit(full, float(np.sqrt(np.mean(residual ** 2))),
                 float(np.sqrt(np.mean(bound ** 2))))
 
 
@@ -164,7 +163,7 @@ def solve(unshifted, shifted, ramps=1, window=None, order=None):
         # the worst-case bound over the square root of 3 is the rms of uniform quantization
         if fit.residual_rms <= fit.bound_rms / np.sqrt(3.0):
             break
-    full, coefficients, residual_rms, bound_rms = fit.full, fit.coefficients, fit.residual_rms, fit.bound_rms
+    full, residual_rms, bound_rms = fit.full, fit.residual_rms, fit.bound_rms
 
     def level(t):
         return legendre.legval(scaled(t), full)

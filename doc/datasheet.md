@@ -85,8 +85,8 @@ The trim sets the ramp current. It must be chosen, once per part and setting, so
 | Quantity | Value |
 |---|---|
 | clock | 200 MHz (5 ns), 300 MHz shown at ss as a stretch figure |
-| comparators evaluate | while phc is high, phc about 0.63 ns after clk rises at tt |
-| decision at 10 mV | at most 1.5 ns after phc rises, 0.674 ns at ss (schematic) |
+| comparators evaluate | while phc is high, phc about 0.63 ns after clk rises at tt (one-off run of the converter's trip-sweep deck, schematic) |
+| decision at 10 mV | at most 1.5 ns after phc rises, 0.674 ns at ss (decision bench, CI, schematic) |
 | capture of d | falling edge of clk |
 | reset of a ramp | 32 cycles |
 | step after release | 2 cycles |
