@@ -13,10 +13,12 @@ xrefp refp_source refp 0 rppd w=10u l=0.5u b=0
 .option rshunt=1e12
 
 * controls of a plain ramp in its track phase: sampler on the ramp, sink running, comparators in
-* reset. trk, trk_b and phc are driven static by kit buffers.
+* reset with eq low, as where the track phase ends. trk, trk_b, phc and eq are driven static by kit
+* buffers.
 vlow low 0 0
 vhigh high 0 {vdd}
 xbphc phc low vdd_driver 0 sg13g2_buf_4
+xbeq eq low vdd_driver 0 sg13g2_buf_4
 xbtrk trk high vdd_driver 0 sg13g2_buf_4
 xbtrk_b trk_b low vdd_driver 0 sg13g2_buf_4
 xbsel sel high vdd_driver 0 sg13g2_buf_1
@@ -30,22 +32,22 @@ xsampler vdd 0 vin ramp held sel trk trk_b rimtrip_sampler
 xramp vdd 0 refp ramp on reset step fast low low low low rimtrip_ramp
 
 * seven slices and the top segment, as in rimtrip_adc
-xslice1 vdd 0 phc held tap0 tap4 d1 d2 d3 d4 rimtrip_slice
-xslice2 vdd 0 phc held tap4 tap8 d5 d6 d7 d8 rimtrip_slice
-xslice3 vdd 0 phc held tap8 tap12 d9 d10 d11 d12 rimtrip_slice
-xslice4 vdd 0 phc held tap12 tap16 d13 d14 d15 d16 rimtrip_slice
-xslice5 vdd 0 phc held tap16 tap20 d17 d18 d19 d20 rimtrip_slice
-xslice6 vdd 0 phc held tap20 tap24 d21 d22 d23 d24 rimtrip_slice
-xslice7 vdd 0 phc held tap24 tap28 d25 d26 d27 d28 rimtrip_slice
+xslice1 vdd 0 phc eq held tap0 tap4 d1 d2 d3 d4 rimtrip_slice
+xslice2 vdd 0 phc eq held tap4 tap8 d5 d6 d7 d8 rimtrip_slice
+xslice3 vdd 0 phc eq held tap8 tap12 d9 d10 d11 d12 rimtrip_slice
+xslice4 vdd 0 phc eq held tap12 tap16 d13 d14 d15 d16 rimtrip_slice
+xslice5 vdd 0 phc eq held tap16 tap20 d17 d18 d19 d20 rimtrip_slice
+xslice6 vdd 0 phc eq held tap20 tap24 d21 d22 d23 d24 rimtrip_slice
+xslice7 vdd 0 phc eq held tap24 tap28 d25 d26 d27 d28 rimtrip_slice
 xunit29 tap28 tap29 0 rppd w=6u l=0.9u b=0
 xunit30 tap29 tap30 0 rppd w=6u l=0.9u b=0
 xunit31 tap30 tap31 0 rppd w=6u l=0.9u b=0
 xunit32 tap31 refp 0 rppd w=6u l=0.9u b=0
 xbias_res vdd bias 0 rppd w=0.5u l=30u b=5
 xbias_diode bias bias 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcomp29 vdd 0 phc held tap29 d29 bias rimtrip_comparator
-xcomp30 vdd 0 phc held tap30 d30 bias rimtrip_comparator
-xcomp31 vdd 0 phc held tap31 d31 bias rimtrip_comparator
+xcomp29 vdd 0 phc eq held tap29 d29 bias rimtrip_comparator
+xcomp30 vdd 0 phc eq held tap30 d30 bias rimtrip_comparator
+xcomp31 vdd 0 phc eq held tap31 d31 bias rimtrip_comparator
 
 * held wire along the array, as in rimtrip_adc
 xheld_wire held 0 cparasitic c=90f

@@ -7,6 +7,10 @@ rimtrip comparator offset at tap 1
 .csparam half={vdd/2}
 .csparam nominal={refn+(refp-refn)/32}
 
+* The non-overlapping pair of rimtrip_clocks has no operating point at ss and -40 C without gmin
+* stepping, so the operating point starts there, with 1 pS on every node.
+.option rshunt=1e12 noopiter
+
 * supplies
 vsupply vdd 0 {vdd}
 vdriver vdd_driver 0 {vdd}
@@ -44,11 +48,15 @@ xunit27 ladder26 ladder27 0 rppd w=6u l=0.9u b=0
 xunit28 ladder27 ladder28 0 rppd w=6u l=0.9u b=0
 
 * clock driver
-* The load is half of the rest of the phc route and comparators, which buf_16 drives in the converter.
+* The slice's clk is phc from rimtrip_clocks, so eq reaches it with the converter's timing. The loads
+* are half of the rest of the phc and eq routes and their comparators, and the driver supply keeps
+* the clocks out of the comparators' energy.
 vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p {period/2-100p} {period})
 xclock1 clock_buffer clock_source vdd_driver 0 sg13g2_buf_2
-xclock2 clk clock_buffer vdd_driver 0 sg13g2_buf_8
+xclock2 clock_input clock_buffer vdd_driver 0 sg13g2_buf_8
+xclocks vdd_driver 0 clock_input clk trk trk_b eq rimtrip_clocks
 xclock_load clk 0 cparasitic c=120f
+xeq_load eq 0 cparasitic c=40f
 
 * sampler
 * The switch opens about 0.2 ns before clk rises and closes 0.1 to 0.3 ns after it falls, so held floats
@@ -62,7 +70,7 @@ xdummy held track_b held 0 sg13_hv_nmos w=2.3u l=0.45u ng=1 as=0.782p ad=0.782p 
 * rest of the held node, 4/31 of 1.4 pF with the four comparators
 xheld_load held 0 cparasitic c=25f
 
-xdut vdd 0 clk held bottom top q1 q2 q3 q4 rimtrip_slice
+xdut vdd 0 clk eq held bottom top q1 q2 q3 q4 rimtrip_slice
 
 * next stage and route, 100 um at 0.1 fF/um
 xnext1 d1 q1 vdd_driver 0 sg13g2_buf_1

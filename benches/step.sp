@@ -57,9 +57,11 @@ xunit32 tap31 refp 0 rppd w=6u l=0.9u b=0
 * clock through the converter's input buffer
 vclock clock_source 0 pulse(0 {vdd} {period/2} 50p 50p {period/2-50p} {period})
 xclock_buffer clk clock_source vdd_driver 0 sg13g2_buf_4
-xclocks vdd 0 clk phc trk trk_b rimtrip_clocks
+xclocks vdd 0 clk phc trk trk_b eq rimtrip_clocks
 * clock pins of comparators 5 to 28, 6.3 fF each at tt, and the clk wire of six slices
 xphc_load phc 0 cparasitic c=175f
+* eq pins of comparators 5 to 28, one inv_1 input (about 3 fF) each, and the eq wire of six slices
+xeq_load eq 0 cparasitic c=96f
 
 * input through about 50 Ohm of board and pin
 * After a second sample at refp, one sample at each level: tap 1 less 7.5 mV, refn, tap 1 plus
@@ -81,7 +83,7 @@ xramp_cap ramp 0 cap_cmim w=115.4u l=115.4u
 xramp_wire ramp 0 cparasitic c=70f
 
 * lowest slice
-xdut vdd 0 phc held bottom tap4 q1 q2 q3 q4 rimtrip_slice
+xdut vdd 0 phc eq held bottom tap4 q1 q2 q3 q4 rimtrip_slice
 
 * first stages of comparators 5 to 28, four to a bias generator as in the slices
 xbias_res2 vdd bias2 0 rppd w=0.5u l=30u b=5
@@ -125,9 +127,9 @@ xinput28 vdd 0 held tap28 pre_p28 pre_n28 bias7 rimtrip_comparator_input
 * They also bring in the comparator's netlist, where the first stage above is defined.
 xbias_res8 vdd bias8 0 rppd w=0.5u l=30u b=5
 xbias_diode8 bias8 bias8 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcomp29 vdd 0 phc held tap29 q29 bias8 rimtrip_comparator
-xcomp30 vdd 0 phc held tap30 q30 bias8 rimtrip_comparator
-xcomp31 vdd 0 phc held tap31 q31 bias8 rimtrip_comparator
+xcomp29 vdd 0 phc eq held tap29 q29 bias8 rimtrip_comparator
+xcomp30 vdd 0 phc eq held tap30 q30 bias8 rimtrip_comparator
+xcomp31 vdd 0 phc eq held tap31 q31 bias8 rimtrip_comparator
 
 * wire estimates of the converter outside the slice
 xheld_wire held 0 cparasitic c=114f
@@ -157,16 +159,16 @@ xroute31 q31 0 cparasitic c=10f
 
 * operating point in the track phase
 * The pump starts near its running level, because its own start-up takes 60 cycles. Its nodes and
-* both level shifters float in DC, so they are set as in the track phase, and every node gets a
+* the gate drivers float in DC, so they are set as in the track phase, and every node gets a
 * 1 TOhm shunt (1 pA). Without these, and without going straight to gmin stepping, the operating
 * point fails at ss and -40 C and ngspice starts the pump from 0.3 V.
 .option rshunt=1e12 noopiter
-.ic v(xsampler.vbst)={1.8*vdd} v(xsampler.pa)={1.8*vdd} v(xsampler.pb)={vdd} v(xsampler.gate)={1.8*vdd}
-+ v(xsampler.gated)=0 v(xsampler.la)=0 v(xsampler.lb)={1.8*vdd} v(xsampler.sel_lo)={1.8*vdd}
-+ v(xsampler.sel_hi)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q29)=0 v(q30)=0 v(q31)=0
+.ic v(xsampler.vmid)={1.8*vdd} v(xsampler.vbst)={2.3*vdd} v(xsampler.pa)={1.8*vdd} v(xsampler.pb)={vdd}
++ v(xsampler.qa)={2.3*vdd} v(xsampler.qb)={1.8*vdd} v(xsampler.gate)={2.3*vdd} v(xsampler.gated)=0
++ v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q29)=0 v(q30)=0 v(q31)=0
 
 .control
-save clk phc trk input_source held q1 xdut.tap1 xdut.xcomp1.pre_p xdut.xcomp1.pre_n
+save clk phc trk eq input_source held q1 xdut.tap1 xdut.xcomp1.pre_p xdut.xcomp1.pre_n
 
 * centre on the simulated tap 1
 op
@@ -208,11 +210,13 @@ let decisions = length(expected)
 let ending = 1.8 * half
 let right = 0
 let track_down = 0
+let equal_down = 0
 let edge_down = 0
 let move_down = 0
 let left_down = 0
 let stage_down = -1000
 let track_up = 0
+let equal_up = 0
 let edge_up = 0
 let move_up = 0
 let left_up = 0
@@ -228,6 +232,7 @@ while k lt decisions
 
   if step_down[k] + step_up[k] gt 0
     meas tran opened when v(trk)=$&ending fall=$&n
+    meas tran released when v(eq)=$&half fall=$&k
     meas tran sampled when v(phc)=$&half rise=$&n
     meas tran reopened when v(trk)=$&half rise=$&n
     let before = sampled - 0.3n
@@ -235,6 +240,8 @@ while k lt decisions
     let settled = reopened - 0.3n
     meas tran held_opened find v(held) at=$&opened
     meas tran input_opened find v(input_source) at=$&opened
+    meas tran held_released find v(held) at=$&released
+    meas tran input_released find v(input_source) at=$&released
     meas tran held_edge find v(held) at=$&sampled
     meas tran input_edge find v(input_source) at=$&sampled
     meas tran held_top max v(held) from=$&before to=$&after
@@ -242,12 +249,16 @@ while k lt decisions
     meas tran stage_edge find stage at=$&sampled
     meas tran stage_settled find stage at=$&settled
     let track_error = (held_opened - input_opened) * 1000
+    let equal_error = (held_released - input_released) * 1000
     let edge_error = (held_edge - input_edge) * 1000
     let movement = (held_top - held_bottom) * 1000
     let left = (stage_edge - stage_settled) * 1000
     if step_down[k] gt 0
       if abs(track_error) gt abs(track_down)
         let track_down = track_error
+      end
+      if abs(equal_error) gt abs(equal_down)
+        let equal_down = equal_error
       end
       if abs(edge_error) gt abs(edge_down)
         let edge_down = edge_error
@@ -260,6 +271,9 @@ while k lt decisions
     else
       if abs(track_error) gt abs(track_up)
         let track_up = track_error
+      end
+      if abs(equal_error) gt abs(equal_up)
+        let equal_up = equal_error
       end
       if abs(edge_error) gt abs(edge_up)
         let edge_up = edge_error
@@ -277,12 +291,16 @@ end
 let step_errors = decisions - right
 echo "step_errors = $&step_errors"
 echo "step_decisions = $&decisions"
+let track_worst = max(abs(track_down), abs(track_up))
+echo "held_track_mv = $&track_worst"
 echo "held_track_down_mv = $&track_down"
+echo "held_eq_down_mv = $&equal_down"
 echo "held_edge_down_mv = $&edge_down"
 echo "held_move_down_mv = $&move_down"
 echo "stage_left_down_mv = $&left_down"
 echo "stage_edge_down_mv = $&stage_down"
 echo "held_track_up_mv = $&track_up"
+echo "held_eq_up_mv = $&equal_up"
 echo "held_edge_up_mv = $&edge_up"
 echo "held_move_up_mv = $&move_up"
 echo "stage_left_up_mv = $&left_up"

@@ -37,9 +37,10 @@ DEVICE_GAP, RESISTOR_GAP = 0.6, 1.0
 RING = 0.5
 COMPARATOR_WIDTH, BIAS_WIDTH = 40.0, 20.0
 
-# sg13g2_nand2_1: pin centres for a via, cell width and rail heights
+# sg13g2_nand2_1 and sg13g2_inv_1: pin centres for a via, cell widths and rail heights
 NAND_PINS = {"Y": (0.96, 2.6), "A": (1.435, 1.685), "B": (0.475, 1.685)}
-NAND_WIDTH, NAND_VDD, NAND_TOP = 1.92, 3.78, 4.17
+INVERTER_PINS = {"Y": (0.97, 2.6), "A": (0.47, 1.685)}
+NAND_WIDTH, INVERTER_WIDTH, NAND_VDD, NAND_TOP = 1.92, 1.44, 3.78, 4.17
 
 
 def snap(value):
@@ -447,14 +448,19 @@ def comparator_column(top, cells, devices, x0, y0):
     column = Column(top, x0, y0, COMPARATOR_WIDTH)
     pick = lambda *names: [devices[name] for name in names]
 
-    # sr latch of two kit nand2 cells back to back on the axis, their pins taken down on second metal
+    # sr latch of two kit nand2 cells back to back on the axis, and the equalizing phase's inverter
+    # abutting the left one, their pins taken down on second metal
     axis = sum(column.span) / 2
     latch = pick("xset", "xclear")
-    stubs = column.channel([(net, axis - NAND_WIDTH + NAND_PINS[pin][0] if index == 0 else axis + NAND_WIDTH - NAND_PINS[pin][0], NAND_PINS[pin][1])
-                            for index, device in enumerate(latch) for pin, net in zip("YAB", device["nodes"])], metal="m3")
+    inverter_x = axis - NAND_WIDTH - INVERTER_WIDTH
+    pins = [(net, axis - NAND_WIDTH + NAND_PINS[pin][0] if index == 0 else axis + NAND_WIDTH - NAND_PINS[pin][0], NAND_PINS[pin][1])
+            for index, device in enumerate(latch) for pin, net in zip("YAB", device["nodes"])]
+    pins += [(net, inverter_x + INVERTER_PINS[pin][0], INVERTER_PINS[pin][1]) for pin, net in zip("YA", devices["xeq_inv"]["nodes"])]
+    stubs = column.channel(pins, metal="m3")
     nand_y = column.y + 0.8
     top.add(gdstk.Reference(cells["sg13g2_nand2_1"], (snap(axis - NAND_WIDTH), snap(nand_y))))
     top.add(gdstk.Reference(cells["sg13g2_nand2_1"], (snap(axis + NAND_WIDTH), snap(nand_y)), rotation=math.pi, x_reflection=True))
+    top.add(gdstk.Reference(cells["sg13g2_inv_1"], (snap(inverter_x), snap(nand_y))))
     stubs[:] = [(net, x, nand_y + y) for net, x, y in stubs]
     for net, x, y in stubs:
         square(top, "via1", x, y, VIA)
@@ -463,14 +469,15 @@ def comparator_column(top, cells, devices, x0, y0):
     for net, y in (("vss", nand_y), ("vdd", nand_y + NAND_VDD)):
         rect(top, "m1", column.span[0] - 0.3, y - 0.22, column.span[1] + 0.3, y + 0.22)
         column.stacks.append((net, y, 1))
-    column.keep_out["vss"] = NAND_WIDTH + 0.7
+    column.keep_out["vss"] = NAND_WIDTH + INVERTER_WIDTH + 0.7
     column.y = nand_y + NAND_TOP + 1.2
 
-    # pmos row in a well ring
+    # pmos row in a well ring, the equalizing switches on the axis as parallel halves
     bottom = column.y
     column.y += RING + 0.4
     pmos = pick("xreset_xp", "xreset_op", "xlatch_pp")
-    column.row([dummy(pmos[0], "vdd"), *pmos], cells)
+    equalizers = [halves(device) for device in pick("xeq_amp", "xeq_pre")]
+    column.row([dummy(pmos[0], "vdd"), *pmos, *equalizers], cells)
     column.ring("n", bottom, column.y + 0.2 + RING)
     column.y += 0.2 + RING + 1.2
 
@@ -552,9 +559,11 @@ def main():
 
     kit = [device for device in [*comparator.values(), *slice_devices.values()] if device["model"] in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh")]
     kit += centroid(comparator["xinput/xpre_inp"], comparator["xinput/xpre_inn"])
-    kit += [halves(comparator[name]) for name in ("xamp_tail", "xinput/xpre_tail", "xtail")]
+    kit += [halves(comparator[name]) for name in ("xamp_tail", "xinput/xpre_tail", "xtail", "xeq_amp", "xeq_pre")]
     cells = draw_pcells(kit)
-    cells["sg13g2_nand2_1"] = next(cell for cell in gdstk.read_gds(str(STDCELLS)).cells if cell.name == "sg13g2_nand2_1")
+    standard = {cell.name: cell for cell in gdstk.read_gds(str(STDCELLS)).cells}
+    for name in ("sg13g2_nand2_1", "sg13g2_inv_1"):
+        cells[name] = standard[name]
     top = gdstk.Cell("rimtrip_slice")
     ports = circuits["rimtrip_slice"]["ports"]
 
@@ -568,7 +577,7 @@ def main():
     # buses above the columns, one lane a tap nearest the ladder; held floats while the comparators
     # decide, so supplies shield it from clk
     lanes = [nets["inn"] for nets in connections]
-    names = ["clk", "vdd", "held", "vss", "bias", *lanes]
+    names = ["clk", "eq", "vdd", "held", "vss", "bias", *lanes]
     widths = {"vdd": 0.8, "vss": 0.8}
     y = max(column.y for column in [*columns, bias]) + 1.5
     buses = {}
@@ -582,7 +591,7 @@ def main():
 
     trunks = []
     for column, nets in zip(columns, connections):
-        where, ends = column.wire({"vdd", "vss", "clk", "inp", "inn", "q", "bias"}, {port: buses[net] for port, net in nets.items() if net in buses})
+        where, ends = column.wire({"vdd", "vss", "clk", "eq", "inp", "inn", "q", "bias"}, {port: buses[net] for port, net in nets.items() if net in buses})
         trunks += [(x, max(ends[port])) for port in where for x in where[port].values()]
         qx, qy = where["q"][True], min(ends["q"])
         label(top, "m4", nets["q"], qx, qy, (qx - WIRE / 2, qy - WIRE / 2, qx + WIRE / 2, qy + WIRE / 2))

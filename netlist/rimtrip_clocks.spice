@@ -1,6 +1,7 @@
 * rimtrip_clocks
 * phc: comparators evaluate while high; trk: the sampler tracks while high
-.subckt rimtrip_clocks vdd vss clk phc trk trk_b
+* eq: preamplifier outputs shorted while high, from phc's fall into the track phase
+.subckt rimtrip_clocks vdd vss clk phc trk trk_b eq
 
 * input buffer
 xib clkb clk vdd vss sg13g2_inv_2
@@ -20,8 +21,22 @@ xbc phc nc vdd vss sg13g2_buf_16
 xbt trk nt vdd vss sg13g2_buf_4
 xit trk_b trk vdd vss sg13g2_inv_4
 
+* equalizing pulse
+* eq is low while phc is high and rises only once phc itself has fallen, so it never shorts a
+* preamplifier under a deciding strongarm. It falls with the delayed phc, late enough in the track
+* phase for held to have come within the preamplifier's linear range, or at the latest when clk
+* rises, which leaves the clk to phc delay for the preamplifier at 300 MS/s.
+xde1 eqd1 phcd vdd vss sg13g2_dlygate4sd3_1
+xde2 eqd2 eqd1 vdd vss sg13g2_dlygate4sd3_1
+xde3 eqd3 eqd2 vdd vss sg13g2_dlygate4sd3_1
+xie eqd_b eqd3 vdd vss sg13g2_inv_1
+xne ne phc clki eqd_b vdd vss sg13g2_nor3_1
+* eq drives 31 local inverters (about 3 fF each) and 600 um of wire; buf_8
+xbe eq ne vdd vss sg13g2_buf_8
+
 * wire estimates
 xwc phc vss cparasitic c=100f
 xwt trk vss cparasitic c=20f
 xwtb trk_b vss cparasitic c=20f
+xwe eq vss cparasitic c=90f
 .ends rimtrip_clocks

@@ -25,25 +25,32 @@ xw_pre_n pre_n vss cparasitic c=1f
 xw_pre_tail pre_tail vss cparasitic c=0.5f
 .ends rimtrip_comparator_input
 
-.subckt rimtrip_comparator vdd vss clk inp inn q bias
+.subckt rimtrip_comparator vdd vss clk eq inp inn q bias
 
 * first stage, a subcircuit of its own so the model bench can load held with it alone
 xinput vdd vss inp inn pre_p pre_n bias rimtrip_comparator_input
 
 * second stage, keeps the strongarm kick off the first stage
-* pair: 2 um2 for 3.5 mV pair sigma, 1.9 mV at the input after the first stage; 1.6 uA/um at ss is
-* gm/ID 19 (gm/ID table, ss, L 1u). Its gates are most of the first stage's load, and with 4 um2 the
-* extracted slice lost its decisions at ff with slow passives, where the preamplifier keeps too much of
-* the last sample.
-xamp_inp amp_n pre_p amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xamp_inn amp_p pre_n amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* pair: 4 um2 for 2.8 mV pair sigma, half the share at the input that 2 um2 had at ff 1.08 V 85 C
+* (offset split by stage). Its gates load the first stage more, which slowed the step recovery before the
+* outputs were equalized.
+xamp_inp amp_n pre_p amp_tail vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xamp_inn amp_p pre_n amp_tail vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * tail: as the bias diode, 6.2/8.5/11.2 uA at ss/tt/ff
 xamp_tail amp_tail bias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* load: rhigh, 31 kOhm at tt, gain 2.8/2.1/1.45 at ss/tt/ff; 1u wide for 1.2 % matching. Twice the current
-* in half the resistance of a first try keeps the gain and halves the time constant, which the extracted
-* slice's wiring on these nodes needs (decision at ss 1.16 ns against 1.32 ns).
-xamp_load_p vdd amp_p vss rhigh w=1u l=9u b=1
-xamp_load_n vdd amp_n vss rhigh w=1u l=9u b=1
+* load: rppd, as the bias resistor, so drop and gain follow it over the corners (2.9 at ss, 2.2 at ff
+* 1.08 V 85 C); the rhigh loads before fell to a gain of 0.98 there, and the strongarm's mismatch took
+* 4.8 mV of the 7 mV offset.
+xamp_load_p vdd amp_p vss rppd w=0.5u l=19u b=3
+xamp_load_n vdd amp_n vss rppd w=0.5u l=19u b=3
+
+* equalizing switches
+* Both stages' outputs sit 0.1 to 0.25 V below vdd, where an nmos has no overdrive, so each pair is
+* shorted by a pmos whose gate is the local complement of eq. 2u at l 0.13u is 1.2 to 1.8 kOhm near
+* 0.95 V (switch table), under a twentieth of the 50 to 60 kOhm between the loads, and adds 1 fF a node.
+xeq_inv eq_b eq vdd vss sg13g2_inv_1
+xeq_pre pre_p eq_b pre_n vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xeq_amp amp_p eq_b amp_n vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * strongarm
 * input pair: L 0.26u, vth 0.39 V at ss (threshold table) under a 1.0 to 1.2 V input level; 1.04 um2 is
@@ -83,5 +90,6 @@ xw_outer_n outer_n vss cparasitic c=0.5f
 xw_tail tail vss cparasitic c=0.5f
 xw_q q vss cparasitic c=1f
 xw_qb qb vss cparasitic c=1f
+xw_eq_b eq_b vss cparasitic c=0.5f
 
 .ends rimtrip_comparator

@@ -1,4 +1,4 @@
-.subckt rimtrip_slice vdd vss clk held bottom top q1 q2 q3 q4
+.subckt rimtrip_slice vdd vss clk eq held bottom top q1 q2 q3 q4
 
 * ladder, one unit a tap
 * unit: w 6u l 0.9u is 0.15 square, 39 Ohm at 260 Ohm/square plus 12 Ohm of heads, about 50 Ohm, 0.3 mA
@@ -16,14 +16,15 @@ xbias_res vdd bias vss rppd w=0.5u l=30u b=5
 xbias_diode bias bias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * comparator k on the tap above unit k
-xcomp1 vdd vss clk held tap1 q1 bias rimtrip_comparator
-xcomp2 vdd vss clk held tap2 q2 bias rimtrip_comparator
-xcomp3 vdd vss clk held tap3 q3 bias rimtrip_comparator
-xcomp4 vdd vss clk held top q4 bias rimtrip_comparator
+xcomp1 vdd vss clk eq held tap1 q1 bias rimtrip_comparator
+xcomp2 vdd vss clk eq held tap2 q2 bias rimtrip_comparator
+xcomp3 vdd vss clk eq held tap3 q3 bias rimtrip_comparator
+xcomp4 vdd vss clk eq held top q4 bias rimtrip_comparator
 
-* wire loads, held, clk and bias run about 40 um along the four comparators at 0.1 fF/um, each tap about 10 um
+* wire loads, held, clk, eq and bias run about 40 um along the four comparators at 0.1 fF/um, each tap about 10 um
 xw_held held vss cparasitic c=4f
 xw_clk clk vss cparasitic c=4f
+xw_eq eq vss cparasitic c=4f
 xw_bias bias vss cparasitic c=4f
 xw_tap1 tap1 vss cparasitic c=1f
 xw_tap2 tap2 vss cparasitic c=1f

@@ -115,6 +115,20 @@ def test_tilted_shift():
     assert figures["shift_flatness_lsb"] == pytest.approx(0.003 * 0.44 / 0.48 / bench.LSB, rel=0.05)
 
 
+def test_plain_ramp_alone():
+    plain, _ = histograms()
+    figures = converter.plain_figures(analysed(plain))
+    assert figures["codes_seen"] == 32
+    assert figures["reversals"] == 0
+    assert figures["span_samples"] == pytest.approx(4 * 30 * 32 / 30)
+    assert "shift_flatness_lsb" not in figures
+    missing = plain.copy()
+    missing[9] = 0
+    figures = converter.plain_figures(analysed(missing, reversal_at=60))
+    assert figures["codes_seen"] == 31
+    assert figures["reversals"] == 1
+
+
 def test_power_is_the_larger_of_the_two():
     plain, shifted = histograms()
     low, high = analysed(plain), analysed(shifted, shifted=True)

@@ -92,7 +92,7 @@ def test_startup_prints_nothing_for_a_pump_that_has_not_settled(points, tmp_path
 
 
 
-# the step deck's clocks as ideal pulses and q1 as a level of known value at each falling edge of
+# the step deck's clocks and eq as ideal pulses and q1 as a level of known value at each falling edge of
 # clk; everything else it reads sits still
 def step_circuit(levels, tmp_period=5e-9):
     points = ["0 0"]
@@ -107,6 +107,7 @@ def step_circuit(levels, tmp_period=5e-9):
         "vclk clk 0 pulse(0 1.2 2.5n 50p 50p 2.45n 5n)",
         "vphc phc 0 pulse(0 1.2 5.1n 50p 50p 1.4n 5n)",
         "vtrk trk 0 pulse(1.2 0 4.0n 50p 50p 1.6n 5n)",
+        "veq eq 0 pulse(0 1.2 1.6n 50p 50p 0.7n 5n)",
         f"vq q1 0 pwl({' '.join(points)})",
         "vin input_source 0 0.6", "vheld held 0 0.6", "vtap xdut.tap1 0 0.535",
         "vprep xdut.xcomp1.pre_p 0 1.0", "vpren xdut.xcomp1.pre_n 0 1.0"])
@@ -131,3 +132,11 @@ def test_step_counts_a_decision_at_mid_rail_as_wrong(tmp_path):
     circuit = step_circuit(EXPECTED).replace("vq q1 0 pwl(", "vq q1 0 0.6\n* pwl(")
     figures = run("step.sp", circuit, tmp_path)
     assert figures["step_errors"] == 13
+
+
+@pytest.mark.parametrize("held, expected", [(0.6032, 3.2), (0.5955, 4.5)])
+def test_step_held_track_is_the_largest_distance_either_way(held, expected, tmp_path):
+    circuit = step_circuit(EXPECTED).replace("vheld held 0 0.6", f"vheld held 0 {held}")
+    figures = run("step.sp", circuit, tmp_path)
+    assert figures["held_track_mv"] == pytest.approx(expected, abs=0.01)
+    assert figures["held_track_down_mv"] == pytest.approx((held - 0.6) * 1000, abs=0.01)

@@ -199,6 +199,15 @@ def analyse_ramp(time, columns, logic, corner, read_start):
     return {"held": held, "codes": codes, "histogram": histogram, "power_mw": power_mw}
 
 
+def plain_figures(plain):
+    """Figures of a plain ramp run alone: codes, reversals, span and power."""
+    crossing_times = np.cumsum(plain["histogram"][::-1])[::-1]
+    return {"codes_seen": int(np.count_nonzero(plain["histogram"])),
+            "reversals": int(np.count_nonzero(np.diff(plain["codes"][3:]) > 0)),
+            "span_samples": float((crossing_times[1] - crossing_times[31]) * 32 / 30),
+            "power_mw": plain["power_mw"], "held_last_v": float(plain["held"][-1])}
+
+
 def combine(plain, shifted):
     """Figures of the fast pair from the analyses of its two ramps."""
     figures = {}
@@ -221,9 +230,14 @@ def main():
     work = corner.workdir
     trim, trial = bench.trimmed(corner, fast=True)
 
+    # Off the specification's rate only codes_seen is judged (the 300 MS/s stretch), and the
+    # plain ramp alone shows it, so the shifted ramp is not run there.
+    compared = abs(corner.fclk - COMPARED_RATE) < 1.0
+    kinds = list(RAMPS) if compared else ["plain"]
+
     cosim.compile_wrapper(work / "logic")
     jobs, read_starts, cycles = [], {}, {}
-    for kind in RAMPS:
+    for kind in kinds:
         cycles[kind] = run_cycles(trial, kind)
         deck, read_starts[kind] = converter_deck(corner, trim, cycles[kind], LOGIC_FROM_RUN, kind)
         jobs.append((deck, work / kind))
@@ -233,20 +247,25 @@ def main():
     # the trips 0.3 to 0.4 mV higher than the whole converter (failure note "Trip sweep: a
     # sampler copy misses the other comparators' kick"), so each group of copies is referred
     # to its first trip swept through the whole converter.
-    compared = abs(corner.fclk - COMPARED_RATE) < 1.0
     sweep_jobs = []
     if compared:
         sweep_jobs = trip_sweep.jobs(corner, work / "sweep", SAMPLES_PER_LSB)
         sweep_jobs.append(trip_sweep.reference_job(corner, work / "sweep", SAMPLES_PER_LSB))
     results = run_parallel(jobs + sweep_jobs, timeout=9000, nice=NICE)
-    for kind, (_, seconds) in zip(RAMPS, results):
+    for kind, (_, seconds) in zip(kinds, results):
         print(f"* {kind} ramp: {cycles[kind]} cycles, {seconds / 60:.1f} CPU minutes")
 
     ramps = {}
-    for kind in RAMPS:
+    for kind in kinds:
         time, columns = bench.read_columns(work / kind / "converter.txt", len(SAVED))
         logic = cosim.read_vcd(work / kind / "logic.vcd")
         ramps[kind] = analyse_ramp(time, columns, logic, corner, read_starts[kind])
+    if not compared:
+        figures = plain_figures(ramps["plain"])
+        print(f"* the shifted ramp and the model are run at {COMPARED_RATE / 1e6:.0f} MS/s only, not at "
+              f"this run's {corner.fclk / 1e6:.0f} MS/s")
+        report(trim, figures)
+        return
     figures = combine(ramps["plain"], ramps["shifted"])
 
     plain, shifted = ramps["plain"]["histogram"], ramps["shifted"]["histogram"]
@@ -261,27 +280,27 @@ def main():
     except SolverError as error:
         print(f"* solver refused one fast pair: {error}")
 
-    if compared:
-        copies = trip_sweep.collect(results[len(jobs):-1])
-        reference_log, reference_seconds = results[-1]
-        print(f"* trip sweep of taps {', '.join(map(str, trip_sweep.REFERENCE_TAPS))} through the whole "
-              f"converter: {reference_seconds / 60:.1f} CPU minutes")
-        trips = trip_sweep.referred(copies, reference_log)
-        trip_sweep.write(work / "swept_trips.txt", trips)
-        dnl, inl = trip_figures.static_linearity(trips)
-        figures["dnl_worst_lsb"] = float(np.max(np.abs(dnl)))
-        figures["inl_worst_lsb"] = float(np.max(np.abs(inl)))
-        for kind in RAMPS:
-            model_codes = model.codes(trips, ramps[kind]["held"], work / "model" / kind)
-            count, largest = trip_figures.code_differences(model_codes, ramps[kind]["codes"])
-            print(f"* {kind} ramp against the model: {count} samples differ, by {largest} codes at most")
-            figures[f"model_diff_samples_{kind}"] = count
-            figures["model_diff_samples"] = max(figures.get("model_diff_samples", 0), count)
-            figures["model_max_code_diff"] = max(figures.get("model_max_code_diff", 0), largest)
-    else:
-        print(f"* the model is compared at {COMPARED_RATE / 1e6:.0f} MS/s only, not at this run's "
-              f"{corner.fclk / 1e6:.0f} MS/s")
+    copies = trip_sweep.collect(results[len(jobs):-1])
+    reference_log, reference_seconds = results[-1]
+    print(f"* trip sweep of taps {', '.join(map(str, trip_sweep.REFERENCE_TAPS))} through the whole "
+          f"converter: {reference_seconds / 60:.1f} CPU minutes")
+    trips = trip_sweep.referred(copies, reference_log)
+    trip_sweep.write(work / "swept_trips.txt", trips)
+    dnl, inl = trip_figures.static_linearity(trips)
+    figures["dnl_worst_lsb"] = float(np.max(np.abs(dnl)))
+    figures["inl_worst_lsb"] = float(np.max(np.abs(inl)))
+    for kind in RAMPS:
+        model_codes = model.codes(trips, ramps[kind]["held"], work / "model" / kind)
+        count, largest = trip_figures.code_differences(model_codes, ramps[kind]["codes"])
+        print(f"* {kind} ramp against the model: {count} samples differ, by {largest} codes at most")
+        figures[f"model_diff_samples_{kind}"] = count
+        figures["model_diff_samples"] = max(figures.get("model_diff_samples", 0), count)
+        figures["model_max_code_diff"] = max(figures.get("model_max_code_diff", 0), largest)
 
+    report(trim, figures)
+
+
+def report(trim, figures):
     print(f"trim = {trim}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -58,7 +58,7 @@ def model_deck(corner, trim, cycles, shifted, fast=False, options=OPTIONS):
     lines += bench.reference_lines(corner)
     lines += [f"vclk clk_s 0 pulse(0 {vdd} {period / 2} 50p 50p {period / 2 - 50e-12} {period})",
               "xbclk clk clk_s vddb 0 sg13g2_buf_4",
-              "xclocks vdd 0 clk phc trk trk_b rimtrip_clocks",
+              "xclocks vdd 0 clk phc trk trk_b eq rimtrip_clocks",
               "vin vin 0 0.76",
               "xsampler vdd 0 vin ramp held sel trk trk_b rimtrip_sampler",
               f"vreset reset_s 0 {bench.pwl(reset)}",

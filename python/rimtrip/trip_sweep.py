@@ -29,8 +29,10 @@ WINDOW = 0.0256
 # held at the edge of phc lies below its final value by the switch's dip, so a trip is about
 # 8 to 10 mV below its tap there at tt
 PEDESTAL_GUESS = 0.009
-# clock pins of the comparators that a group leaves out, about 7 fF each
+# clock pins of the comparators that a group leaves out, about 7 fF each, and their eq pins (one
+# inv_1 input)
 PHC_PIN_LOAD = 7e-15
+EQ_PIN_LOAD = 3e-15
 
 TRIP = re.compile(r"^trip(\d+)\s*=\s*(\S+)\s*$", re.M)
 UNSEEN = re.compile(r"^unseen(\d+)\s*$", re.M)
@@ -77,21 +79,22 @@ def group_deck(corner, taps, options, approach):
         lines += ["xbiasr7 vdd bias7 0 rppd w=0.5u l=30u b=5",
                   "xbiasd7 bias7 bias7 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"]
         for position, tap in enumerate(taps, 1):
-            lines.append(f"xcomp{tap} vdd 0 phc held tap{tap} q{position} bias7 rimtrip_comparator")
+            lines.append(f"xcomp{tap} vdd 0 phc eq held tap{tap} q{position} bias7 rimtrip_comparator")
     else:
-        lines.append(f"xslice vdd 0 phc held tap{taps[0] - 1} tap{taps[-1]} q1 q2 q3 q4 rimtrip_slice")
+        lines.append(f"xslice vdd 0 phc eq held tap{taps[0] - 1} tap{taps[-1]} q1 q2 q3 q4 rimtrip_slice")
     for position in range(1, len(taps) + 1):
         lines += [f"xnext{position} d{position} q{position} vddb 0 sg13g2_buf_1",
                   f"xroute{position} q{position} 0 cparasitic c=10f"]
 
     # wire of held as in rimtrip_adc, and the clock pins left out
     lines += ["xwheld held 0 cparasitic c=90f",
-              f"xwphc phc 0 cparasitic c={(31 - len(taps)) * PHC_PIN_LOAD:.3g}"]
+              f"xwphc phc 0 cparasitic c={(31 - len(taps)) * PHC_PIN_LOAD:.3g}",
+              f"xweq eq 0 cparasitic c={(31 - len(taps)) * EQ_PIN_LOAD:.3g}"]
 
     # clocks and the sampler copy, converting from vin
     lines += [f"vclk clk_s 0 pulse(0 {vdd} {period / 2} 50p 50p {period / 2 - 50e-12} {period})",
               "xbclk clk clk_s vddb 0 sg13g2_buf_4",
-              "xclocks vdd 0 clk phc trk trk_b rimtrip_clocks",
+              "xclocks vdd 0 clk phc trk trk_b eq rimtrip_clocks",
               "vsel sel_s 0 0",
               "xbsel sel sel_s vddb 0 sg13g2_buf_1",
               f"vramp ramp_s 0 {vdd}",

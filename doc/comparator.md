@@ -1,6 +1,6 @@
 # Comparator and slice
 
-rimtrip_comparator is a two-stage static preamplifier followed by an NMOS-input StrongARM latch and a NAND SR latch. The preamplifier runs continuously, so the held node only sees the gate of an input pair that is always on, and the StrongARM draws its kick from the second stage, two gate-drain capacitances away from held. The StrongARM evaluates while clk is high and resets while clk is low, and the SR latch holds the decision through the reset phase. q is high when inp is above inn.
+rimtrip_comparator is a two-stage static preamplifier followed by an NMOS-input StrongARM latch and a NAND SR latch. The preamplifier runs continuously, so the held node only sees the gate of an input pair that is always on, and the StrongARM draws its kick from the second stage, two gate-drain capacitances away from held. The StrongARM evaluates while clk is high and resets while clk is low, and the SR latch holds the decision through the reset phase. Both preamplifier stages have their output pairs shorted while eq is high, early in the reset phase, so every decision starts from the same state and not from the last sample. q is high when inp is above inn.
 
 rimtrip_slice holds four comparators, four rppd ladder units and the bias generator of its preamplifiers, with comparator k on the tap above unit k, so that seven slices and a top segment of the same units make up the 31 taps.
 
@@ -8,6 +8,7 @@ rimtrip_slice holds four comparators, four rppd ladder units and the bias genera
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | clk | in | evaluate while high, reset while low |
+| eq | in | preamplifier outputs shorted while high; high only while clk is low |
 | inp | in | held node |
 | inn | in | ladder tap |
 | q | out | high when inp is above inn, valid 1.5 ns after the rising edge of clk until the next rising edge |
@@ -15,7 +16,7 @@ rimtrip_slice holds four comparators, four rppd ladder units and the bias genera
 
 | Port of rimtrip_slice | Direction | Function |
 |---|---|---|
-| vdd, vss, clk | | as for the comparator |
+| vdd, vss, clk, eq | | as for the comparator |
 | held | in | held node, to every comparator |
 | bottom | in | bottom of unit 1 |
 | top | in/out | top of unit 4, which is also the tap of comparator 4 |
@@ -28,6 +29,8 @@ The first stage is an NMOS pair (xpre_inp, xpre_inn) with a mirrored tail (xpre_
 The StrongARM input pair (xinp, xinn) sits on amp_p and amp_n and shares a tail node that the clocked tail device (xtail) pulls to ground when clk rises. The pair discharges the outer nodes (outer_p, outer_n), the cross-coupled NMOS pair then discharges the outputs (out_p, out_n), and the cross-coupled PMOS pair restores the winning output to vdd. While clk is low, four PMOS switches precharge both outputs and both outer nodes to vdd, so no state survives from one decision to the next inside the StrongARM. out_p falls when inp is above inn.
 
 The SR latch is two sg13g2_nand2_1 gates. out_p sets q and out_n clears it. The fed-back input of each gate is on pin A, next to the output, because it is the last input to arrive. Both outputs are precharged high during reset, so the latch holds.
+
+Two PMOS switches (xeq_pre across pre_p and pre_n, xeq_amp across amp_p and amp_n) short the preamplifier outputs while eq is high. Their gates are driven by a local sg13g2_inv_1 (eq_b), because the outputs sit 0.1 to 0.25 V below vdd, where an NMOS switch would have almost no overdrive. A switch can not remove what the tail node keeps, so the tail of the first stage still slews after a large step of held. The switches inject their channel charge equally into both outputs of a pair, so a release moves the common level and not the difference.
 
 The slice connects the ladder units in series from bottom to top. Comparator 1 sits on tap1 (top of unit 1) and comparator 4 on top. held goes to every inp, and each tap to its comparator's inn. The bulk terminal of each rppd unit is vss. Any comparator placed outside a slice needs a generator of its own, made of the same two devices.
 
@@ -62,6 +65,8 @@ Lengths and thresholds come from the project's gm/ID and threshold tables of the
 | xlatch_np, xlatch_nn | 2 um / 0.26 um | 0.52 um2, so their mismatch adds under 1 mV at the input. ft of 33 GHz at gm/ID 8 at ss. |
 | xlatch_pp, xlatch_pn | 1 um / 0.13 um | 20 uA/um at gm/ID 8 at ss, restores the winning output |
 | xreset_op, xreset_on, xreset_xp, xreset_xn | 0.6 um / 0.13 um | 2.2 to 2.6 kOhm um near vdd, recharges its node well within the 2.5 ns reset phase |
+| xeq_pre, xeq_amp | 2 um / 0.13 um | 1.2 to 1.8 kOhm near 0.95 V (switch table), under a twentieth of the 50 to 60 kOhm between the loads, so the pair is shorted to within a few percent; about 1 fF on each output |
+| xeq_inv | sg13g2_inv_1 | local complement of eq for the PMOS switches, about 3 fF on the eq net |
 | xset, xclear | sg13g2_nand2_1 | kit gate, drives q, its route and one gate input |
 | xbias_res | rppd 0.5 um, 6 x 30 um | 93 kOhm at tt, 6.2 to 11.2 uA over the corners |
 | xbias_diode | 2 um / 1 um | same length as the tails, gm/ID 11 at tt |
@@ -105,4 +110,4 @@ The offset misses 4 mV at three of the four crossings, although the specificatio
 
 ## Open items
 
-The preamplifier does not follow a full-scale step of held within one track phase, so comparator 1 decides wrong after a step from refp to 7.5 mV below tap 1 at every corner (reference page "Full-scale step testbench", failure notes "Preamplifier speed and power" and "Full-scale step: comparator 1 keeps the last sample"). Ramps and steps of a few LSB are followed.
+The preamplifier does not follow a full-scale step of held within one track phase, so comparator 1 decides wrong after a step from refp to 7.5 mV below tap 1 at every corner (reference page "Full-scale step testbench", failure notes "Preamplifier speed and power" and "Full-scale step: comparator 1 keeps the last sample"). Ramps and steps of a few LSB are followed. With eq in place the count is still 3 at tt and ff, because held is still 50 to 80 mV from the new input when eq falls (failure note "Equalized preamplifier: full-scale step").

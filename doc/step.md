@@ -13,6 +13,7 @@ A flash converter at 200 MS/s must convert a full-scale input step right in the 
 | comparators | the lowest slice (comparators 1 to 4), the first stages (rimtrip_comparator_input) of comparators 5 to 28 with a bias generator for each four, and comparators 29 to 31 whole with their own generator, as in the converter's top segment |
 | held | 114 fF of wire: the converter's 90 fF and 4 fF in each of the other six slices |
 | phc | 175 fF for the clock pins of comparators 5 to 28 (6.3 fF each at tt, from the charge one pin draws over a clock edge) and the clk wire of six slices |
+| eq | 96 fF for the eq pins of comparators 5 to 28 (one sg13g2_inv_1 input each) and the eq wire of six slices |
 | outputs | each q drives sg13g2_buf_1 and 10 fF of route to the logic |
 
 Held sees each comparator through its first stage only, so the first stages of comparators 5 to 28 carry the whole of their load on held, including the nonlinear gate capacitance. Where the slice has a layout, its extracted netlist is simulated, and every other part is schematic.
@@ -40,6 +41,7 @@ q1 is read at every falling edge of clk, where the logic captures d. A decision 
 |---|---|
 | step_errors | wrong decisions of comparator 1 out of step_decisions (13) |
 | held_track_down_mv, held_track_up_mv | held minus the input source's level where trk starts to fall (0.9 vdd), the largest of the three steps down or up |
+| held_eq_down_mv, held_eq_up_mv | held minus the input source's level at eq's falling edge, where the preamplifier is released |
 | held_edge_down_mv, held_edge_up_mv | held minus the input source's level at phc's rising edge |
 | held_move_down_mv, held_move_up_mv | held's peak-to-peak from 0.3 ns before to 0.5 ns after phc's rising edge |
 | stage_edge_down_mv, stage_edge_up_mv | comparator 1's first-stage output (pre_p minus pre_n) at phc's rising edge, the most positive after a step down and the most negative after a step up (the right sign is negative down and positive up) |
@@ -49,18 +51,4 @@ The track phase ends where trk starts to fall, because the PMOS switch and its d
 
 ## Results
 
-Runs of `signoff sim signoff/rimtrip.toml step --corner CORNER` with the comparator as built on the extracted slice, but with the phc-pulse clocks and the wider sampler that were tried and not taken (the rest schematic), one ngspice thread. While the deck was written, a run took 64 to 84 CPU seconds (user time of the whole command, two runs at a time on a shared machine).
-
-| Figure | tt, 1.20 V, 27 C | ss, 1.08 V, -40 C | ff, 1.32 V, 85 C |
-|---|---|---|---|
-| step_errors | 3 | 9 | 3 |
-| held_track_down_mv | -0.3 | 8.6 | -1.0 |
-| held_edge_down_mv | -2.9 | 8.4 | -11.5 |
-| held_move_down_mv | 10.3 | 8.9 | 15.5 |
-| stage_edge_down_mv | 16.9 | 32.8 | 9.9 |
-| stage_left_down_mv | 26.0 | 33.5 | 20.5 |
-| held_track_up_mv | -1.1 | -0.9 | -1.3 |
-| held_move_up_mv | 10.5 | 9.5 | 15.5 |
-| stage_edge_up_mv | 2.2 | -1.5 | 8.6 |
-
-In the CI run on a clean clone of commit c9d45d8 (design as built, schematic) the deck counted 3, 6 and 3 wrong decisions at tt, ss and ff. The row is missed at every corner. Every wrong decision follows a step down: held has settled at tt and ff, but the first stage still carries the sign of refp at phc's rising edge, and at ss held itself is still 8.6 mV above the input. The attempts and their figures are in the failure note "Full-scale step: comparator 1 keeps the last sample", and the row stands on signoff/pending.
+With eq in place (schematic, `signoff sim signoff/rimtrip.toml step`, one ngspice thread, 89 to 100 CPU seconds a run at tt and ff) the deck still counts 3 wrong decisions at tt and ff. Runs with a copy of the sampler before its rebuild (build/equalize/step2_*) put held 76 to 78 mV above the input at eq's fall after the step down, and the first stage at phc's rise at +0.4 mV (tt) and +5.6 mV (ff), against +11.6 and +12.9 mV with eq falling 0.36 ns earlier and +17.7 mV at tt without eq. Runs with the sampler being rebuilt (build/equalize/step3_*) put held 48 to 52 mV below the input at phc's rise after either step, so those errors come from held. The row is missed at every corner that was run, and ss was not run. The attempts are in the failure note "Equalized preamplifier: full-scale step".
