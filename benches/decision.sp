@@ -98,7 +98,7 @@ set shift = "$&shift"
 * take out what is left of the sampler pedestal at the first edge
 alterparam shift = $shift
 reset
-tran 10p 2.6n
+tran 10p 3n
 meas tran held_first find v(held) when v(clk)=$&half rise=1
 meas tran tap_first find v(xdut.tap1) when v(clk)=$&half rise=1
 let shift = $shift - (held_first - tap_first)
@@ -108,7 +108,7 @@ set shift = "$&shift"
 alterparam shift = $shift
 alterparam overdrive = 10m
 reset
-tran 10p 18n
+tran 10p 20n
 meas tran rise_10 trig v(clk) val=$&half rise=3 targ v(q1) val=$&half rise=2
 meas tran fall_10 trig v(clk) val=$&half rise=4 targ v(q1) val=$&half fall=2
 meas tran edge_3 when v(clk)=$&half rise=3
@@ -147,7 +147,7 @@ echo "comparator_fj = $&comparator_fj"
 * 200 mV overdrive, fastest decision
 alterparam overdrive = 200m
 reset
-tran 10p 18n
+tran 10p 20n
 meas tran rise_200 trig v(clk) val=$&half rise=3 targ v(q1) val=$&half rise=2
 meas tran fall_200 trig v(clk) val=$&half rise=4 targ v(q1) val=$&half fall=2
 let decision_min_ns = min(rise_200, fall_200) * 1e9

@@ -105,8 +105,8 @@ while step < 10
   let middle = (low + high) / 2
   alterparam shift = $&middle
   reset
-  tran 10p 3.45n 0 40p
-  meas tran decided find v(q1) at=3.4n
+  tran 10p 4.25n 0 40p
+  meas tran decided find v(q1) at=4.2n
   meas tran held_edge find v(held) when v(clk)=$&half rise=1
   meas tran tap_edge find v(xdut.tap1) when v(clk)=$&half rise=1
   let difference = held_edge - tap_edge

@@ -14,9 +14,11 @@ vdriver vdd_driver 0 pwl(0 0 {supply_rise} {vdd})
 * clock driver, idle low until clock_start
 vclock clock_source 0 pulse(0 {vdd} {clock_start} 50p 50p {period/2-50p} {period})
 xclock_buffer clk clock_source vdd_driver 0 sg13g2_buf_4
-xclocks vdd 0 clk phc trk trk_b rimtrip_clocks
+xclocks vdd 0 clk phc trk trk_b eq rimtrip_clocks
 * 31 comparator clock inputs, 6.3 fF each at tt from the charge of one clock edge
 xphc_load phc 0 cparasitic c=195f
+* 31 local eq inverters, about 3 fF each
+xeq_load eq 0 cparasitic c=95f
 
 * input at mid-span through about 100 Ohm of board and pin
 vinput input_source 0 pwl(0 0 {supply_rise} 0.76)
@@ -64,10 +66,12 @@ let vbst_final_v = vbst_end
 echo "vbst_final_v = $&vbst_final_v"
 echo "vbst_drift_pct = $&drift_pct"
 
-* A pump that stalls near vdd also settles, so a final level under 1.5 vdd is a failed start.
+* A pump that stalls also settles, so a final level under 1.95 vdd is a failed start. The running tripler
+* ends at 2.27 vdd or more at every corner. A loaded doubler ends at 1.73 to 1.81 vdd, and a tripler
+* whose charging devices are thick oxide stalls at 1.89 vdd at ss and -40 C.
 * A level still outside the band or drifting in the last 40 cycles has not settled within the run.
 * Either way settle_ns is left unprinted and the row fails.
-if vbst_final_v < 1.5 * vdd
+if vbst_final_v < 1.95 * vdd
   echo "vbst stalled at $&vbst_final_v V"
 else
   if last_outside > drift_start

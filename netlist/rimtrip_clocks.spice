@@ -8,12 +8,14 @@ xib clkb clk vdd vss sg13g2_inv_2
 xibb clki clkb vdd vss sg13g2_inv_2
 
 * non-overlapping pair
-* Each nor waits for the other phase's buffered output, delayed once more, so the sampler's
-* level shifter (about 150 ps) also finishes before phc rises.
+* Each nor waits for the other phase's buffered output, delayed once more. phc waits for trk
+* through the longer delay gate, so the switch has opened and its dummy has taken back the channel
+* charge before phc rises: with dlygate4sd1 held was still 34 to 50 mV short at phc's rise at tt
+* and ff (step testbench). It leaves 1.19 ns from phc's rise to the capture at ss.
 xnc nc clkb trkd vdd vss sg13g2_nor2_1
 xnt nt clki phcd vdd vss sg13g2_nor2_1
 xdc phcd phc vdd vss sg13g2_dlygate4sd1_1
-xdt trkd trk vdd vss sg13g2_dlygate4sd1_1
+xdt trkd trk vdd vss sg13g2_dlygate4sd3_1
 
 * drivers
 * phc drives 31 comparator clock inputs and about 600 um of wire; buf_16 (FO4 51 ps at tt, delay table)

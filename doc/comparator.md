@@ -82,7 +82,7 @@ Both testbenches drive the lowest slice with the other 28 ladder units above it.
 
 held is sampled as in the converter. The source reaches held through a 0.5 kOhm rppd resistor and a thick-oxide switch (sg13_hv_nmos, 4 um / 0.45 um, about 0.6 kOhm) whose gate is driven from 0 to 2 vdd. The switch opens 0.16 to 0.31 ns before clk rises and closes 0.1 to 0.3 ns after it falls, so held floats through the whole evaluation. A dummy of 2.3 um with its gate on the opposite level takes back the switch charge and leaves held within 1 mV of the source. held carries 25 fF besides the four comparators, 181 fF in all, which is the slice's share (4/31) of the 1.4 pF of the converter's held node.
 
-The offset testbench finds the trip point of comparator 1 by bisection on the held source, 10 steps over plus and minus 25.6 mV around the simulated tap 1, which resolves 0.05 mV. Each step is a transient of one clock cycle from the operating point, and the decision is read 2.1 ns after the clock edge. A trial of two cycles, whose second cycle starts from periodic operation, puts the trip 0.8 mV higher at tt and 0.6 mV higher at ss, and takes 40 to 70 % more time. The offset is the held voltage minus the simulated tap 1 voltage at the rising edge of clk, averaged over the last bracketing pair. A trip outside the search range stops the run with an error.
+The offset testbench finds the trip point of comparator 1 by bisection on the held source, 10 steps over plus and minus 25.6 mV around the simulated tap 1, which resolves 0.05 mV. Each step is a transient of one clock cycle from the operating point, and the decision is read 3.2 ns after the source clock's rising edge, where the SR latch holds it. A trial of two cycles, whose second cycle starts from periodic operation, puts the trip 0.8 mV higher at tt and 0.6 mV higher at ss, and takes 40 to 70 % more time. The offset is the held voltage minus the simulated tap 1 voltage at the rising edge of clk, averaged over the last bracketing pair. A trip outside the search range stops the run with an error.
 
 The decision testbench centres held on the simulated tap 1 from an operating point, then runs a short transient to the first clock edge and removes what is left of the switch pedestal. It then runs four cycles at plus and minus 10 mV on alternate cycles and four at plus and minus 200 mV. The source steps while the switch is open, so held steps at the start of each track phase. decision_ns is the slower of the rising and falling decision of the third and fourth cycles, clk 50 % to q1 50 %. decision_min_ns is the faster one at 200 mV. held_kick_mv is the largest excursion of held from its value at the clock edge until q1 crosses, and overdrive_high_mv and overdrive_low_mv are held minus tap 1 at those edges. comparator_fj is the charge drawn from the slice supply over the second and third cycles times vdd, divided by eight (four comparators, two decisions), and includes the static current of the preamplifiers and the generator.
 

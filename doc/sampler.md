@@ -1,8 +1,8 @@
 # Sampler and clocks
 
-rimtrip_sampler selects the input or the ramp with a static mux and samples the mux output onto the held node, which the 31 comparators share. The held node tracks while trk is high and holds while it is low; rimtrip_clocks makes trk and the comparators' clock phc from clk so that the switch opens before phc rises.
+rimtrip_sampler selects the input or the ramp with a static mux and samples the mux output onto the held node, which the 31 comparators share. The held node tracks while trk is high and holds while it is low. rimtrip_clocks makes trk and the comparators' clock phc from clk so that the switch opens before phc rises.
 
-Every switch pairs a thick-oxide NMOS with a thin-oxide PMOS. The NMOS gates swing to a fixed boosted level vbst of about 2 vdd, which a cross-coupled charge pump makes from the track clock. No node of the pump or of the gate drivers ever touches the signal, so the sampler draws no charge in proportion to the ramp voltage in any cycle. A bootstrapped switch would, through its capacitor's plate, and would shrink the shift across a slow ramp (reference page "Ramp generator", section "Shift flatness of the ramp alone"). The thin-oxide PMOS carries the top of the span at ss, where the boosted NMOS weakens. Half-size dummies on held take back the switches' channel charge.
+The sampling switch is a single thick-oxide NMOS whose gate swings between ground and a fixed boosted level vbst of about 2.3 to 2.5 vdd. With no PMOS beside it, no device of the switch turns on part-way along the span, and a half-size dummy takes back most of the channel charge. No node of the pump or the gate drivers touches the signal, so the sampler draws no charge in proportion to the ramp voltage. A bootstrapped switch would, through its capacitor's plate, and would shrink the shift across a slow ramp (reference page "Ramp generator", section "Shift flatness of the ramp alone").
 
 | Port | Function |
 |---|---|
@@ -18,17 +18,75 @@ Every switch pairs a thick-oxide NMOS with a thin-oxide PMOS. The NMOS gates swi
 | clk | 200 MHz clock |
 | phc | comparators evaluate while high |
 | trk, trk_b | sampler tracks while trk is high |
+| eq | preamplifier outputs shorted while high |
+
+## Boosted level
+
+vbst comes from two cross-coupled charge-pump stages in series, both clocked by the same pair of inverters from trk. The first lifts vdd to vmid, near 2 vdd, and the second lifts vmid to vbst, near 3 vdd unloaded. Every pump device is thin oxide, because thick-oxide pumps do not start at ss and -40 C (failure note "Sampler: boosted level stalls at ss and -40 C"). Each stage's NMOS sit in an isolated p-well tied to that stage's input level (vdd or vmid) and its PMOS bulks are on the stage's output, so no oxide sees more than about vdd once the pump runs. The isolated wells' junctions are not in the schematic.
+
+Two diode-connected thick PMOS from vbst to vdd clamp the level. The clamp is referred to vdd and its thresholds rise in the cold, so it leaves vbst high at ss and 1.08 V, where the switch needs it, and holds it under the thick oxide's 3.3 V at ff and 1.32 V, where the unloaded tripler would reach about 3.9 V. The clamp is not a feedback loop and brings no stability row.
+
+vbst also sets the mux NMOS gates through a static level shifter, so the mux gains from the higher level as well.
+
+## Gate drivers
+
+The switch's gate is pulled down by a thick NMOS from trk_b and pulled up through a thin PMOS in series with a thick PMOS whose gate sits on vdd. The thin PMOS switches, and the thick one takes the part of the swing above about 2 vdd that the thin oxide can not bear. The thin PMOS gate (node pull) is a small capacitor kicked by its own inverter from trk, so it falls one vdd below vbst while trk is high and returns to vbst when trk falls, in step with the pull-down. The pump's second-stage flying node resets it to vbst in the other phase. Both edges of the gate therefore follow trk through one inverter, with no level shifter in the path. The dummy's gate is driven the same way from trk_b, with half the widths.
+
+A thick PMOS switched by the pump's flying node directly was tried first. Its gate then swings only about 0.9 V at ss and -40 C and the gate of the switch reached 0.4 V within the track phase.
 
 ## Results
 
-From `make sampler-deck` and the same deck at tt and ff (benches/sampler.sp through python/rimtrip/deck.py, input through the mux at 0.52, 0.76 and 1.00 V, held loaded with 1.3 pF), schematic. On-resistance is the inverse of the switches' conductance in the track phase.
+Figures from the sampler deck (benches/sampler.sp), schematic, run with `signoff sim` through a configuration that adds the deck as a bench, except at tt and ff, where the deck was composed with the corner's models as python/rimtrip/deck.py composes it. The deck drives the input through the mux at nine levels from 0.52 to 1.00 V, loads held with 30 first stages and one whole comparator on the ladder, a bias generator for every four and the held wire, and reads the pedestal (held just before trk rises minus the input) at two hold phases of each level. The bend is the largest minus the smallest slope of the pedestal between neighbouring levels. On-resistance is the inverse of the switch's and the mux's conductance late in the track phase, at the worst level. Oxide voltages are the largest gate-to-source, gate-to-drain and gate-to-bulk voltages of every sampler device after the pump's warm-up.
 
-| Corner | Switch at 0.52 / 0.76 / 1.00 V (Ohm) | Mux at 0.52 / 0.76 / 1.00 V (Ohm) | Held minus input after opening at 0.52 / 0.76 / 1.00 V (mV) | Pedestal slope | vbst (V) |
-|---|---|---|---|---|---|
-| ss, 1.08 V, -40 C | 473 / 529 / 251 | 217 / 335 / 188 | 1.57 / 4.28 / 2.07 | 0.10 % | 1.89 |
-| tt, 1.20 V, 27 C | 148 / 156 / 156 | 151 / 151 / 126 | 0.38 / 1.52 / 2.39 | 0.42 % | 2.17 |
-| ff, 1.32 V, 85 C | 129 / 121 / 112 | 133 / 115 / 93 | -0.50 / 0.92 / 2.27 | 0.58 % | 2.38 |
+| Corner | Bend (mV/V) | Pedestal at 0.52 / 1.00 V (mV) | Switch and mux, worst level (Ohm) | vbst (V) | Thick / thin oxide, largest (V) | Supply (uA) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C | 14.3 | -1.16 / -0.93 | 205 | 2.88 | 2.95 / 1.24 | 425 | |
+| ss, 1.08 V, -40 C | 20.9 | 1.35 / -0.22 | 230 | 2.67 | 2.75 / 1.11 | 289 | 153 |
+| ff, 1.32 V, 85 C | 3.95 | -4.57 / -2.40 | 202 | 3.01 | 3.07 / 1.38 | 584 | |
+| ss devices at 1.32 V, -40 C | 21.7 | -0.45 / -1.85 | 148 | 3.24 | 3.33 / 1.36 | 477 | 196 |
+| ff devices at 1.08 V, 85 C | 5.67 | -1.48 / -0.15 | 282 | 2.53 | 2.59 / 1.11 | 385 | 170 |
+| ss devices, fast passives | 25.8 | 2.51 / 0.34 | 232 | 2.67 | 2.74 / 1.11 | 283 | 170 |
+| ff devices, slow passives | 3.05 | -3.40 / -1.38 | 199 | 3.03 | 3.09 / 1.39 | 611 | 197 |
 
-The sampler meets 1 kOhm through switch and mux together at every corner. The pedestal slope meets the plan's 0.1 % at ss only and is 0.42 % and 0.58 % at tt and ff; a straight pedestal is a gain of the held node and leaves the shift constant, and what reaches the flatness rows is its curvature, which the model and converter benches measure. At ss the pedestal bows by about 2.5 mV at mid-span, where both halves of the switch are weakest.
+CPU is the user time of the whole run. The bend meets 10 mV/V with ff devices only. vbst stays under the thick oxide's 3.3 V at ff, 1.32 V and 85 C (3.07 V across any thick oxide), but reaches 3.33 V across a thick oxide with ss devices at 1.32 V.
 
-The highest node voltage is vbst, 2.38 V at ff, within the thick-oxide devices' 3.3 V rating; the mux output and held stay below 1.02 V. The pump's thin-oxide devices see at most vdd between any two terminals once running, with their PMOS bulks on vbst. At ss and -40 C a pump of thick-oxide devices stalled at 1.22 V (failure note "Sampler: boosted level stalls at ss and -40 C").
+Supply current is the sampler's own supply, pump and gate drivers included, over the last level.
+
+## Settling after a full-scale step
+
+A copy of the step deck with the new sampler and the comparator, slice and clocks of the previous commit (reltol 1e-4, schematic, composed as python/rimtrip/deck.py composes a deck) gives held minus the input at trk's fall and at phc's rise:
+
+| Corner | At trk's fall, step down / up (mV) | At phc's rise, step down / up (mV) | CPU (s) |
+|---|---|---|---|
+| tt, 1.20 V, 27 C | 0.87 / 0.07 | -40.4 / -35.5 | 57 |
+| ss, 1.08 V, -40 C | 5.47 / 0.24 | -32.7 / -25.2 | 57 |
+| ff, 1.32 V, 85 C | 0.43 / -0.33 | -52.1 / -49.7 | 51 |
+
+Held is within 3.75 mV of the input at trk's fall at tt and ff, and 5.47 mV above it at ss after the step down. At phc's rise held is 25 to 52 mV below the input, because the switch has already left its channel charge on held and the dummy's gate rises over about 1 ns after that. The pedestal deck reads held just before trk rises, where the dummy has settled.
+
+## Start-up
+
+The start-up deck (benches/startup.sp) starts every node at 0 V and the clock at 100 ns, with the ramp parked at vdd and a 1.5 pF load on held, and reports when vbst stays within 5 % of its final level (row pump_startup, 1000 ns). A pump that stalls also settles, so a final level below 1.95 vdd counts as a failed start and no settle_ns is printed. The running tripler ends at 2.27 vdd or more at every corner, a loaded doubler ended at 1.73 to 1.81 vdd, and the tripler with thick-oxide charging devices (the planted fault pump_thick_oxide) stalls at 1.89 vdd at ss and -40 C.
+
+| Corner | Final vbst (V) | settle_ns | CPU (s) |
+|---|---|---|---|
+| tt, 1.20 V, 27 C | 2.872 | 64.2 | 278 |
+| ss, 1.08 V, -40 C | 2.665 | 124.4 | 279 |
+| ff, 1.32 V, 85 C | 3.003 | 43.8 | 282 |
+| ss, 1.08 V, -40 C, fault pump_thick_oxide applied | 2.038 | not printed (stalled) | 280 |
+
+All four are `signoff sim signoff/rimtrip.toml startup`, schematic, the fault on a copy of the project with the patch applied. The fault run used the deck with a threshold of 2 vdd, which was then lowered to 1.95 vdd; 2.038 V is below both (2.16 and 2.11 V).
+
+## PMOS switch with a negative gate
+
+The other means of removing the bend is a thin-oxide PMOS switch whose gate goes to about -0.4 V while tracking, with its well on refp inside an isolbox so that the oxide stays within 1.5 V. It was compared by analysis with the switch table (doc/tables/switch.csv) and not simulated. With the gate at -0.4 V the PMOS sees the overdrive that the table gives at a signal 0.4 V higher with the gate at 0 V, 3.9 kOhm um at 0.52 V and less than the table's last figure, 2.3 kOhm um, at 1.00 V at ss and -40 C, so about 20 um reaches 200 Ohm at the bottom of the span. It needs a negative pump of its own, with isolated NMOS and a start-up row. Its well, tied to refp, would carry the channel's and the well junction's charge every cycle onto the reference, which the ladder and every comparator share. Its channel charge also changes with the body effect of a source that moves against a fixed well. The NMOS switch with a clamped tripler needs no new reference connection and was built instead.
+
+## Open items
+
+- The bend misses 10 mV/V at tt (14.3), ss (20.9), ss with 1.32 V (21.7) and ss devices with fast passives (25.8). It falls as vbst rises, and the clamp that holds the thick oxide at ff also lowers vbst at tt and ss (failure note "Sampler: the NMOS-only switch on a clamped tripler").
+- A thick oxide sees 3.33 V with ss devices at 1.32 V and -40 C.
+- The sampler's supply at tt is 425 uA in the pedestal deck, against 154.6 uA for the doubler and PMOS-assisted switch of the previous commit in the same deck, about 325 uW more where the analog budget leaves about 100 uW. The cmim bottom plate's capacitance to the substrate is not in the kit's model, so the pump's inverters will draw more once drawn.
+- Held at phc's rise is 25 to 52 mV below the input. The dummy's gate must rise with the switch's fall for the comparators to see the settled pedestal.
+- Held at trk's fall is 5.47 mV off at ss after a full-scale step down, against 3.75 mV.
+- A copy of the pedestal deck with a slow input ramp (0.52 to 1.00 V and back over 3 us, held on a 1.3 pF cap_cmim) at ss, reltol 1e-3 and gear still stops with "Timestep too small": at 818 ns rising (node xclocks.clkb) and 921 ns falling (node xclock_buffer.net1), 0.55 and 3.66 ns after the clock source's rising edge, that is where trk falls and where it rises.
+- The pedestal deck is not yet a bench in signoff/rimtrip.toml. It ran through a configuration that includes benches/crossings.toml and adds it as bench pedestal (a bench may not be named sampler). It instantiates comparator 31 whole so that the comparator's netlist, where the first stage is defined, is included.

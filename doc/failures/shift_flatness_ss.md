@@ -43,3 +43,5 @@ None of them is taken. What would reach the bend is a PMOS that stays on across 
 shift_flatness (slow pair, 0.0692 LSB) and shift_flatness_converter (fast pair, 0.0612 LSB) at ss stay on signoff/pending with these as their best figures; tt and ff are met.
 
 With the model in place the same bend reaches the trip rows. In the CI run of 6092c99 the model bench at ss gave a slow-pair flatness of 0.0680 LSB and trip points solved within 0.101 LSB rms (0.167 LSB worst) of the swept ones, against 0.1. The solver's order does not help: orders 3 to 7 on the same histograms give 0.101 to 0.103 LSB. A shift that changes by a fraction e of alpha across the span bows the solved trips by about 2.9e LSB rms, and 0.068 LSB of 1.87 LSB is e = 0.036, or 0.105 LSB. trip_rms at ss stays on signoff/pending with this figure.
+
+The sampler has since lost its PMOS half. The sampling switch is a thick-oxide NMOS alone on a clamped, tripled gate level (reference page "Sampler and clocks"). In the sampler deck at ss the change of the pedestal's slope fell from 31 to 20.9 mV/V (15.9 mV/V before the clamp was widened), still above the 10 mV/V that the shift needs, and the bend now sits at the bottom of the span instead of mid-span (failure note "Sampler: the NMOS-only switch on a clamped tripler"). The model and converter benches were not rerun with the new sampler, so the flatness figures above are those of the earlier design.

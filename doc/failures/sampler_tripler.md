@@ -1,0 +1,31 @@
+# Sampler: the NMOS-only switch on a clamped tripler
+
+## Symptom
+
+The sampler was rebuilt around a thick-oxide NMOS switch on a tripled and clamped gate level, to take out the bend of the pedestal that the thin-oxide PMOS half of the switch caused at ss (failure note "Shift flatness at ss: the sampler's pedestal bends where the PMOS switch turns on"). In the design as taken the change of the pedestal's slope over 0.52 to 1.00 V meets 10 mV/V with ff devices only, and is 14.3 mV/V at tt and 20.9 mV/V at ss, 1.08 V and -40 C. The tripler draws 2.75 times the supply current of the doubler at tt, and with ss devices at 1.32 V a thick oxide sees 3.33 V.
+
+## Attempts
+
+All runs are the sampler deck (benches/sampler.sp, nine levels, held loaded with the real first stages), schematic, 2026-12-22. The first runs used 31 first stages, the later ones 30 first stages and one whole comparator (comparator 31), which the sign-off command needs to include the comparator's netlist. Supply is the sampler's own supply current. The design of the previous commit, in the same deck at tt, gives a bend of 19.2 mV/V and 154.6 uA.
+
+| Attempt | Change | ss: bend, vbst, switch and mux, supply | tt: bend, vbst, supply | ff and crossings |
+|---|---|---|---|---|
+| 1 | tripler with 1 pF flying capacitors, two 2 um clamp diodes, a thick pmos pull-up switched by the second stage's flying node | held did not track: the gate reached 0.4 V within the track phase, vbst 2.88 V | | |
+| 2 | pull-up as a thin 16 um pmos switched by the flying node and a thick 32 um pmos on vdd, pull-down 24 um | 34.0 mV/V, 2.44 V, 339 Ohm, 218 uA | 25.6 mV/V, 2.85 V, 287 uA | |
+| 3 | pull-up gates on kicked nodes of their own, so they turn off with the pull-down | 22.2 mV/V, 2.37 V, 383 Ohm, 236 uA | 8.6 mV/V, 2.81 V, 316 uA | ff about 4 mV/V (from the printed levels), vbst 3.08 V, 380 uA |
+| 4 | flying capacitors 2 pF, pump inverters inv_8, dummy pull-up at half width | 15.9 mV/V, 2.73 V, 216 Ohm, 279 uA (signoff sim, 157 CPU s) | 8.5 mV/V, 3.10 V, 352 uA | ff 0.92 mV/V, vbst 3.40 V, 3.48 V across a thick oxide |
+| 5 | as 4, pull-down 12 um | 31.5 mV/V, 2.75 V, 209 Ohm, 268 uA | | |
+| 6 | as 4, pull-down 40 um | 24.0 mV/V, 2.69 V, 226 Ohm, 293 uA | | |
+| 7 | as 4, clamp diodes 8 um | | | ff 2.64 mV/V, vbst 3.27 V, 3.34 V across a thick oxide, 484 uA; ss at 1.32 V 16.0 mV/V, 3.48 V |
+| 8 | as 4, clamp diodes 32 um (taken) | 20.9 mV/V, 2.67 V, 230 Ohm, 289 uA (signoff sim, 153 CPU s) | 14.3 mV/V, 2.88 V, 425 uA | ff 3.95 mV/V, 3.07 V; ss at 1.32 V 21.7 mV/V, 3.33 V; ff at 1.08 V 5.67 mV/V |
+| 9 | as 8, clamp diodes 16 um (not taken, not run at ss) | | 12.9 mV/V, 2.96 V, 398 uA | ff 4.16 mV/V, vbst 3.15 V, 3.21 V across a thick oxide, 531 uA |
+
+The pull-down's width is not monotonic in its effect at ss (12, 24 and 40 um give 31.5, 15.9 and 24.0 mV/V), so it was left at 24 um. The bend is largest at the bottom of the span, where the pedestal rises by 0.6 to 1.5 mV between 0.58 and 0.52 V, and it falls as vbst rises: at ss 2.37, 2.67 and 2.73 V gave 22.2, 20.9 and 15.9 mV/V, and at tt 2.88, 2.96 and 3.10 V gave 14.3, 12.9 and 8.5 mV/V. Attempt 4 met the bend at tt and ff but put 3.48 V across a thick oxide at ff, so the clamp of attempt 8, which holds the rating at ff, was taken at the cost of the bend at tt.
+
+## Cause
+
+Not isolated. The switch's overdrive at the bottom of the span is largest, and with a gate that falls over about 0.5 ns at ss (attempt 2, read from the waveform) the share of the channel charge that reaches held changes with the level. The clamp can not both leave vbst near 2.7 V at ss and 1.08 V and hold it under 3.3 V at ss and 1.32 V, because its two thresholds are the same device at the same temperature and the tripler's unloaded level moves by 0.7 V between the two supplies. Its power is three times the charge that the gate drivers take from vbst (about 117 uA from vbst at tt in attempt 4, 67 uA of it the switch's gate and 27 uA the dummy's), plus the clamp.
+
+## What stays open
+
+A sampler deck row (pedestal_bend_mv_per_v at 10 mV/V at every corner) would fail at tt, ss and ss with 1.32 V with this design. The sampler's supply at tt is 425 uA against 154.6 uA for the doubler of the previous commit, about 325 uW more where the budget leaves about 100 uW. At ss with 1.32 V a thick oxide sees 3.33 V. A level that does not move with the supply would serve all three: a regulated vbst (which brings a stability row) or a pump whose clock is gated by the level, set near 2.9 V. Lower gate-driver charge would cut the power, for example a narrower cascode pmos in the pull-up, whose channel charge is lost every cycle.
