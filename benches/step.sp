@@ -202,7 +202,7 @@ let stage = v(xdut.xcomp1.pre_p) - v(xdut.xcomp1.pre_n)
 
 * q1 at each falling clock edge against the sample's side of tap 1
 * A failed measure leaves its sentinel, which counts as a wrong decision. The track phase ends where
-* trk starts to fall, because the pmos switch and its dummy move held from there on.
+* trk starts to fall, because the switch's gate starts to fall from there on.
 compose expected values 1 1 0 0 1 1 0 0 1 1 0 0 1
 compose step_down values 0 0 1 0 0 0 1 0 0 0 1 0 0
 compose step_up values 0 0 0 0 1 0 0 0 1 0 0 0 1

@@ -5,7 +5,7 @@ rimtrip is a 5-bit, 200 MS/s single-ended flash ADC macro for IHP SG13G2 that me
 ```
  vin  --[TG]--+                                   refp
               |                                     |
- ramp --[TG]--+--[boosted NMOS + PMOS switch]--held-+--[comparator 31]--d31--+
+ ramp --[TG]--+--[boosted NMOS switch]--------held-+--[comparator 31]--d31--+
    ^                      ^                         |   ...                    |
    |                 rimtrip_clocks                 +--[comparator 1]---d1 ---+--[rimtrip_logic]--code[4:0]
    |                                                |                              |  hist_data[15:0]
@@ -72,11 +72,11 @@ CPU time of each bench (this machine, one ngspice thread a run, CI): offset abou
 
 | Cell | File | Contents |
 |---|---|---|
-| rimtrip_sampler | netlist/rimtrip_sampler.spice | static mux (thick-oxide NMOS at a boosted level beside a thin-oxide PMOS), sampling switch of the same kind with dummies, a charge pump for the boosted level and its level shifters |
+| rimtrip_sampler | netlist/rimtrip_sampler.spice | static mux (thick-oxide NMOS at the boosted level beside a thin-oxide PMOS), a thick-oxide NMOS sampling switch with a half-size dummy, a two-stage charge pump for the boosted level with a clamp, and the switch's gate drivers |
 | rimtrip_ramp | netlist/rimtrip_ramp.spice | 20 pF cap_cmim, thick-oxide reset switch to vdd, 0.6 pF step capacitor whose bottom plate goes to refp for the shifted ramp, cascoded sink of unit legs with a 4-bit trim and a fast and a slow setting, and the sink bias that settles along an RC after release |
-| rimtrip_comparator | netlist/rimtrip_comparator.spice | two-stage static preamplifier, NMOS-input StrongARM and NAND SR latch; the first stage is also the cell rimtrip_comparator_input |
+| rimtrip_comparator | netlist/rimtrip_comparator.spice | two-stage static preamplifier with a PMOS switch across each stage's outputs while eq is high, NMOS-input StrongARM and NAND SR latch; the first stage is also the cell rimtrip_comparator_input |
 | rimtrip_slice | netlist/rimtrip_slice.spice, layout/rimtrip_slice.py | four comparators, four rppd ladder units and their preamplifiers' bias generator, drawn by a gdstk script (reference page "Slice layout") |
-| rimtrip_clocks | netlist/rimtrip_clocks.spice | non-overlapping comparator and track phases from clk, in kit standard cells |
+| rimtrip_clocks | netlist/rimtrip_clocks.spice | non-overlapping comparator and track phases and the equalizing phase eq from clk, in kit standard cells |
 | rimtrip_adc | netlist/rimtrip_adc.spice | the level above: sampler, ramp, clocks, seven slices and the top segment |
 | rimtrip_logic | rtl/ | bubble-tolerant encoder, the self-test sequencer and the clock-gated histograms, see doc/logic.md; placed and routed by the kit's OpenROAD flow from flow/ |
 | real-number model | model/ | the sampler, the ramp, the ladder and the comparators in SystemVerilog around the unchanged rimtrip_logic, run in Icarus by python/rimtrip/model.py |

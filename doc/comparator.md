@@ -24,7 +24,7 @@ rimtrip_slice holds four comparators, four rppd ladder units and the bias genera
 
 ## Schematic
 
-The first stage is an NMOS pair (xpre_inp, xpre_inn) with a mirrored tail (xpre_tail) and rppd loads. inp drives the device whose drain is pre_n, so pre_p rises when inp rises. The second stage (xamp_inp, xamp_inn) is a small NMOS pair with its own mirrored tail and rhigh loads, and it turns the first-stage output into amp_p and amp_n, with amp_p rising with inp. Both tails take their gate from bias.
+The first stage is an NMOS pair (xpre_inp, xpre_inn) with a mirrored tail (xpre_tail) and rppd loads. inp drives the device whose drain is pre_n, so pre_p rises when inp rises. The second stage (xamp_inp, xamp_inn) is an NMOS pair with its own mirrored tail and rppd loads, and it turns the first-stage output into amp_p and amp_n, with amp_p rising with inp. Both tails take their gate from bias.
 
 The StrongARM input pair (xinp, xinn) sits on amp_p and amp_n and shares a tail node that the clocked tail device (xtail) pulls to ground when clk rises. The pair discharges the outer nodes (outer_p, outer_n), the cross-coupled NMOS pair then discharges the outputs (out_p, out_n), and the cross-coupled PMOS pair restores the winning output to vdd. While clk is low, four PMOS switches precharge both outputs and both outer nodes to vdd, so no state survives from one decision to the next inside the StrongARM. out_p falls when inp is above inn.
 
@@ -36,7 +36,7 @@ The slice connects the ladder units in series from bottom to top. Comparator 1 s
 
 ## Bias
 
-The generator is an rppd resistor from vdd into a diode-connected NMOS of the tails' length. Its current follows (vdd - vgs)/R, so it is lowest at the slow, cold, low-supply corner. rppd keeps R within 9 % over the corners, where rhigh would move it by 35 to 45 %. The first-stage tail carries 1.5 times the generator current and the second-stage tail as much as the generator. The first-stage loads are rppd as well, so the first-stage gain holds at 1.72 to 1.85 over the corners. The second stage's rhigh loads move with their sheet resistance, and its gain runs from 2.8 at ss to 1.45 at ff.
+The generator is an rppd resistor from vdd into a diode-connected NMOS of the tails' length. Its current follows (vdd - vgs)/R, so it is lowest at the slow, cold, low-supply corner. rppd keeps R within 9 % over the corners, where rhigh would move it by 35 to 45 %. The first-stage tail carries 1.5 times the generator current and the second-stage tail as much as the generator. The first-stage loads are rppd as well, so the first-stage gain holds at 1.72 to 1.85 over the corners. The second stage's loads are rppd too, so its gain follows the generator: 2.9 at ss and 2.2 at ff, 1.08 V and 85 C, where rhigh loads had fallen to a gain of 0.98 (reference page "Comparator offset split by stage").
 
 | Corner | Generator | bias | First tail | Second tail |
 |---|---|---|---|---|
@@ -57,9 +57,9 @@ Lengths and thresholds come from the project's gm/ID and threshold tables of the
 | xpre_inp, xpre_inn | 3 um / 2 um (2) | L = 2 um gives a threshold of 0.28 V at ss and -40 C (0.30 V at 0.2 V source bias), so the tail keeps 0.14 V at tap 1. 1.5 uA/um is gm/ID 16. 6 um2 gives a pair sigma of 1.7 mV. Each gate loads held, so the area is kept near the offset budget's least. |
 | xpre_tail | 3 um / 1 um (2) | 1.5 times the diode, 3.1 uA/um at ss is gm/ID 15 and saturates near 0.13 V |
 | xpre_load_p, xpre_load_n | rppd 0.5 um, 14 um with 3 bends | 25 kOhm at tt, gain 1.72 to 1.85, pairs match to 0.4 % (rhigh of the same value gives 3 %), the whole tail drops at most about 0.3 V at ff, 1.08 V and 85 C |
-| xamp_inp, xamp_inn | 2 um / 1 um | 2 um2 gives 3.5 mV pair sigma, 1.9 mV at the input. The gates are most of the first stage's load, and with 4 um2 the extracted slice lost its decisions at ff with slow passives. |
+| xamp_inp, xamp_inn | 4 um / 1 um (2) | 4 um2 gives 2.8 mV pair sigma, half the share at the input that 2 um2 had at ff, 1.08 V and 85 C. The gates are most of the first stage's load; with eq in place the first stage no longer keeps the last sample on them. |
 | xamp_tail | 2 um / 1 um | as the diode |
-| xamp_load_p, xamp_load_n | rhigh 1 um, 9 um | 31 kOhm at tt, gain 2.8 / 2.1 / 1.45 at ss / tt / ff, pairs match to 1.2 % |
+| xamp_load_p, xamp_load_n | rppd 0.5 um, 19 um with 3 bends | tracks the bias resistor, so drop and gain hold over the corners (2.9 at ss, 2.2 at ff, 1.08 V and 85 C) |
 | xinp, xinn | 4 um / 0.26 um (2) | threshold 0.39 V at ss under a 1.0 to 1.2 V input level. 1.04 um2 gives 4.3 mV pair sigma, about 1 mV at the input. |
 | xtail | 1 um / 0.13 um | 185 uA/um at gm/ID 4 at ss, pulls the tail node down within 0.1 ns |
 | xlatch_np, xlatch_nn | 2 um / 0.26 um | 0.52 um2, so their mismatch adds under 1 mV at the input. ft of 33 GHz at gm/ID 8 at ss. |
@@ -88,26 +88,24 @@ The decision testbench centres held on the simulated tap 1 from an operating poi
 
 ## Measured figures
 
-All figures are `signoff sim` runs of 2026-12-21 on the extracted slice (the rest of each testbench schematic), made while signoff/rimtrip.toml carried the slice's layout. The crossings are `make crossing-benches` of the same time.
+The extracted figures are from `signoff run signoff/rimtrip_slice.toml` of 2026-12-22 on the design as built (SIGNOFF PASS), the schematic figures from `signoff sim` runs of the same day. The earlier comparator, with rhigh second-stage loads, a 2 um2 second-stage pair and no eq, gave 3.49 mV at ss and 7.57 mV at ff, 1.08 V, 85 C on the extracted slice.
 
-| Figure | Value | Testbench | Corner |
+| Figure | Value | Testbench | Corner, netlist |
 |---|---|---|---|
-| offset, 30 mismatch samples | sigma 3.49 mV (limit 4 mV, stretch 3 mV) | offset | ss, 1.08 V, -40 C |
-| offset, 30 mismatch samples | sigma 3.30, 7.57, 4.18 and 4.61 mV | offset | ss 1.32 V -40 C, ff 1.08 V 85 C, ss with fast passives, ff with slow passives |
-| decision at 10 mV | 0.719 ns | decision | tt, 1.20 V, 27 C |
-| decision at 10 mV | 1.165 ns | decision | ss, 1.08 V, -40 C |
-| decision at 10 mV | 0.551 ns | decision | ff, 1.32 V, 85 C |
-| decision at 10 mV | 0.681 and 0.790 ns | decision | ss, 1.32 V, -40 C and ff, 1.08 V, 85 C |
-| decision at 10 mV | 1.153 and 0.579 ns | decision | ss with fast passives and ff with slow passives |
-| decision at 200 mV | 0.425, 0.707 and 0.307 ns | decision | tt, ss and ff |
-| held kick until the decision | 1.26, 0.96 and 1.62 mV | decision | tt, ss and ff |
-| supply energy a comparator and cycle | 239 fJ (48 uA at 200 MHz) | decision | tt, 1.20 V, 27 C |
-| supply energy a comparator and cycle | 157 and 352 fJ | decision | ss and ff |
-| CPU time a run | about 18 s | decision | tt, 1.20 V, 27 C |
-| CPU time of 30 samples | about 4.5 minutes | offset | ss, 1.08 V, -40 C |
+| offset, 30 mismatch samples | sigma 2.39 mV (limit 4 mV, stretch 3 mV) | offset | ss, 1.08 V, -40 C, extracted |
+| offset, 30 mismatch samples | sigma 3.24 mV | offset | ff devices, 1.08 V, 85 C, extracted |
+| offset, 30 mismatch samples | sigma 2.92 and 3.10 mV | offset | ss devices with fast passives, ff devices with slow passives, schematic |
+| decision at 10 mV | 0.739, 1.238 and 0.537 ns | decision | tt, ss and ff, extracted |
+| decision at 10 mV | 0.388, 0.665 and 0.288 ns | decision | tt, ss and ff, schematic |
+| decision at 10 mV | 0.303 ns | decision | ff devices with slow passives, schematic |
+| decision at 200 mV | 0.459, 0.768 and 0.330 ns | decision | tt, ss and ff, extracted |
+| held kick until the decision | 1.93, 1.32 and 2.65 mV | decision | tt, ss and ff, extracted |
+| supply energy a comparator and cycle | 309, 214 and 431 fJ | decision | tt, ss and ff, extracted |
+| CPU time a run | 21 to 25 s | decision | tt and ss, schematic |
+| time of 30 samples | 9.6 minutes of wall time with two runs at a time | offset | ss, 1.08 V, -40 C, schematic |
 
-The offset misses 4 mV at three of the four crossings, although the specification gives its limit at ss and 1.08 V only. The failure note "Comparator: offset over 4 mV at the hot and fast-passive crossings" keeps the attempts, and the crossings are listed on signoff/pending.
+The split of the offset by stage, which led to the second stage's rppd loads and larger pair, is in the reference page "Comparator offset split by stage".
 
 ## Open items
 
-The preamplifier does not follow a full-scale step of held within one track phase, so comparator 1 decides wrong after a step from refp to 7.5 mV below tap 1 at every corner (reference page "Full-scale step testbench", failure notes "Preamplifier speed and power" and "Full-scale step: comparator 1 keeps the last sample"). Ramps and steps of a few LSB are followed. With eq in place the count is still 3 at tt and ff, because held is still 50 to 80 mV from the new input when eq falls (failure note "Equalized preamplifier: full-scale step").
+Comparator 1 still decides wrong after a full-scale step in 3 of 13 cases at every corner, and its trip after a sample 60 mV lower lies 0.49 mV (tt) and 0.85 mV (ss) above its trip after one 15 mV lower (history testbench, schematic) against 0.1 mV. Part of the step errors come from held, which is 13 to 50 mV short of its settled level when phc rises (reference page "Full-scale step testbench", failure note "Equalized preamplifier: full-scale step").

@@ -2,7 +2,7 @@
 
 Each block's shortest bench runs once outside CI at the crossings that the specification's ranges allow: ss at 1.32 V and -40 C, ff at 1.08 V and 85 C, ss devices with fast passives at 1.08 V and -40 C, and ff devices with slow passives at 1.32 V and 85 C. `make crossing-benches` runs the offset, decision, step, heldcap and startup decks there through `signoff sim` (the supply crossings with `--at vdd`, the passive crossings through benches/crossings.toml), and the sampler deck through python/rimtrip/deck.py. `make crossings` runs the ramp's trim search at the corners and crossings.
 
-The runs below are those of 2026-12-21 on the design as built, while signoff/rimtrip.toml carried the slice's layout, so offset, decision, step and heldcap simulated the extracted slice. The step and startup decks ran with the phc-pulse clocks that were tried for the step row and not taken (failure note "Full-scale step: comparator 1 keeps the last sample").
+The runs below are those of 2026-12-21 on the front end before the equalized preamplifier and the NMOS-only sampler, while signoff/rimtrip.toml carried the slice's layout, so offset, decision, step and heldcap simulated the extracted slice. The step and startup decks ran with the phc-pulse clocks that were tried for the step row and not taken (failure note "Full-scale step: comparator 1 keeps the last sample").
 
 | Bench, figure | Limit | ss, 1.32 V, -40 C | ff, 1.08 V, 85 C | ss, fast passives | ff, slow passives |
 |---|---|---|---|---|---|
@@ -24,3 +24,15 @@ The sampler deck (benches/sampler.sp through python/rimtrip/deck.py, the same co
 The worst on-resistance, 876 Ohm at 0.76 V with ss devices and fast passives, is within the plan's 1 kOhm. The pedestal bows at mid-span only with ss devices at 1.08 V, as at the ss corner (failure note "Shift flatness at ss: the sampler's pedestal bends where the PMOS switch turns on").
 
 Two blocks miss at the crossings. The offset sigma exceeds 4 mV at three of the four (failure note "Comparator: offset over 4 mV at the hot and fast-passive crossings"), and the step bench misses as it does at the corners. Both are listed on signoff/pending. An earlier comparator, with a second-stage pair of 4 um2, lost every decision of the decision bench at ff with slow passives on its extracted slice, and the design as built was chosen to keep that crossing working.
+
+## The front end with eq and the NMOS-only sampler
+
+`make crossing-benches` was not run again on this front end. Two of its benches were run at the crossings on 2026-12-22, schematic:
+
+| Bench, figure | Limit | ss, 1.32 V, -40 C | ff, 1.08 V, 85 C | ss, fast passives | ff, slow passives |
+|---|---|---|---|---|---|
+| pedestal deck, change of the pedestal's slope | 10 mV/V | 21.7 mV/V | 5.67 mV/V | 25.8 mV/V | 3.05 mV/V |
+| pedestal deck, largest voltage across a thick oxide | 3.3 V | 3.33 V | 2.59 V | 2.74 V | 3.09 V |
+| offset sigma, 30 samples (`signoff sim benches/crossings.toml offset --samples 30`) | 4 mV at ss and 1.08 V | | | 2.92 mV | 3.10 mV |
+
+The offset at ff devices, 1.08 V and 85 C is a project row of the slice's configuration on the extracted slice (offset_sigma_ff_1p08V). The pedestal deck ran through a copy of the sign-off configuration that adds it as a bench, 170 to 197 CPU seconds a run. With ss devices at 1.32 V a thick oxide sees 3.33 V, above its 3.3 V rating, because the clamp that holds vbst at ff and 1.32 V leaves it higher in the cold (failure note "Sampler: the NMOS-only switch on a clamped tripler"). The remaining crossings are listed on signoff/pending.

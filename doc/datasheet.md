@@ -9,7 +9,7 @@ The macro is the analog block rimtrip_adc (netlist/rimtrip_adc.spice) and the lo
 ```
  vin  --[mux]--+                                   refp
                |                                     |
- ramp --[mux]--+--[boosted NMOS + PMOS switch]--held-+--[comparator 31]--d31--+
+ ramp --[mux]--+--[boosted NMOS switch]--------held-+--[comparator 31]--d31--+
    ^                      ^                          |   ...                    |
    |                 rimtrip_clocks                  +--[comparator 1]---d1 ---+--[rimtrip_logic]--code[4:0]
    |                                                 |                              |  hist_data[15:0]
@@ -19,10 +19,10 @@ The macro is the analog block rimtrip_adc (netlist/rimtrip_adc.spice) and the lo
 
 | Block | Function | Reference page |
 |---|---|---|
-| rimtrip_sampler | static mux of the input and the ramp, sampling switch with dummies, charge pump for the switches' boosted gate level | "Sampler and clocks" |
-| rimtrip_clocks | comparator clock phc and track phases trk, trk_b from clk | "Sampler and clocks" |
+| rimtrip_sampler | static mux of the input and the ramp, thick-oxide NMOS sampling switch with a dummy, clamped two-stage charge pump for its gate level | "Sampler and clocks" |
+| rimtrip_clocks | comparator clock phc, track phases trk, trk_b and the equalizing phase eq from clk | "Sampler and clocks" |
 | rimtrip_ramp | 20 pF ramp capacitor, cascoded sink with a 4-bit trim, fast and slow settings, 0.6 pF step capacitor for alpha | "Ramp generator" |
-| rimtrip_comparator | two-stage static preamplifier, StrongARM, SR latch | "Comparator and slice" |
+| rimtrip_comparator | two-stage static preamplifier whose outputs are shorted while eq is high, StrongARM, SR latch | "Comparator and slice" |
 | rimtrip_slice | four comparators, four rppd ladder units, preamplifier bias | "Comparator and slice", "Slice layout" |
 | rimtrip_logic | bubble-tolerant encoder, self-test sequencer, two 32-bin histograms | "rimtrip_logic" |
 

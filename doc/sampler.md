@@ -54,15 +54,15 @@ Supply current is the sampler's own supply, pump and gate drivers included, over
 
 ## Settling after a full-scale step
 
-A copy of the step deck with the new sampler and the comparator, slice and clocks of the previous commit (reltol 1e-4, schematic, composed as python/rimtrip/deck.py composes a deck) gives held minus the input at trk's fall and at phc's rise:
+The step testbench (`signoff sim signoff/rimtrip.toml step`, schematic, with the equalized comparator and the clocks as built) gives held minus the input at trk's fall and at phc's rise, the larger of the three steps each way:
 
-| Corner | At trk's fall, step down / up (mV) | At phc's rise, step down / up (mV) | CPU (s) |
-|---|---|---|---|
-| tt, 1.20 V, 27 C | 0.87 / 0.07 | -40.4 / -35.5 | 57 |
-| ss, 1.08 V, -40 C | 5.47 / 0.24 | -32.7 / -25.2 | 57 |
-| ff, 1.32 V, 85 C | 0.43 / -0.33 | -52.1 / -49.7 | 51 |
+| Corner | At trk's fall, step down / up (mV) | At phc's rise, step down / up (mV) |
+|---|---|---|
+| tt, 1.20 V, 27 C | 0.27 / 0.03 | -34.1 / -32.5 |
+| ss, 1.08 V, -40 C | 1.47 / 0.15 | -15.3 / -13.2 |
+| ff, 1.32 V, 85 C | 0.10 / -0.31 | -50.5 / -49.0 |
 
-Held is within 3.75 mV of the input at trk's fall at tt and ff, and 5.47 mV above it at ss after the step down. At phc's rise held is 25 to 52 mV below the input, because the switch has already left its channel charge on held and the dummy's gate rises over about 1 ns after that. The pedestal deck reads held just before trk rises, where the dummy has settled.
+Held is within 3.75 mV of the input at trk's fall at every corner (project row held_settling). At phc's rise it is 13 to 50 mV below its settled level, because the switch has already left its channel charge on held and the dummy's gate rises over about 0.5 ns after that. The pedestal deck reads held just before trk rises, where the dummy has settled. A dummy driven from the switch's own gate settles within about 0.2 ns of phc's rise but doubles the bend, and a phc that waits longer for trk leaves too little time to the logic's capture at ss (failure note "Equalized preamplifier: full-scale step").
 
 ## Start-up
 
@@ -86,7 +86,5 @@ The other means of removing the bend is a thin-oxide PMOS switch whose gate goes
 - The bend misses 10 mV/V at tt (14.3), ss (20.9), ss with 1.32 V (21.7) and ss devices with fast passives (25.8). It falls as vbst rises, and the clamp that holds the thick oxide at ff also lowers vbst at tt and ss (failure note "Sampler: the NMOS-only switch on a clamped tripler").
 - A thick oxide sees 3.33 V with ss devices at 1.32 V and -40 C.
 - The sampler's supply at tt is 425 uA in the pedestal deck, against 154.6 uA for the doubler and PMOS-assisted switch of the previous commit in the same deck, about 325 uW more where the analog budget leaves about 100 uW. The cmim bottom plate's capacitance to the substrate is not in the kit's model, so the pump's inverters will draw more once drawn.
-- Held at phc's rise is 25 to 52 mV below the input. The dummy's gate must rise with the switch's fall for the comparators to see the settled pedestal.
-- Held at trk's fall is 5.47 mV off at ss after a full-scale step down, against 3.75 mV.
+- Held at phc's rise is 13 to 50 mV below its settled level. The dummy's charge must be back on held before phc rises, without the dummy turning on while the switch still conducts.
 - A copy of the pedestal deck with a slow input ramp (0.52 to 1.00 V and back over 3 us, held on a 1.3 pF cap_cmim) at ss, reltol 1e-3 and gear still stops with "Timestep too small": at 818 ns rising (node xclocks.clkb) and 921 ns falling (node xclock_buffer.net1), 0.55 and 3.66 ns after the clock source's rising edge, that is where trk falls and where it rises.
-- The pedestal deck is not yet a bench in signoff/rimtrip.toml. It ran through a configuration that includes benches/crossings.toml and adds it as bench pedestal (a bench may not be named sampler). It instantiates comparator 31 whole so that the comparator's netlist, where the first stage is defined, is included.

@@ -47,8 +47,18 @@ q1 is read at every falling edge of clk, where the logic captures d. A decision 
 | stage_edge_down_mv, stage_edge_up_mv | comparator 1's first-stage output (pre_p minus pre_n) at phc's rising edge, the most positive after a step down and the most negative after a step up (the right sign is negative down and positive up) |
 | stage_left_down_mv, stage_left_up_mv | the same first-stage output minus its value 0.3 ns before the next track phase, once the stage has had the whole hold phase to settle |
 
-The track phase ends where trk starts to fall, because the PMOS switch and its dummy move held from there on.
+The track phase ends where trk starts to fall, because the switch's gate starts to fall from there on.
 
 ## Results
 
-With eq in place (schematic, `signoff sim signoff/rimtrip.toml step`, one ngspice thread, 89 to 100 CPU seconds a run at tt and ff) the deck still counts 3 wrong decisions at tt and ff. Runs with a copy of the sampler before its rebuild (build/equalize/step2_*) put held 76 to 78 mV above the input at eq's fall after the step down, and the first stage at phc's rise at +0.4 mV (tt) and +5.6 mV (ff), against +11.6 and +12.9 mV with eq falling 0.36 ns earlier and +17.7 mV at tt without eq. Runs with the sampler being rebuilt (build/equalize/step3_*) put held 48 to 52 mV below the input at phc's rise after either step, so those errors come from held. The row is missed at every corner that was run, and ss was not run. The attempts are in the failure note "Equalized preamplifier: full-scale step".
+`signoff sim signoff/rimtrip.toml step --corner CORNER` on the design as built (schematic, one ngspice thread, 83 to 100 CPU seconds a run):
+
+| Figure | tt, 1.20 V, 27 C | ss, 1.08 V, -40 C | ff, 1.32 V, 85 C |
+|---|---|---|---|
+| step_errors | 3 | 3 | 3 |
+| held_track_mv | 0.27 | 1.47 | 0.31 |
+| held_eq_down_mv | 107.6 | 94.6 | 131.4 |
+| held_edge_down_mv | -34.1 | -15.3 | -50.5 |
+| held_edge_up_mv | -32.5 | -13.2 | -49.0 |
+
+Held settles within 3.75 mV at trk's fall at every corner, and the project row held_settling holds held_track_mv (the larger of held_track_down_mv and held_track_up_mv, either sign) at 3.75 mV. The step row is missed at every corner: held is still 13 to 50 mV below its settled level when phc rises, because the sampler's dummy takes back the switch's charge only after phc has risen, and after the step up the first stage still carries some of the old sample's sign. The attempts, eq's timing included, are in the failure note "Equalized preamplifier: full-scale step", and the row stands on signoff/pending.

@@ -19,8 +19,9 @@ All runs are the sampler deck (benches/sampler.sp, nine levels, held loaded with
 | 7 | as 4, clamp diodes 8 um | | | ff 2.64 mV/V, vbst 3.27 V, 3.34 V across a thick oxide, 484 uA; ss at 1.32 V 16.0 mV/V, 3.48 V |
 | 8 | as 4, clamp diodes 32 um (taken) | 20.9 mV/V, 2.67 V, 230 Ohm, 289 uA (signoff sim, 153 CPU s) | 14.3 mV/V, 2.88 V, 425 uA | ff 3.95 mV/V, 3.07 V; ss at 1.32 V 21.7 mV/V, 3.33 V; ff at 1.08 V 5.67 mV/V |
 | 9 | as 8, clamp diodes 16 um (not taken, not run at ss) | | 12.9 mV/V, 2.96 V, 398 uA | ff 4.16 mV/V, vbst 3.15 V, 3.21 V across a thick oxide, 531 uA |
+| 10 | as 8, the dummy's gate driven by a thick-oxide inverter on vbst whose input is the switch's gate, so that the dummy turns on as the switch turns off (not taken) | 52.2 mV/V, 2.68 V, 229 Ohm, 286 uA | 27.5 mV/V, 2.88 V, 421 uA | ff 7.89 mV/V, 3.01 V, 581 uA |
 
-The pull-down's width is not monotonic in its effect at ss (12, 24 and 40 um give 31.5, 15.9 and 24.0 mV/V), so it was left at 24 um. The bend is largest at the bottom of the span, where the pedestal rises by 0.6 to 1.5 mV between 0.58 and 0.52 V, and it falls as vbst rises: at ss 2.37, 2.67 and 2.73 V gave 22.2, 20.9 and 15.9 mV/V, and at tt 2.88, 2.96 and 3.10 V gave 14.3, 12.9 and 8.5 mV/V. Attempt 4 met the bend at tt and ff but put 3.48 V across a thick oxide at ff, so the clamp of attempt 8, which holds the rating at ff, was taken at the cost of the bend at tt.
+The pull-down's width is not monotonic in its effect at ss (12, 24 and 40 um give 31.5, 15.9 and 24.0 mV/V), so it was left at 24 um. The bend is largest at the bottom of the span, where the pedestal rises by 0.6 to 1.5 mV between 0.58 and 0.52 V, and it falls as vbst rises: at ss 2.37, 2.67 and 2.73 V gave 22.2, 20.9 and 15.9 mV/V, and at tt 2.88, 2.96 and 3.10 V gave 14.3, 12.9 and 8.5 mV/V. Attempt 4 met the bend at tt and ff but put 3.48 V across a thick oxide at ff, so the clamp of attempt 8, which holds the rating at ff, was taken at the cost of the bend at tt. Attempt 10 brought held to its settled level within about 0.2 ns of phc's rise at tt, but its dummy forms its channel while the switch still conducts, and the charge that the switch then passes from the mux side depends on the level, so the bend doubled.
 
 ## Cause
 
