@@ -15,13 +15,22 @@ test: deps unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side: the slice's short runs fill the cores that the long
+# converter runs leave idle, and each log is printed once its run has ended.
 signoff: layout
-	@for config in $(CONFIGS); do \
+	@pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, log in build/signoff-$$name.log"; \
+	  signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	  cat build/signoff-$$(basename $$config .toml).log; \
+	done; \
+	echo "open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 # the self-test of the whole converter on transistors at tt: codes, histograms, trip points, alpha
 selftest: deps
