@@ -24,10 +24,6 @@ READ_STEP = 1e-9
 # a sample's code leaves the encoder two edges after its own and is read half a period later
 CODE_LATENCY = 2.5
 LOGIC_FROM_RUN = "../logic/rimtrip_cosim.vvp"
-# A converter ramp run takes about half the CPU time of a model bench slow ramp, and a whole
-# sign-off run starts both benches' runs at once on 8 cores, so the converter's runs give
-# way to the model bench's (nice 5: about a third of a core each while the model bench runs).
-NICE = 5
 COMPARED_RATE = 200e6
 # a 128-sample ramp crosses a code in about 4 samples
 SAMPLES_PER_LSB = 4
@@ -251,7 +247,7 @@ def main():
     if compared:
         sweep_jobs = trip_sweep.jobs(corner, work / "sweep", SAMPLES_PER_LSB)
         sweep_jobs.append(trip_sweep.reference_job(corner, work / "sweep", SAMPLES_PER_LSB))
-    results = run_parallel(jobs + sweep_jobs, timeout=9000, nice=NICE)
+    results = run_parallel(jobs + sweep_jobs, timeout=9000)
     for kind, (_, seconds) in zip(kinds, results):
         print(f"* {kind} ramp: {cycles[kind]} cycles, {seconds / 60:.1f} CPU minutes")
 
