@@ -7,6 +7,10 @@ rimtrip sampler charge pump start-up from 0 V
 .csparam clock_start={clock_start}
 .csparam vdd={vdd}
 
+* The level is judged against a 5 % band, so the deck runs at reltol 1e-3 rather than the sign-off
+* default of 1e-4, which with the tripler took 4.7 CPU minutes a corner.
+.options reltol=1e-3
+
 * supplies from 0 V
 vsupply vdd 0 pwl(0 0 {supply_rise} {vdd})
 vdriver vdd_driver 0 pwl(0 0 {supply_rise} {vdd})
