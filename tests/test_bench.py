@@ -194,19 +194,3 @@ def test_parallel_runs_report_their_own_cpu(tmp_path):
     assert long_cpu > short_cpu >= 0
     with pytest.raises(RuntimeError):
         run_parallel([(deck.format(stop="10n"), tmp_path / "good"), ("broken\nx1 a b nosuchcell\n.tran 1n 1u\n.control\nrun\n.endc\n.end\n", tmp_path / "bad")])
-
-
-def test_parallel_runs_take_the_niceness_they_are_given(tmp_path):
-    import os
-    from rimtrip.spice import run_parallel
-    # the deck prints its own niceness through the shell, as a line of its own in the log
-    deck = "nice\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nshell nice\n.endc\n.end\n"
-
-    def niceness(log):
-        return [int(line) for line in log.splitlines() if line.strip().isdigit()]
-
-    (lower, _), = run_parallel([(deck, tmp_path / "lower")], nice=3)
-    (plain, _), = run_parallel([(deck, tmp_path / "plain")])
-    own = os.nice(0)
-    assert niceness(lower) == [min(own + 3, 19)]
-    assert niceness(plain) == [own]

@@ -50,11 +50,9 @@ FATAL = re.compile(r"^(Error|ERROR)\b|Simulation interrupted|Timestep too small|
                    r"mismatched XSPICE/co-simulator|Unable to open input file|d_cosim failed", re.M)
 
 
-def run_ngspice(deck, workdir, name="run.sp", timeout=1800, nice=0, init=()):
+def run_ngspice(deck, workdir, name="run.sp", timeout=1800, init=()):
     """Runs one deck in batch mode in workdir and returns its log.
 
-    nice lowers the run's scheduling priority by that many steps, so that shorter runs
-    give way to the longest ones on a busy machine; it changes nothing in the result.
     Raises RuntimeError when ngspice is missing, exits non-zero, times out or
     prints an error, because a run that failed must never read as a result.
     """
@@ -64,8 +62,7 @@ def run_ngspice(deck, workdir, name="run.sp", timeout=1800, nice=0, init=()):
     (workdir / name).write_text(deck)
     try:
         result = subprocess.run(["ngspice", "-b", name], cwd=workdir, capture_output=True,
-                                text=True, timeout=timeout,
-                                preexec_fn=(lambda: os.nice(nice)) if nice else None)
+                                text=True, timeout=timeout)
     except FileNotFoundError as error:
         raise RuntimeError("ngspice is not installed") from error
     except subprocess.TimeoutExpired as error:
@@ -78,23 +75,23 @@ def run_ngspice(deck, workdir, name="run.sp", timeout=1800, nice=0, init=()):
     return log
 
 
-def timed_run(deck, workdir, timeout=1800, nice=0):
+def timed_run(deck, workdir, timeout=1800):
     """run_ngspice in a worker process of its own; returns the log and the run's CPU seconds.
 
     The worker starts no other process, so its children's usage is this run's alone.
     """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = run_ngspice(deck, workdir, timeout=timeout, nice=nice)
+    log = run_ngspice(deck, workdir, timeout=timeout)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def run_parallel(jobs, timeout=1800, nice=0):
-    """Runs (deck, workdir) pairs side by side, one ngspice process each, at the given nice.
+def run_parallel(jobs, timeout=1800):
+    """Runs (deck, workdir) pairs side by side, one ngspice process each.
 
     Returns the log and the CPU seconds of every run. Every run is waited for, and the
     first failure is raised after all have ended.
     """
     with ProcessPoolExecutor(len(jobs), max_tasks_per_child=1) as pool:
-        futures = [pool.submit(timed_run, deck, workdir, timeout, nice) for deck, workdir in jobs]
+        futures = [pool.submit(timed_run, deck, workdir, timeout) for deck, workdir in jobs]
     return [future.result() for future in futures]
