@@ -66,7 +66,7 @@ The real-number model (model/) plays the simulated plain and shifted held-node c
 
 The model bench runs at reltol 1e-4 with gear integration, because at 1e-3 its slow pair stops with "Timestep too small" (failure note "Model bench: time step too small at reltol 1e-3"); on the design before the held-node change, 1e-4 gave the same slow-pair flatness at tt as 1e-5 (0.1631 LSB both, `make reltol-case`).
 
-The unit tests (227 passed and 3 listed misses in CI) include the logic's testbench in Icarus, the gating testbench, Yosys synthesis, the model's and the flow script's readers, the solver's tests with three listed misses (tests/test_solver.py), and tests of the decks' own measurements (tests/test_deck_measures.py, tests/test_sampler_deck.py, tests/test_history_deck.py). The planted faults (alpha sign and doubled step in the solver, a pump of thick-oxide devices, an inverted ramp_step caught through the model by tests/test_ramp_model.py, and a window that closes one sample of code 0 early, caught by the logic bench) were all caught in CI, and the slice's layout fault (a missing via in the ladder, caught by LVS) in the slice run.
+The unit tests (227 passed and 3 listed misses in CI, 226 after the runner lost its unused priority setting and its test) include the logic's testbench in Icarus, the gating testbench, Yosys synthesis, the model's and the flow script's readers, the solver's tests with three listed misses (tests/test_solver.py), and tests of the decks' own measurements (tests/test_deck_measures.py, tests/test_sampler_deck.py, tests/test_history_deck.py). The planted faults (alpha sign and doubled step in the solver, a pump of thick-oxide devices, an inverted ramp_step caught through the model by tests/test_ramp_model.py, and a window that closes one sample of code 0 early, caught by the logic bench) were all caught in CI, and the slice's layout fault (a missing via in the ladder, caught by LVS) in the slice run.
 
 CPU time of each bench (this machine, one ngspice thread a run): from `signoff sim` runs while the design was changed, decision 0.35 to 0.4 CPU minutes, step 1.4 to 1.7, history 3.3 at ss, pedestal 2.6 at ss and 2.8 to 3.3 at the crossings, startup 4.6 to 4.7 at reltol 1e-4 and 1.7 to 1.9 at the deck's present 1e-3; offset about 0.15 CPU minutes a sample on the schematic and heldcap about 0.6 minutes (CI run of c9d45d8, not timed again). The converter and model figures below are from the CI of e698dc9. The converter's two ramps took 23.3 and 25.1 CPU minutes at tt, 41.2 and 44.2 at ss (reltol 2e-4), 29.4 and 30.6 at ff, and the plain ramp at ss and 300 MS/s 33.8; its sweep through the whole converter took 22.2, 37.6 and 21.2 minutes at tt, ss and ff, and its copy sweeps 2.9 to 5.1 minutes each. The model bench's ramps took 33.7 and 36.4 at tt, 28.8 and 31.1 at ss and 36.0 and 38.1 at ff, and its copy sweeps 1.9 to 5.1 minutes each. The planted faults took 734 s, most of it the start-up deck at three corners one after another at reltol 1e-4. The whole CI took 122.7 minutes of wall time and 773 CPU minutes for signoff/rimtrip.toml with the configurations run one after the other and the converter's runs at a lower priority; `make signoff` now runs the configurations side by side, the converter at normal priority and the start-up deck at 1e-3, and was not timed whole in that form.
 
