@@ -17,7 +17,7 @@ The ladder spans 0.52 V (refn) to 1.00 V (refp), so 1 LSB is 15 mV, and the macr
 
 ## Results
 
-The slice of four comparators with its ladder segment is drawn and extracted. signoff/rimtrip_slice.toml judges the drawn slice (DRC, LVS, the offset and decision rows and the offset at ff devices and 1.08 V on the extracted netlist), while signoff/rimtrip.toml simulates every block as a schematic with estimated wire loads, because the whole converter on the extracted slices did not run through (signoff/pending, slice_extracted_in_models). The sign-off corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, slow passives) and ff (1.32 V, 85 C, fast passives).
+The slice of four comparators with its ladder segment is drawn and extracted. signoff/rimtrip_slice.toml judges the drawn slice (DRC, LVS, the offset and decision rows on the extracted netlist), while signoff/rimtrip.toml simulates every block as a schematic with estimated wire loads, because the whole converter on the extracted slices did not run through (signoff/pending, slice_extracted_in_models). The sign-off corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, slow passives) and ff (1.32 V, 85 C, fast passives).
 
 "CI" below is the whole CI run on a clean clone of commit e698dc9 on this machine (2026-12-22), schematic unless named. `signoff run signoff/rimtrip.toml` ended SIGNOFF FAIL there only because plain_worst at ff and the figures of the rows then on signoff/pending had not been written into it yet, and the run stopped before signoff/rimtrip_slice.toml; the commits after it change no circuit that the benches simulate. "slice run" is `signoff run signoff/rimtrip_slice.toml` on the same circuits, which ended SIGNOFF PASS. The converter bench runs at reltol 2e-4 at ss, where 1e-3 stops with "Timestep too small" (failure note "Converter bench: time step too small at ss"). signoff/pending lists every row that is not met yet, with its figure and reason. The datasheet (doc/datasheet.md) still gives the figures of the front end before eq and the NMOS-only sampler, from the CI run of 6092c99.
 
@@ -25,7 +25,7 @@ The slice of four comparators with its ladder segment is drawn and extracted. si
 |---|---|---|---|---|---|
 | offset sigma, lowest tap, 30 samples | 4 mV (3 mV stretch) | | 2.39 mV | | offset, slice run, extracted |
 | offset sigma, lowest tap, 30 samples | 4 mV (3 mV stretch) | | 3.30 mV | | offset, CI |
-| offset sigma at ff devices and 1.08 V, 30 samples | 4 mV (project row) | | | 3.24 mV | offset, slice run, extracted |
+| offset sigma at ff devices and 1.08 V, 30 samples | 4 mV at ss and 1.08 V | | | 3.24 mV | offset, slice run with that crossing as a row, extracted |
 | decision time at 10 mV | 1.5 ns | 0.739 ns | 1.238 ns | 0.537 ns | decision, slice run, extracted |
 | decision time at 10 mV | 1.5 ns | 0.387 ns | 0.633 ns | 0.288 ns | decision, CI |
 | fastest decision at 200 mV | | 0.249 ns | 0.410 ns | 0.178 ns | decision, CI |

@@ -64,7 +64,7 @@ The offset and decision testbenches run on the extracted slice, clocked through 
 | Offset sigma, lowest tap, 30 samples | Value | Limit |
 |---|---|---|
 | ss, 1.08 V, -40 C (offset_sigma, locked) | 2.39 mV | 4 mV, 3 mV stretch |
-| ff devices, 1.08 V, 85 C (offset_sigma_ff_1p08V, project row) | 3.24 mV | 4 mV |
+| ff devices, 1.08 V, 85 C (a row of the configuration for this run only) | 3.24 mV | 4 mV |
 
 The specification's limit on the decision is 1.5 ns at the worst corner, so ss leaves 0.26 ns. The energy counts the slice's own supply over two cycles, eq's local inverters included; it was 239, 157 and 352 fJ at tt, ss and ff before eq and the second stage's rppd loads. The whole configuration took 784 s of wall time for its testbenches on a machine shared with other runs.
 
