@@ -60,9 +60,9 @@ xmkb vdd vdd clampa clampa sg13_hv_pmos w=32u l=0.45u as=10.9p ad=10.9p ps=64.7u
 * capacitor of its own, kicked by one inverter from the track clock, so that it turns off as fast as the
 * pull-down turns on. The flying nodes of the pump reset it to vbst in the other phase. A thick pmos
 * with its gate on vdd takes the rest of the swing, on whenever its source is above about 2 vdd.
-* The dummy turns on about 0.5 ns after the switch has opened, and must: a dummy driven from the
-* switch's own gate turns on while the switch still conducts, and the pedestal then bent by 27 and
-* 52 mV/V at tt and ss (sampler deck) against 14 and 21.
+* The dummy turns on about 0.5 ns after the switch has opened, so held still moves when phc rises
+* at tt and ff. A dummy driven from the switch's own gate turns on while the switch still conducts,
+* and the pedestal then bent by 27 and 52 mV/V at tt and ss (sampler deck) against 14 and 21.
 xipg kick_b trk vdd vss sg13g2_inv_2
 xipd kick trk_b vdd vss sg13g2_inv_2
 xcpg pull kick_b cap_cmim w=10u l=10u
