@@ -20,12 +20,15 @@ All runs are the sampler deck (benches/sampler.sp, nine levels, held loaded with
 | 8 | as 4, clamp diodes 32 um (taken) | 20.9 mV/V, 2.67 V, 230 Ohm, 289 uA (signoff sim, 153 CPU s) | 14.3 mV/V, 2.88 V, 425 uA | ff 3.95 mV/V, 3.07 V; ss at 1.32 V 21.7 mV/V, 3.33 V; ff at 1.08 V 5.67 mV/V |
 | 9 | as 8, clamp diodes 16 um (not taken, not run at ss) | | 12.9 mV/V, 2.96 V, 398 uA | ff 4.16 mV/V, vbst 3.15 V, 3.21 V across a thick oxide, 531 uA |
 | 10 | as 8, the dummy's gate driven by a thick-oxide inverter on vbst whose input is the switch's gate, so that the dummy turns on as the switch turns off (not taken) | 52.2 mV/V, 2.68 V, 229 Ohm, 286 uA | 27.5 mV/V, 2.88 V, 421 uA | ff 7.89 mV/V, 3.01 V, 581 uA |
+| 11 | as 8, the dummy's gate tied to vss, so the switch alone leaves its charge on held (not taken) | 117.2 mV/V, 2.70 V, 224 Ohm, 276 uA; pedestal -56 to -45 mV | 156.6 mV/V, 2.90 V, 410 uA; pedestal -67 to -53 mV | ff 157.7 mV/V, 3.02 V, 568 uA; pedestal -70 to -56 mV |
 
 The pull-down's width is not monotonic in its effect at ss (12, 24 and 40 um give 31.5, 15.9 and 24.0 mV/V), so it was left at 24 um. The bend is largest at the bottom of the span, where the pedestal rises by 0.6 to 1.5 mV between 0.58 and 0.52 V, and it falls as vbst rises: at ss 2.37, 2.67 and 2.73 V gave 22.2, 20.9 and 15.9 mV/V, and at tt 2.88, 2.96 and 3.10 V gave 14.3, 12.9 and 8.5 mV/V. Attempt 4 met the bend at tt and ff but put 3.48 V across a thick oxide at ff, so the clamp of attempt 8, which holds the rating at ff, was taken at the cost of the bend at tt. Attempt 10 brought held to its settled level within about 0.2 ns of phc's rise at tt, but its dummy forms its channel while the switch still conducts, and the charge that the switch then passes from the mux side depends on the level, so the bend doubled.
 
 ## Cause
 
 Not isolated. The switch's overdrive at the bottom of the span is largest, and with a gate that falls over about 0.5 ns at ss (attempt 2, read from the waveform) the share of the channel charge that reaches held changes with the level. The clamp can not both leave vbst near 2.7 V at ss and 1.08 V and hold it under 3.3 V at ss and 1.32 V, because its two thresholds are the same device at the same temperature and the tripler's unloaded level moves by 0.7 V between the two supplies. Its power is three times the charge that the gate drivers take from vbst (about 117 uA from vbst at tt in attempt 4, 67 uA of it the switch's gate and 27 uA the dummy's), plus the clamp.
+
+Attempt 11 (pedestal deck at tt, ss and ff on the schematic, signoff sim, 2026-12-22) shows that the switch without its dummy bends the pedestal about ten times more than with it: the share of the channel charge that reaches held changes with the level at which the switch turns off. A switch without a dummy is therefore no way out of the late dummy; the dummy must instead finish before phc rises.
 
 ## What stays open
 

@@ -24,6 +24,12 @@ Every run is the step testbench on the schematic, one ngspice thread, `signoff s
 
 Attempt 5 bent the pedestal to 27 and 52 mV/V at tt and ss (failure note "Sampler: the NMOS-only switch on a clamped tripler") and was not taken. Attempt 6 met the row at tt and brought held within 2 to 8 mV of its settled level at phc's rise, but left only 1.19 ns from phc's rise to the logic's capture at ss, against the extracted slice's 1.24 ns decision at 10 mV; it was not taken. With three delay gates, eq fell as clk rose at ss, while the decision testbench's sampler had already opened, and its kick through the preamplifiers' gate-drain capacitance moved held by about 10 mV, so the extracted slice decided neither 10 mV sample right at ss (decision_time without a value); two delay gates end eq inside the track phase at every corner, and the extracted decision at ss is 1.24 ns.
 
+## Where the memory is (step testbench, tt, ss and ff, schematic, 2026-12-22)
+
+A copy of the step deck that also writes the first stage's output, held, trk, phc and both gates of the sampler shows the following at tt. eq ends about 0.7 ns into the track phase, 1.5 ns before trk falls, while held is still 164 mV above its new level after the step down. The first stage then follows held with a time constant of about 1.3 ns, and at phc's rise it still shows +17 mV after a step down to 7.7 mV below tap 1, where the samples before and after read -28 and +8 mV: about 16 mV of the old sign is left. Held itself settles with a time constant of about 0.27 ns and is within 0.3 mV of the input when trk falls. The trip shift row's 1.2 mV at tt fits the same figure: a sample 45 mV apart leaves held about 16 mV apart when eq ends, and about 7 % of that is left in the first stage at phc's rise. With the switch's dummy tied off (sampler attempt 11), step_errors stayed 3, 3 and 3, so the dummy's late charge is not what decides these three samples wrong.
+
+From clk's rise, trk falls after 0.19 / 0.29 / 0.14 ns and phc rises after 0.65 / 1.05 / 0.46 ns at tt / ss / ff; q1 settles 0.3 to 0.6 ns after phc on the schematic, and clk falls at 2.48 ns. So eq could end about 0.4 ns before trk falls, where held is within about 0.3 mV of a sample 45 mV apart, but the present end of eq by clk's rise through nor3 and buf_8 comes after trk falls at ss. An earlier edge for the end of eq, or a first stage several times faster, is the next thing to try; neither was simulated.
+
 ## What stays open
 
 The step row is missed at every corner (3, 3 and 3), and the trip shift row at tt and ss. The dummy must take back the switch's charge before phc rises without turning on while the switch still conducts, or phc must rise later without shortening the time to the capture at ss, for example by a shorter decision.
