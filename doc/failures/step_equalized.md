@@ -26,10 +26,10 @@ Attempt 5 bent the pedestal to 27 and 52 mV/V at tt and ss (failure note "Sample
 
 ## Where the memory is (step testbench, tt, ss and ff, schematic, 2026-12-22)
 
-A copy of the step deck that also writes the first stage's output, held, trk, phc and both gates of the sampler shows the following at tt. eq ends about 0.7 ns into the track phase, 1.5 ns before trk falls, while held is still 164 mV above its new level after the step down. The first stage then follows held with a time constant of about 1.3 ns, and at phc's rise it still shows +17 mV after a step down to 7.7 mV below tap 1, where the samples before and after read -28 and +8 mV: about 16 mV of the old sign is left. Held itself settles with a time constant of about 0.27 ns and is within 0.3 mV of the input when trk falls. The trip shift row's 1.2 mV at tt fits the same figure: a sample 45 mV apart leaves held about 16 mV apart when eq ends, and about 7 % of that is left in the first stage at phc's rise. With the switch's dummy tied off (sampler attempt 11), step_errors stayed 3, 3 and 3, so the dummy's late charge is not what decides these three samples wrong.
+A copy of the step deck that also writes the first stage's output, held, trk, phc and both gates of the sampler shows the following at tt. eq ends about 0.7 ns into the track phase, 1.5 ns before trk falls, while held is still 164 mV above its new level after the step down. The first stage then follows held with a time constant of about 1.3 ns, and at phc's rise it still shows +17 mV after a step down to 7.7 mV below tap 1, where the samples before and after read -28 and +8 mV: about 16 mV of the old sign is left. Held itself settles with a time constant of about 0.27 ns and is within 0.3 mV of the input when trk falls. The trip shift row's 1.2 mV at tt fits the same cause by an estimate that was not simulated: scaled from the full-scale step, a sample 45 mV apart leaves held about 16 mV apart when eq ends, and about 7 % of that, referred to the input, is left in the first stage at phc's rise. With the switch's dummy tied off (sampler attempt 11), step_errors stayed 3, 3 and 3, so the dummy's late charge is not what decides these three samples wrong.
 
-From clk's rise, trk falls after 0.19 / 0.29 / 0.14 ns and phc rises after 0.65 / 1.05 / 0.46 ns at tt / ss / ff; q1 settles 0.3 to 0.6 ns after phc on the schematic, and clk falls at 2.48 ns. So eq could end about 0.4 ns before trk falls, where held is within about 0.3 mV of a sample 45 mV apart, but the present end of eq by clk's rise through nor3 and buf_8 comes after trk falls at ss. An earlier edge for the end of eq, or a first stage several times faster, is the next thing to try; neither was simulated.
+From clk's rise, trk falls after 0.19 / 0.29 / 0.14 ns and phc rises after 0.65 / 1.05 / 0.46 ns at tt / ss / ff; q1 settles 0.2 to 0.6 ns after phc on the schematic, and clk falls at 2.48 ns. So eq could end about 0.4 ns before trk falls, where held would be within about 0.3 mV of a sample 45 mV apart (estimated from held's time constant), but the present end of eq by clk's rise through nor3 and buf_8 comes after trk falls at ss. An earlier edge for the end of eq, or a first stage several times faster, is the next thing to try; neither was simulated.
 
 ## What stays open
 
-The step row is missed at every corner (3, 3 and 3), and the trip shift row at tt and ss. The dummy must take back the switch's charge before phc rises without turning on while the switch still conducts, or phc must rise later without shortening the time to the capture at ss, for example by a shorter decision.
+The step row is missed at every corner (3, 3 and 3), and the trip shift row at tt and ss. The first stage must reach the new held before phc rises: eq must end later in the track phase but before the switch opens at every corner, or the first stage must be faster. Apart from that, the dummy must take back the switch's charge before phc rises without turning on while the switch still conducts, or the shift flatness at tt and ff stays missed.
