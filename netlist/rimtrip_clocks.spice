@@ -8,17 +8,20 @@ xib clkb clk vdd vss sg13g2_inv_2
 xibb clki clkb vdd vss sg13g2_inv_2
 
 * non-overlapping pair
-* Each nor waits for the other phase's buffered output, delayed once more.
+* Each nor waits for the other phase's buffered output, delayed once more. phc waits for trk through
+* dlygate4sd3_1, so that the sampler's switch and its dummy have settled held before the comparators
+* decide (with dlygate4sd1_1, held was still 30 to 50 mV below its settled level when phc rose at tt and ff).
 xnc nc clkb trkd vdd vss sg13g2_nor2_1
 xnt nt clki phcd vdd vss sg13g2_nor2_1
 xdc phcd phc vdd vss sg13g2_dlygate4sd1_1
-xdt trkd trk vdd vss sg13g2_dlygate4sd1_1
+xdt trkd trk vdd vss sg13g2_dlygate4sd3_1
 
 * drivers
 * phc drives 31 comparator clock inputs and about 600 um of wire; buf_16 (FO4 51 ps at tt, delay table)
 xbc phc nc vdd vss sg13g2_buf_16
 xbt trk nt vdd vss sg13g2_buf_4
-xit trk_b trk vdd vss sg13g2_inv_4
+* trk_b drives the sampler's 72u thick pull-down
+xit trk_b trk vdd vss sg13g2_inv_8
 
 * equalizing pulse
 * eq is low while phc is high and rises only once phc itself has fallen, so it never shorts a

@@ -58,14 +58,16 @@ xeq_amp amp_p eq_b amp_n vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps
 xinp outer_p amp_p tail vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xinn outer_n amp_n tail vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * tail: minimum L, 185 uA/um at gm/ID 4 (gm/ID table, ss, L 0.13u) pulls the tail node down within 0.1 ns
-xtail tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Tail and latch are twice or four times the size that the schematic needs, because the drawn slice adds
+* about 20 fF of wire to each latch output: the extracted decision at ss fell from 1.24 to 0.88 ns.
+xtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * latch nmos: 0.52 um2 so its mismatch adds under 1 mV at the input; ft 33 GHz at gm/ID 8 (gm/ID table, ss, L 0.26u)
-xlatch_np out_p out_n outer_p vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlatch_nn out_n out_p outer_n vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlatch_np out_p out_n outer_p vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xlatch_nn out_n out_p outer_n vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * latch pmos: minimum L, 20 uA/um at gm/ID 8 (gm/ID table, ss, L 0.13u) restores the winning output
-xlatch_pp out_p out_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xlatch_pn out_n out_p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlatch_pp out_p out_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xlatch_pn out_n out_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 
 * reset: 2.2 to 2.6 kOhm um near vdd (switch table, pmos L 0.13u, tt), so 0.6u recharges its node
 * well within the 2.5 ns reset phase

@@ -60,20 +60,22 @@ xmkb vdd vdd clampa clampa sg13_hv_pmos w=32u l=0.45u as=10.9p ad=10.9p ps=64.7u
 * capacitor of its own, kicked by one inverter from the track clock, so that it turns off as fast as the
 * pull-down turns on. The flying nodes of the pump reset it to vbst in the other phase. A thick pmos
 * with its gate on vdd takes the rest of the swing, on whenever its source is above about 2 vdd.
-* The dummy turns on about 0.5 ns after the switch has opened, so held still moves when phc rises
-* at tt and ff. A dummy driven from the switch's own gate turns on while the switch still conducts,
-* and the pedestal then bent by 27 and 52 mV/V at tt and ss (sampler deck) against 14 and 21.
+* The pull-down is a thick nmos with only vdd on its gate, so it is wide: with 24u the gate fell over
+* 0.6 ns at ss, the switch opened late and slowly against the dummy, and the pedestal bent by 21 mV/V.
+* The dummy's driver is sized to finish within about 0.5 ns of the switch opening (4u and 8u left held
+* 30 to 50 mV off its settled level when phc rose). A dummy driven from the switch's own gate turns on
+* while the switch still conducts, and the pedestal then bent by 27 and 52 mV/V at tt and ss.
 xipg kick_b trk vdd vss sg13g2_inv_2
-xipd kick trk_b vdd vss sg13g2_inv_2
+xipd kick trk_b vdd vss sg13g2_inv_4
 xcpg pull kick_b cap_cmim w=10u l=10u
-xcpd pulld kick cap_cmim w=7u l=7u
+xcpd pulld kick cap_cmim w=14u l=14u
 xmpg pull qa vbst vbst sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpd pulld qb vbst vbst sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmgp gate_pull pull vbst vbst sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.7u pd=32.7u
-xmgc gate vdd gate_pull vbst sg13_hv_pmos w=32u l=0.45u as=10.9p ad=10.9p ps=64.7u pd=64.7u
-xmgn gate trk_b vss vss sg13_hv_nmos w=24u l=0.45u as=8.16p ad=8.16p ps=48.7u pd=48.7u
-xmdp gated_pull pulld vbst vbst sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmdc gated vdd gated_pull vbst sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xmgp gate_pull pull vbst vbst sg13_lv_pmos w=32u l=0.13u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
+xmgc gate vdd gate_pull vbst sg13_hv_pmos w=64u l=0.45u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
+xmgn gate trk_b vss vss sg13_hv_nmos w=72u l=0.45u ng=4 as=19.08p ad=13.68p ps=110.12u pd=73.52u
+xmdp gated_pull pulld vbst vbst sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xmdc gated vdd gated_pull vbst sg13_hv_pmos w=32u l=0.45u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
 xmdn gated trk vss vss sg13_hv_nmos w=12u l=0.45u as=4.08p ad=4.08p ps=24.7u pd=24.7u
 
 * sampling switch, thick-oxide nmos only
