@@ -7,9 +7,9 @@ rimtrip sampler charge pump start-up from 0 V
 .csparam clock_start={clock_start}
 .csparam vdd={vdd}
 
-* The level is judged against a 5 % band, so the deck runs at reltol 1e-3 rather than the sign-off
-* default of 1e-4, which with the tripler took 4.7 CPU minutes a corner.
-.options reltol=1e-3
+* At reltol 1e-3 the deck stopped with "Timestep too small" at ss once the switch's gate pull-down was
+* widened to 72 um (940 ns, at xclocks.clkb), so it runs at 1e-4, 4.2 to 4.7 CPU minutes a corner.
+.options reltol=1e-4
 
 * supplies from 0 V
 vsupply vdd 0 pwl(0 0 {supply_rise} {vdd})

@@ -113,6 +113,17 @@ def test_converter_runs_the_slow_devices_at_the_tighter_tolerance():
         assert "reltol=0.001 " in options and "xtrtol=7" in options
 
 
+def test_sweeps_run_the_slow_and_fast_devices_at_the_tighter_tolerance():
+    def corner(name):
+        return bench.Corner(name=name, vdd=1.2, temp=27, fclk=200e6, refp=1.0, refn=0.52,
+                            header=None, netlist=None, workdir=None)
+
+    assert "reltol=0.001 " in bench.sweep_options(corner("tt_1p20V_27C"))
+    for name in ("ss_1p08V_m40C", "ff_1p32V_85C", "ff_1p08V_85C"):
+        options = bench.sweep_options(corner(name))
+        assert "reltol=0.0002 " in options and "xtrtol=7" in options
+
+
 def test_read_columns_refuses_a_short_file(tmp_path):
     path = tmp_path / "data.txt"
     path.write_text("0 1\n")

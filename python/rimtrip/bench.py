@@ -35,12 +35,21 @@ SHIFT_ALLOWANCE = 3 * LSB
 # small" (failure note "Converter bench: time step too small at ss"); there it runs at 2e-4.
 CONVERTER_RELTOL = {"ss": 2e-4}
 
+# The trip sweeps of the sampler copies at ff stopped the same way at 1e-3 once the switch's
+# gate pull-down was widened to 72 um (at refp, 468 ns into a sweep), and ran through at 2e-4.
+SWEEP_RELTOL = {"ss": 2e-4, "ff": 2e-4}
 
-def converter_options(corner):
+
+def converter_options(corner, table=CONVERTER_RELTOL):
     """The converter deck's options at a corner; the process is the corner name's first part."""
     process = corner.name.split("_")[0]
-    reltol = CONVERTER_RELTOL.get(process, 1e-3)
+    reltol = table.get(process, 1e-3)
     return f".options reltol={reltol:g} method=gear rshunt=1e12 xtrtol=7"
+
+
+def sweep_options(corner):
+    """The options of the converter bench's trip sweeps at a corner."""
+    return converter_options(corner, SWEEP_RELTOL)
 
 
 @dataclass(frozen=True)

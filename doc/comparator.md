@@ -61,9 +61,9 @@ Lengths and thresholds come from the project's gm/ID and threshold tables of the
 | xamp_tail | 2 um / 1 um | as the diode |
 | xamp_load_p, xamp_load_n | rppd 0.5 um, 19 um with 3 bends | tracks the bias resistor, so drop and gain hold over the corners (2.9 at ss, 2.2 at ff, 1.08 V and 85 C) |
 | xinp, xinn | 4 um / 0.26 um (2) | threshold 0.39 V at ss under a 1.0 to 1.2 V input level. 1.04 um2 gives 4.3 mV pair sigma, about 1 mV at the input. |
-| xtail | 1 um / 0.13 um | 185 uA/um at gm/ID 4 at ss, pulls the tail node down within 0.1 ns |
-| xlatch_np, xlatch_nn | 2 um / 0.26 um | 0.52 um2, so their mismatch adds under 1 mV at the input. ft of 33 GHz at gm/ID 8 at ss. |
-| xlatch_pp, xlatch_pn | 1 um / 0.13 um | 20 uA/um at gm/ID 8 at ss, restores the winning output |
+| xtail | 4 um / 0.13 um (2) | 185 uA/um at gm/ID 4 at ss, pulls the tail node down within 0.1 ns. Four times the schematic's need, because each drawn StrongARM output carries about 20 fF of wire. |
+| xlatch_np, xlatch_nn | 4 um / 0.26 um (2) | 1.04 um2, so their mismatch adds under 1 mV at the input. ft of 33 GHz at gm/ID 8 at ss. Twice the width of the first design, for the drawn outputs' wire. |
+| xlatch_pp, xlatch_pn | 2 um / 0.13 um (2) | 20 uA/um at gm/ID 8 at ss, restores the winning output against the drawn outputs' wire |
 | xreset_op, xreset_on, xreset_xp, xreset_xn | 0.6 um / 0.13 um | 2.2 to 2.6 kOhm um near vdd, recharges its node well within the 2.5 ns reset phase |
 | xeq_pre, xeq_amp | 2 um / 0.13 um | 1.2 to 1.8 kOhm near 0.95 V (switch table), under a twentieth of the 50 to 60 kOhm between the loads, so the pair is shorted to within a few percent; about 1 fF on each output |
 | xeq_inv | sg13g2_inv_1 | local complement of eq for the PMOS switches, about 3 fF on the eq net |
@@ -74,7 +74,7 @@ Lengths and thresholds come from the project's gm/ID and threshold tables of the
 
 The gain from held to the StrongARM inputs is 3.7 at tt, 5.2 at ss and 2.5 at ff (AC at the balance point, schematic). Each comparator loads held with 18 to 38 fF, most where its own input pair turns over.
 
-The slice is drawn (reference page "Slice layout"), and signoff/rimtrip_slice.toml simulates its extracted netlist. signoff/rimtrip.toml simulates the comparators as schematics, with wire loads estimated with the kit's cparasitic at 0.1 fF/um: 1 fF on each preamplifier output, on each StrongARM output and on q and qb (about 10 um), and 0.5 fF on each inner node. The extracted StrongARM outputs carry about 19 fF of wire each, which sets most of the decision time of the drawn slice.
+The slice is drawn (reference page "Slice layout"), and signoff/rimtrip_slice.toml simulates its extracted netlist. signoff/rimtrip.toml simulates the comparators as schematics, with wire loads estimated with the kit's cparasitic at 0.1 fF/um: 1 fF on each preamplifier output, on each StrongARM output and on q and qb (about 10 um), and 0.5 fF on each inner node. The extracted StrongARM outputs carry about 19 fF of wire each, which sets most of the decision time of the drawn slice. With the tail at 1 um and the latch at 2 um and 1 um, the extracted decision at 10 mV took 1.24 ns at ss; a 2 um tail gave 1.13 ns, and the latch at twice the width 0.98 ns, and the 4 um tail of the design 0.91 ns, all with the clocks of that time (`signoff sim signoff/rimtrip_slice.toml decision`, 2026-12-22). The preamplifier outputs carry 8 fF (first stage) and 5.6 fF (second stage) between the two nets of each pair, which slows both stages on the drawn slice (failure note "Equalized preamplifier: full-scale step").
 
 ## Testbenches
 
@@ -88,21 +88,20 @@ The decision testbench centres held on the simulated tap 1 from an operating poi
 
 ## Measured figures
 
-The extracted figures are from `signoff run signoff/rimtrip_slice.toml` of 2026-12-22 on the design as built (SIGNOFF PASS), the schematic figures from `signoff sim` runs of the same day. The earlier comparator, with rhigh second-stage loads, a 2 um2 second-stage pair and no eq, gave 3.49 mV at ss and 7.57 mV at ff, 1.08 V, 85 C on the extracted slice.
+The extracted figures are from the slice run (`signoff run signoff/rimtrip_slice.toml`, SIGNOFF PASS) inside the whole CI run on a clean clone of da5e99e (2026-12-22). The schematic figures at the crossings are from `signoff sim` runs on the design before the StrongARM's tail and latch were enlarged and phc was delayed, and were not run again. The earlier comparator, with rhigh second-stage loads, a 2 um2 second-stage pair and no eq, gave 3.49 mV at ss and 7.57 mV at ff, 1.08 V, 85 C on the extracted slice.
 
 | Figure | Value | Testbench | Corner, netlist |
 |---|---|---|---|
-| offset, 30 mismatch samples | sigma 2.39 mV (limit 4 mV, stretch 3 mV) | offset | ss, 1.08 V, -40 C, extracted |
-| offset, 30 mismatch samples | sigma 3.24 mV | offset | ff devices, 1.08 V, 85 C, extracted |
-| offset, 30 mismatch samples | sigma 2.92 and 3.10 mV | offset | ss devices with fast passives, ff devices with slow passives, schematic |
-| decision at 10 mV | 0.739, 1.238 and 0.537 ns | decision | tt, ss and ff, extracted |
-| decision at 10 mV | 0.388, 0.665 and 0.288 ns | decision | tt, ss and ff, schematic |
-| decision at 10 mV | 0.303 ns | decision | ff devices with slow passives, schematic |
-| decision at 200 mV | 0.459, 0.768 and 0.330 ns | decision | tt, ss and ff, extracted |
-| held kick until the decision | 1.93, 1.32 and 2.65 mV | decision | tt, ss and ff, extracted |
-| supply energy a comparator and cycle | 309, 214 and 431 fJ | decision | tt, ss and ff, extracted |
-| CPU time a run | 21 to 25 s | decision | tt and ss, schematic |
-| time of 30 samples | 9.6 minutes of wall time with two runs at a time | offset | ss, 1.08 V, -40 C, schematic |
+| offset, 30 mismatch samples | sigma 2.88 mV (limit 4 mV, stretch 3 mV) | offset | ss, 1.08 V, -40 C, extracted |
+| offset, 30 mismatch samples | sigma 3.24 mV (design before) | offset | ff devices, 1.08 V, 85 C, extracted |
+| offset, 30 mismatch samples | sigma 2.92 and 3.10 mV (design before) | offset | ss devices with fast passives, ff devices with slow passives, schematic |
+| decision at 10 mV | 0.512, 0.875 and 0.370 ns | decision | tt, ss and ff, extracted |
+| decision at 200 mV | 0.293, 0.487 and 0.209 ns | decision | tt, ss and ff, extracted |
+| held kick until the decision | 2.81, 2.17 and 3.49 mV | decision | tt, ss and ff, extracted |
+| supply energy a comparator and cycle | 317, 219 and 447 fJ | decision | tt, ss and ff, extracted |
+| CPU time a run | 28 to 45 s | decision | tt, ss and ff, extracted, one thread |
+
+The larger tail and latch raised the offset at ss from 2.39 to 2.88 mV on the extracted slice. With 30 samples a sigma is known to about 13 %, so part of the rise may be the spread of the estimate; the split by stage was not run again.
 
 The split of the offset by stage, which led to the second stage's rppd loads and larger pair, is in the reference page "Comparator offset split by stage".
 

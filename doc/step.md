@@ -51,14 +51,14 @@ The track phase ends where trk starts to fall, because the switch's gate starts 
 
 ## Results
 
-`signoff sim signoff/rimtrip.toml step --corner CORNER` on the design as built (schematic, one ngspice thread, 83 to 100 CPU seconds a run):
+Whole CI run on a clean clone of da5e99e (2026-12-22), schematic, one ngspice thread a run; a `signoff sim` run of the same circuits takes 59 to 67 CPU seconds:
 
 | Figure | tt, 1.20 V, 27 C | ss, 1.08 V, -40 C | ff, 1.32 V, 85 C |
 |---|---|---|---|
 | step_errors | 3 | 3 | 3 |
-| held_track_mv | 0.27 | 1.47 | 0.31 |
-| held_eq_down_mv | 107.6 | 94.6 | 131.4 |
-| held_edge_down_mv | -34.1 | -15.3 | -50.5 |
-| held_edge_up_mv | -32.5 | -13.2 | -49.0 |
+| held_track_mv | 0.69 | 3.16 | 0.46 |
+| held_eq_down_mv | 126.0 | 141.7 | 139.0 |
+| held_edge_down_mv | -7.87 | -5.24 | -8.54 |
+| held_edge_up_mv | -6.84 | -4.31 | -7.52 |
 
-Held settles within 3.75 mV at trk's fall at every corner, and the project row held_settling holds held_track_mv (the larger of held_track_down_mv and held_track_up_mv, either sign) at 3.75 mV. The step row is missed at every corner: held is still 13 to 50 mV below its settled level when phc rises, because the sampler's dummy takes back the switch's charge only after phc has risen, and after the step up the first stage still carries some of the old sample's sign. The attempts, eq's timing included, are in the failure note "Equalized preamplifier: full-scale step", and the row stands on signoff/pending.
+Held settles within 3.75 mV at trk's fall at every corner, and the project row held_settling holds held_track_mv (the larger of held_track_down_mv and held_track_up_mv, either sign) at 3.75 mV. The step row is missed at every corner. Held is now within 2.7 mV of its settled level when phc rises after a sample near tap 1 (reference page "Sampler and clocks"), so the three wrong decisions come from the preamplifier: eq ends while held is still 126 to 142 mV from the new sample, and the first stage still carries the old sign when phc rises. Ending eq when clk rises removes the errors on the schematic, but leaves the drawn slice too little time to decide (failure note "Equalized preamplifier: full-scale step"), and the row stands on signoff/pending.

@@ -21,8 +21,14 @@ All runs are the sampler deck (benches/sampler.sp, nine levels, held loaded with
 | 9 | as 8, clamp diodes 16 um (not taken, not run at ss) | | 12.9 mV/V, 2.96 V, 398 uA | ff 4.16 mV/V, vbst 3.15 V, 3.21 V across a thick oxide, 531 uA |
 | 10 | as 8, the dummy's gate driven by a thick-oxide inverter on vbst whose input is the switch's gate, so that the dummy turns on as the switch turns off (not taken) | 52.2 mV/V, 2.68 V, 229 Ohm, 286 uA | 27.5 mV/V, 2.88 V, 421 uA | ff 7.89 mV/V, 3.01 V, 581 uA |
 | 11 | as 8, the dummy's gate tied to vss, so the switch alone leaves its charge on held (not taken) | 117.2 mV/V, 2.70 V, 224 Ohm, 276 uA; pedestal -56 to -45 mV | 156.6 mV/V, 2.90 V, 410 uA; pedestal -67 to -53 mV | ff 157.7 mV/V, 3.02 V, 568 uA; pedestal -70 to -56 mV |
+| 12 | as 8, pull-down 72 um (4 fingers) from an inv_8 on trk_b, eq ending when clk rises | 19.3 mV/V, 2.63 V, 244 Ohm, 305 uA | 4.8 mV/V, 2.85 V, 441 uA | ff 5.2 mV/V, 2.99 V, 601 uA, 3.07 V across a thick oxide |
+| 13 | as 12, the dummy's driver four times as strong (inv_4 kick, 14 um capacitor, 16 um thin and 32 um thick pmos) | 10.0 mV/V, 2.57 V, 263 Ohm, 332 uA | 3.6 mV/V, 2.82 V, 474 uA | ff 8.2 mV/V, 2.96 V, 637 uA, 3.05 V |
+| 14 | as 13, the switch's pull-up twice as strong (32 um thin, 64 um thick pmos) | 8.3 mV/V, 2.52 V, 289 Ohm, 354 uA | | |
+| 15 | as 14 with eq's release as in attempt 8 and phc one dlygate4sd3_1 after trk (taken) | 8.5 mV/V, 2.52 V, 289 Ohm, 354 uA; 9.0 mV/V, 2.51 V, 294 Ohm, 357 uA with each device's junction areas for its fingers | 2.5 mV/V, 2.78 V, 504 uA | ff 6.5 mV/V, 2.92 V, 669 uA, 2.99 V |
 
 The pull-down's width is not monotonic in its effect at ss (12, 24 and 40 um give 31.5, 15.9 and 24.0 mV/V), so it was left at 24 um. The bend is largest at the bottom of the span, where the pedestal rises by 0.6 to 1.5 mV between 0.58 and 0.52 V, and it falls as vbst rises: at ss 2.37, 2.67 and 2.73 V gave 22.2, 20.9 and 15.9 mV/V, and at tt 2.88, 2.96 and 3.10 V gave 14.3, 12.9 and 8.5 mV/V. Attempt 4 met the bend at tt and ff but put 3.48 V across a thick oxide at ff, so the clamp of attempt 8, which holds the rating at ff, was taken at the cost of the bend at tt. Attempt 10 brought held to its settled level within about 0.2 ns of phc's rise at tt, but its dummy forms its channel while the switch still conducts, and the charge that the switch then passes from the mux side depends on the level, so the bend doubled.
+
+Attempts 12 to 15 were run on 2026-12-22 with `signoff sim signoff/rimtrip.toml pedestal`, 143 to 183 CPU seconds a run. The 24 um pull-down let the switch's gate fall over about 0.6 ns at ss, so the switch opened late and slowly while the dummy was already rising (step testbench copy at ss, 2026-12-22). With 72 um it opens within about 0.3 ns, and once the dummy also finishes within about 0.5 ns of the switch opening, the bend is met at every corner. The stronger drivers take more charge from vbst, which falls from 2.67 to 2.51 V at ss, so the switch's on-resistance there rises from 230 to 294 Ohm, and the sampler's supply at tt rises from 425 to 504 uA.
 
 ## Cause
 
@@ -32,4 +38,4 @@ Attempt 11 (pedestal deck at tt, ss and ff on the schematic, signoff sim, 2026-1
 
 ## What stays open
 
-A sampler deck row (pedestal_bend_mv_per_v at 10 mV/V at every corner) would fail at tt, ss and ss with 1.32 V with this design. The sampler's supply at tt is 425 uA against 154.6 uA for the doubler of the previous commit, about 325 uW more where the budget leaves about 100 uW. At ss with 1.32 V a thick oxide sees 3.33 V. A level that does not move with the supply would serve all three: a regulated vbst (which brings a stability row) or a pump whose clock is gated by the level, set near 2.9 V. Lower gate-driver charge would cut the power, for example a narrower cascode pmos in the pull-up, whose channel charge is lost every cycle.
+The bend meets 10 mV/V at tt, ss and ff with attempt 15 (8.5 to 9.0 mV/V at ss, the smallest margin). The sampler's supply at tt is 504 uA, against 154.6 uA for the doubler before the tripler, and the crossings (ss devices at 1.32 V, where a thick oxide saw 3.33 V with attempt 8) were not run again with attempt 15. A level that does not move with the supply, a regulated vbst (which brings a stability row) or a pump whose clock is gated by the level, would serve both the rating at the crossings and the power.

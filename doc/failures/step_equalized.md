@@ -30,6 +30,31 @@ A copy of the step deck that also writes the first stage's output, held, trk, ph
 
 From clk's rise, trk falls after 0.19 / 0.29 / 0.14 ns and phc rises after 0.65 / 1.05 / 0.46 ns at tt / ss / ff; q1 settles 0.2 to 0.6 ns after phc on the schematic, and clk falls at 2.48 ns. So eq could end about 0.4 ns before trk falls, where held would be within about 0.3 mV of a sample 45 mV apart (estimated from held's time constant), but the present end of eq by clk's rise through nor3 and buf_8 comes after trk falls at ss. An earlier edge for the end of eq, or a first stage several times faster, is the next thing to try; neither was simulated.
 
+## Attempts on the release of eq, the sampler's edges and the StrongARM (2026-12-22)
+
+Step testbench and history testbench on the schematic, decision testbench on the extracted slice (`signoff sim signoff/rimtrip_slice.toml decision` after `make layout`), one ngspice thread a run. The runs are named as in the project's working folders. trip_shift is the history testbench's figure against 0.1 mV.
+
+| Run | Change from the design of a1d6f4d | step_errors tt / ss / ff | trip_shift tt / ss / ff | Extracted decision at 10 mV tt / ss / ff |
+|---|---|---|---|---|
+| e1 | eq ends after a third, short delay gate (dlygate4sd1_1) | 3 / 0 / - | | |
+| e2 | eq ends after three dlygate4sd3_1 | 3 / 0 / 3 | 0.49 / none / 0.92 mV | |
+| e3 | eq ends when clk rises (nor of phc and clk alone) | 6 / 0 / - | none at tt | |
+| d1, d2, d3 | StrongARM tail 2u, then also latch NMOS 4u and PMOS 2u, then tail 4u | | | ss 1.13, 0.98, 0.91 ns (1.24 before) |
+| c1 | d3, and phc waits for trk through dlygate4sd3_1 | 3 / 0 / 3 | | |
+| c3 | c1 with eq as e2 | 0 / 0 / 3 | | |
+| c4 | c1 with eq as e3 | 0 / 3 / 3 | | ss 1.04 ns |
+| s1 | c4 with a 72u pull-down of the switch's gate, driven by inv_8 | 3 / 3 / 2 | | |
+| s2 | s1 with the dummy's driver four times stronger | 0 / 0 / 0 | 0.033 / none / 0.106 mV | |
+| s3 | s2 with the gate's pull-up twice as strong | 0 / 0 / 0 | 0.030 / 0.025 / 0.111 mV | none / 1.10 / none |
+| x1 to x7 | s3 with the second-stage pair halved, the first stage at twice the current and half the load, both, the StrongARM pair halved, or phc one or two more delay gates after trk | | | none at tt and ff, except phc two dlygate4sd3_1 after trk (0.57 ns at tt, none at ff) |
+| s5 (taken) | s3 with eq as in a1d6f4d | 3 / 3 / 3 | 1.03 / 0.82 / 1.53 mV | 0.51 / 0.88 / 0.37 ns |
+
+In e1 to e3 the errors at tt come from held, which still moves when phc rises (stage at phc's rise -0.4 mV at tt in e1, -14.2 mV at ss). At ff with c3 the delay gates end eq 1.15 ns before clk rises, while held is still 38 mV off, and the second stage carries the old sign at phc's rise (+28 mV for a sample 4 mV below tap 1). With c4 at ss the switch's gate falls over 0.6 ns and the dummy starts to rise during that fall, so held dips by 17 mV after eq has ended and the first stage follows the dip. s1 made the switch open in about 0.3 ns, but the dummy then took 0.65 ns, and held dipped by 44 mV. s2 and s3 finish the dummy within about 0.5 ns of the switch opening, and with eq ending when clk rises every decision of the step testbench is right at every corner on the schematic. The history testbench at ss with s2 printed no trip shift, because its last bisection step, 25 uV from the trip, left q1 between the rails at the capture and the testbench takes that as a lost decision.
+
+With eq ending when clk rises, the preamplifier has only the time from clk's rise to phc's rise to reach the new sample: about 0.45 ns at tt in the decision testbench, where the extracted first stage reaches 3.6 mV and the second 2.0 mV for a 10 mV input. The extracted StrongARM then resolves the same way for both signs, because the wire of its drawn outputs is not balanced (q1 couples 1.25 fF to out_p and 0.49 fF to out_n, eq_b 1.92 and 0.91 fF) and its offset from that exceeds the few mV on its inputs. A faster preamplifier at twice the first stage's current did not bring the decision back (x5, x7), because the second stage, on 35 kOhm loads, is nearly as slow as the first. phc two delay gates later gave a decision at tt (x4), but at ss it would rise about 1.75 ns after clk, and the logic captures at clk's fall, 2.48 ns after it, against the extracted decision of about 1.1 ns.
+
+s5 keeps eq's release of a1d6f4d and takes the rest. It does not remove the memory, but held is within 2.7 mV of its settled level when phc rises after a sample near tap 1 (against 15 to 50 mV), the extracted decision is faster at every corner, and the pedestal's bend is met at every corner (failure note "Sampler: the NMOS-only switch on a clamped tripler").
+
 ## What stays open
 
-The step row is missed at every corner (3, 3 and 3), and the trip shift row at tt and ss. The first stage must reach the new held before phc rises: eq must end later in the track phase but before the switch opens at every corner, or the first stage must be faster. Apart from that, the dummy must take back the switch's charge before phc rises without turning on while the switch still conducts, or the shift flatness at tt and ff stays missed.
+The step row and the trip shift row are missed at every corner. Ending eq when clk rises removes the memory on the schematic (s3), and it needs two things that the design does not have yet: a preamplifier whose two stages reach several times the drawn StrongARM's offset within about 0.5 ns of clk's rise, and a drawn StrongARM whose outputs carry balanced wire. From the stages' time constants (about 1.3 ns for the first stage on the schematic, more on the extracted slice) the first would take about three times the preamplifier's current, which the power budget does not leave (an estimate, not simulated); the second is a change of the slice's router. With eq ending earlier, held must instead settle within a fraction of a millivolt about 1 ns after trk rises, where the switch's gate now starts to rise about 0.5 ns after trk.
