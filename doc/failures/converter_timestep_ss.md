@@ -32,6 +32,10 @@ The clocks and the sampler went back to their committed design after attempt 3, 
 
 The converter bench runs at reltol 2e-4 at the ss corners and at 1e-3 elsewhere (python/rimtrip/bench.py, converter_options). 2e-4 is the tolerance at which the model bench's slow pair ran past its own stops at ss (failure note "Model bench: time step too small at reltol 1e-3"), and the sampler deck and the whole converter at ss ran through with it. It costs 2.2 times the CPU of 1e-3 there: 34.7 CPU minutes for the longer ramp in signoff sim, where the plan gives 25 at tt; tt stays at 1e-3 (20.5 and 22.0 CPU minutes in the CI run below). The cause, a Newton failure at the trk edge with the slow devices at -40 C, was not found, so a tighter tolerance stands in for it. In the whole CI run on a clean clone of 435c00e the converter ran through at ss at 200 and 300 MS/s with the figures of attempt 11; its ss processes took 38.6 and 41.7 CPU minutes at the lower priority beside the model bench, and the whole run 73 minutes.
 
+## With the 72 um gate pull-down
+
+Once the switch's gate pull-down was widened to 72 um and trk_b came from an inv_8, two more runs stopped the same way in the whole CI run of da5e99e: the start-up deck at ss and reltol 1e-3 (940 ns, "trouble with node xclocks.clkb"), and the converter bench's copy sweep of taps 9 to 12 at ff and reltol 1e-3 (468 ns, at refp). The same copy sweep ran through at 2e-4 (266 CPU s) and at 1e-4 (319 CPU s), and the start-up deck at ss ran through at 1e-4 (254 CPU s, vbst settled at 139.4 ns). The start-up deck now runs at 1e-4 at every corner and the trip sweeps at 2e-4 at ss and ff (python/rimtrip/bench.py, sweep_options). The converter's ramps at ff still run at 1e-3, where they ran through in that run.
+
 ## What stays open
 
 The shift flatness of the fast pair at ss is 0.0612 LSB against 0.05, for the reason given in the failure note "Shift flatness at ss: the sampler's pedestal bends where the PMOS switch turns on"; it is on signoff/pending.
