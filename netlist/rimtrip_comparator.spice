@@ -62,7 +62,7 @@ xinn outer_n amp_n tail vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=
 * about 20 fF of wire to each latch output: the extracted decision at ss fell from 1.24 to 0.88 ns.
 xtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
-* latch nmos: 0.52 um2 so its mismatch adds under 1 mV at the input; ft 33 GHz at gm/ID 8 (gm/ID table, ss, L 0.26u)
+* latch nmos: 1.04 um2 so its mismatch adds under 1 mV at the input; ft 33 GHz at gm/ID 8 (gm/ID table, ss, L 0.26u)
 xlatch_np out_p out_n outer_p vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xlatch_nn out_n out_p outer_n vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * latch pmos: minimum L, 20 uA/um at gm/ID 8 (gm/ID table, ss, L 0.13u) restores the winning output

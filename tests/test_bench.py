@@ -101,11 +101,12 @@ def test_corner_needs_the_environment():
         bench.corner_from_environment({"SIGNOFF_CORNER": "tt_1p20V_27C"})
 
 
-def test_converter_runs_the_slow_devices_at_the_tighter_tolerance():
-    def corner(name):
-        return bench.Corner(name=name, vdd=1.2, temp=27, fclk=200e6, refp=1.0, refn=0.52,
-                            header=None, netlist=None, workdir=None)
+def corner(name):
+    return bench.Corner(name=name, vdd=1.2, temp=27, fclk=200e6, refp=1.0, refn=0.52,
+                        header=None, netlist=None, workdir=None)
 
+
+def test_converter_runs_the_slow_devices_at_the_tighter_tolerance():
     assert "reltol=0.0002 " in bench.converter_options(corner("ss_1p08V_m40C"))
     assert "reltol=0.0002 " in bench.converter_options(corner("ss_1p32V_m40C"))
     for name in ("tt_1p20V_27C", "ff_1p32V_85C", "ff_1p08V_85C"):
@@ -114,10 +115,6 @@ def test_converter_runs_the_slow_devices_at_the_tighter_tolerance():
 
 
 def test_sweeps_run_the_slow_and_fast_devices_at_the_tighter_tolerance():
-    def corner(name):
-        return bench.Corner(name=name, vdd=1.2, temp=27, fclk=200e6, refp=1.0, refn=0.52,
-                            header=None, netlist=None, workdir=None)
-
     assert "reltol=0.001 " in bench.sweep_options(corner("tt_1p20V_27C"))
     for name in ("ss_1p08V_m40C", "ff_1p32V_85C", "ff_1p08V_85C"):
         options = bench.sweep_options(corner(name))
