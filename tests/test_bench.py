@@ -1,7 +1,9 @@
+import inspect
+
 import numpy as np
 import pytest
 
-from rimtrip import bench, deck
+from rimtrip import bench, deck, model_bench, trip_sweep
 
 LSB = bench.LSB
 
@@ -106,19 +108,14 @@ def corner(name):
                         header=None, netlist=None, workdir=None)
 
 
-def test_converter_runs_the_slow_devices_at_the_tighter_tolerance():
-    assert "reltol=0.0002 " in bench.converter_options(corner("ss_1p08V_m40C"))
-    assert "reltol=0.0002 " in bench.converter_options(corner("ss_1p32V_m40C"))
-    for name in ("tt_1p20V_27C", "ff_1p32V_85C", "ff_1p08V_85C"):
-        options = bench.converter_options(corner(name))
-        assert "reltol=0.001 " in options and "xtrtol=7" in options
-
-
-def test_sweeps_run_the_slow_and_fast_devices_at_the_tighter_tolerance():
-    assert "reltol=0.001 " in bench.sweep_options(corner("tt_1p20V_27C"))
-    for name in ("ss_1p08V_m40C", "ff_1p32V_85C", "ff_1p08V_85C"):
-        options = bench.sweep_options(corner(name))
-        assert "reltol=0.0002 " in options and "xtrtol=7" in options
+def test_long_runs_share_one_tolerance():
+    options = bench.LONG_OPTIONS
+    for setting in ("reltol=1e-3 ", "method=gear ", "cshunt=1e-17 ", "xtrtol=7"):
+        assert setting in options
+    assert inspect.signature(trip_sweep.jobs).parameters["options"].default == options
+    assert inspect.signature(trip_sweep.reference_job).parameters["options"].default == options
+    assert model_bench.OPTIONS == options.replace("reltol=1e-3 ", "reltol=2e-4 ")
+    assert "reltol=2e-4 " in model_bench.OPTIONS
 
 
 def test_read_columns_refuses_a_short_file(tmp_path):
@@ -202,3 +199,12 @@ def test_parallel_runs_report_their_own_cpu(tmp_path):
     assert long_cpu > short_cpu >= 0
     with pytest.raises(RuntimeError):
         run_parallel([(deck.format(stop="10n"), tmp_path / "good"), ("broken\nx1 a b nosuchcell\n.tran 1n 1u\n.control\nrun\n.endc\n.end\n", tmp_path / "bad")])
+
+
+def test_reltol_case_changes_only_the_tolerance(monkeypatch):
+    from rimtrip import reltol_case
+    assert reltol_case.options_at("2e-4") == bench.LONG_OPTIONS.replace("reltol=1e-3 ", "reltol=2e-4 ")
+    assert "cshunt=1e-17" in reltol_case.options_at("1e-4")
+    monkeypatch.setattr(bench, "LONG_OPTIONS", ".options reltol=2e-4 method=gear")
+    with pytest.raises(RuntimeError):
+        reltol_case.options_at("1e-5")

@@ -27,29 +27,17 @@ LOAD_CELL = "rimtrip_comparator_input"
 # room below trip 1 for the shifted ramp, which lies about 2 LSB above the plain one
 SHIFT_ALLOWANCE = 3 * LSB
 
-# The whole converter runs at reltol 1e-3, 2.4 times faster than at 1e-4. ngspice sets trtol
-# to xtrtol, 1 by default, once an XSPICE instance is in the deck, which doubles the time
-# points of the analog part, so xtrtol is put back to ngspice's own trtol of 7.
-# With the slow devices at -40 C, Newton fails at 1e-3 about 1.1 ns after a falling clock
-# edge, where trk rises and the sampler's pump switches, and the run stops with "Timestep too
-# small" (failure note "Converter bench: time step too small at ss"); there it runs at 2e-4.
-CONVERTER_RELTOL = {"ss": 2e-4}
-
-# The trip sweeps of the sampler copies at ff stopped the same way at 1e-3 once the switch's
-# gate pull-down was widened to 72 um (at refp, 468 ns into a sweep), and ran through at 2e-4.
-SWEEP_RELTOL = {"ss": 2e-4, "ff": 2e-4}
-
-
-def converter_options(corner, table=CONVERTER_RELTOL):
-    """The converter deck's options at a corner; the process is the corner name's first part."""
-    process = corner.name.split("_")[0]
-    reltol = table.get(process, 1e-3)
-    return f".options reltol={reltol:g} method=gear rshunt=1e12 xtrtol=7"
-
-
-def sweep_options(corner):
-    """The options of the converter bench's trip sweeps at a corner."""
-    return converter_options(corner, SWEEP_RELTOL)
+# The long runs, the converter's ramps and every trip sweep, run at reltol 1e-3, about 0.44 times
+# the CPU of 1e-4 a cycle; the model bench's slow pair takes the same options at 2e-4
+# (model_bench.OPTIONS). ngspice sets trtol to xtrtol, 1 by default, once an XSPICE instance is in
+# the deck, which doubles the time points of the analog part, so xtrtol is put back to ngspice's
+# own trtol of 7. Without cshunt, Newton failed at 1e-3 where the sampler's pump and switch gate
+# move (at ss about 1.1 ns after a falling clock edge, at ff 1.0 ns after a rising one) and the
+# run stopped with "Timestep too small"; 0.01 fF from every node to ground, a fiftieth of the
+# smallest wire estimate in the netlists, let those runs converge (failure note "CI over its time
+# limit"). On the fast pair at ff, 1e-3 moved held by 0.11 mV against 1e-4 and the shift flatness
+# by 0.0012 LSB (reference page "Ramp generator", tolerance table).
+LONG_OPTIONS = ".options reltol=1e-3 method=gear rshunt=1e12 cshunt=1e-17 xtrtol=7"
 
 
 @dataclass(frozen=True)

@@ -67,7 +67,7 @@ def converter_deck(corner, trim, cycles, vvp, kind):
     ramps_bits = [(RAMPS[kind] >> bit) & 1 for bit in range(2)]
     first_bin = 32 if kind == "shifted" else 0
 
-    lines = [bench.deck_head(corner, f"converter {kind} ramp", bench.converter_options(corner)),
+    lines = [bench.deck_head(corner, f"converter {kind} ramp", bench.LONG_OPTIONS),
              f"vdd vdd 0 {vdd}",
              f"vddb vddb 0 {vdd}",
              f"vrefp refp_s 0 {corner.refp}",

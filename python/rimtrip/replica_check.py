@@ -19,7 +19,7 @@ LIMIT_MV = 0.1
 def main(workdir, samples_per_lsb):
     corner = corner_files("tt_1p20V_27C", Path(workdir))
     taps = trip_sweep.GROUPS[0]
-    options = bench.converter_options(corner)
+    options = bench.LONG_OPTIONS
     approach = bench.LSB / samples_per_lsb
     jobs = [(trip_sweep.group_deck(corner, taps, options, approach), corner.workdir / "copy"),
             (trip_sweep.replica_deck(corner, taps, options, approach), corner.workdir / "converter")]

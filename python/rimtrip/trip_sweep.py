@@ -210,16 +210,14 @@ def parse_trips(log, taps):
     return [found[position] for position in range(len(taps))]
 
 
-def jobs(corner, workdir, samples_per_lsb, options=None, groups=GROUPS):
+def jobs(corner, workdir, samples_per_lsb, options=bench.LONG_OPTIONS, groups=GROUPS):
     """(deck, folder) of every group, approached as a ramp of samples_per_lsb approaches a trip."""
-    options = options or bench.sweep_options(corner)
     approach = bench.LSB / samples_per_lsb
     return [(group_deck(corner, taps, options, approach), Path(workdir) / f"taps{taps[0]}") for taps in groups]
 
 
-def reference_job(corner, workdir, samples_per_lsb, options=None):
+def reference_job(corner, workdir, samples_per_lsb, options=bench.LONG_OPTIONS):
     """(deck, folder) of the sweep of REFERENCE_TAPS through the whole converter."""
-    options = options or bench.sweep_options(corner)
     return replica_deck(corner, REFERENCE_TAPS, options, bench.LSB / samples_per_lsb), Path(workdir) / "reference"
 
 

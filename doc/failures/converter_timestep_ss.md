@@ -36,6 +36,10 @@ The converter bench runs at reltol 2e-4 at the ss corners and at 1e-3 elsewhere 
 
 Once the switch's gate pull-down was widened to 72 um and trk_b came from an inv_8, two more runs stopped the same way in the whole CI run of da5e99e: the start-up deck at ss and reltol 1e-3 (940 ns, "trouble with node xclocks.clkb"), and the converter bench's copy sweep of taps 9 to 12 at ff and reltol 1e-3 (468 ns, at refp). The same copy sweep ran through at 2e-4 (266 CPU s) and at 1e-4 (319 CPU s), and the start-up deck at ss ran through at 1e-4 (254 CPU s, vbst settled at 139.4 ns). The start-up deck now runs at 1e-4 at every corner and the trip sweeps at 2e-4 at ss and ff (python/rimtrip/bench.py, sweep_options). The converter's ramps at ff still run at 1e-3, where they ran through in that run.
 
+## cshunt at 1e-3 (2026-12-22)
+
+With cshunt 1e-17 (0.01 fF from every node to ground) the whole converter bench ran through at ss and reltol 1e-3 in `signoff sim`: all 32 codes, no reversal, span 130.1 samples at trim 9, shift flatness 0.0287 LSB (0.0277 at 2e-4 in the CI run of f7d1c1a), its ramps in 22.3 and 23.7 CPU minutes against 38.9 and 41.4. The copy sweep that had stopped at ff ran through as well. The converter bench and every trip sweep now run at 1e-3 with cshunt at every corner (python/rimtrip/bench.py, LONG_OPTIONS), each deck having run through once in `signoff sim` before the CI run (failure note "CI over its time limit"). The Newton failure itself is not explained: the model bench's slow pair at ss still stops at 1e-3 with cshunt, at another instant for each value of it.
+
 ## What stays open
 
-The shift flatness of the fast pair at ss is 0.0612 LSB against 0.05, for the reason given in the failure note "Shift flatness at ss: the sampler's pedestal bends where the PMOS switch turns on"; it is on signoff/pending.
+The cause of the Newton failure. The fast pair's shift flatness at ss, which was 0.0612 LSB when this note was opened, is 0.0277 LSB on the design as built (CI run of f7d1c1a); at ff it was 0.0519 LSB there and 0.0478 at 1e-3 with cshunt (`signoff sim`), so its margin is within the tolerance's spread.

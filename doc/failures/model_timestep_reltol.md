@@ -31,3 +31,7 @@ Each attempt is the plain ss deck of the model bench (schematic, one ngspice pro
 ## Fix
 
 The model bench runs at reltol 1e-4 with gear, as every short bench does. The same ss deck at 1e-4 ran past both instants, and whole slow pairs at 1e-4 ran to their end at tt, ss and ff in the two whole CI runs of 2026-12-21 (35.4 to 60.2 CPU minutes a ramp). An earlier whole CI run had stopped the ff pair at the bench's 90-minute limit while the converter's runs took an equal share of the cores, so the converter's runs now run at a lower priority. At tt, 1e-3 and 1e-4 gave flatness figures 0.001 LSB apart on the same slow pair (ramp reference page), so 1e-3 would otherwise have cut the run to about 0.4 of its cost. The cost of 1e-4 stays on signoff/pending (converter_cpu, ci_time).
+
+## With cshunt (2026-12-22)
+
+cshunt puts a small capacitor from every node to ground, and with 1e-17 (0.01 fF) a converter copy sweep that had stopped at 1e-3 at ff ran through (failure note "CI over its time limit"). The slow pair at ss did not: at 1e-3 with cshunt 1e-17 the plain and the shifted ramp stopped at 2598 and 2663 ns, and with 1e-16 the plain ramp stopped at 288 ns, each 0.56 ns after a rising clock edge with "trouble with node refp" (decks of the CI run of f7d1c1a with only the options changed, one ngspice thread, 707, 715 and 73 CPU s). At 1e-5 the transient operating point itself failed. At 2e-4 with cshunt 1e-17 both ramps ran to their end (1380 and 1526 CPU s on a loaded machine), and the model bench now runs its slow pair there at every corner, about 0.8 times the CPU of 1e-4 a cycle.

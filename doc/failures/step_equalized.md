@@ -55,6 +55,32 @@ With eq ending when clk rises, the preamplifier has only the time from clk's ris
 
 s5 keeps eq's release of a1d6f4d and takes the rest. It does not remove the memory, but held is within 2.7 mV of its settled level when phc rises after a sample near tap 1 (against 15 to 50 mV), the extracted decision is faster at every corner, and the pedestal's bend is met at every corner (failure note "Sampler: the NMOS-only switch on a clamped tripler").
 
+## A third delay gate on the design as built (2026-12-22)
+
+The design of da5e99e (sampler s3, eq two dlygate4sd3_1 after phc) with one more delay gate before eq's release, so that held has settled further when the preamplifier is let go but the stages have less time to build up before phc. Step and history testbenches on the schematic, decision testbench on the extracted slice, `signoff sim`, one thread a run (step 1.3 to 1.7 CPU minutes, history 3.0 to 4.0, decision 0.5 to 0.75).
+
+| Run | Third delay gate | step_errors tt / ss / ff | trip_shift tt / ss / ff | Extracted decision at 10 mV tt / ss / ff |
+|---|---|---|---|---|
+| e4 | dlygate4sd3_1 | 3 / 0 / 3 | 0.386 / 0.146 / 0.770 mV | 0.521 / none / 0.374 ns |
+| e4b | dlygate4sd1_1 | 3 / 3 / 3 | 0.711 / 0.407 / 1.253 mV | 0.515 / 1.150 / 0.371 ns |
+
+A later release cuts the trip shift by a factor of 2 to 6, but not to 0.1 mV, and with the longer delay the extracted slice made no decision at ss, as with three delay gates before. Neither was taken.
+
+## Where the trip shift is, and faster stages (2026-12-22)
+
+A copy of the history testbench at tt (design of da5e99e, schematic, 20 CPU s) ran the same trial, 2 mV below the centred tap, once after a sample 60 mV lower and once after one 15 mV lower, and wrote the slice's internal nodes. At phc's rise held minus tap was -9.162 and -9.133 mV, 0.03 mV apart, so held carries no memory there. The first stage's output difference was -12.88 and -12.05 mV (0.83 mV apart) and the second stage's -14.71 and -10.83 mV (3.9 mV apart, about 0.87 mV at the input through both gains), against the row's figure of 1.05 mV at tt. One nanosecond before phc the second stage's outputs were 6.4 mV apart. The memory is the two stages' settling from eq's release, and the second stage carries most of it. Held was still moving by 12 mV in the last 0.5 ns before phc as the switch and its dummy turn over, the same in both histories.
+
+Step and history testbenches on the schematic, decision testbench on the extracted slice, `signoff sim`, one thread a run. The first stage's load is mostly the second stage's pair, so halving that pair halves the first stage's time constant; halving the second stage's load resistors at twice its current halves its own.
+
+| Run | Change from da5e99e | step_errors tt / ss / ff | trip_shift tt / ss / ff | Extracted decision at 10 mV tt / ss / ff |
+|---|---|---|---|---|
+| p1 | second-stage pair 2u instead of 4u (2 um2) | 3 / 3 / 3 | 0.763 / 0.621 / 1.076 mV | 0.518 / 0.886 / 0.375 ns |
+| p2 | p1 with eq after three dlygate4sd3_1 (e4) | 2 / 0 / 3 | 0.313 / none / not run | 0.526 ns / not run / not run |
+| p3 | p1 with the second stage at twice its current (tail 4u) on loads of half the value (rppd w 1u) | 3 / - / - | 0.601 mV / - / - | not drawn: the layout script found no room for the wider tail |
+| p4 | the second stage as in p3, pair as built | 3 / - / - | 0.917 mV / - / - | not drawn |
+
+Halving either time constant, or both, cuts the trip shift by 13 to 43 % at tt, far short of the factor of 10 the row asks; p3 would also add about 0.3 mW. None was taken.
+
 ## What stays open
 
 The step row and the trip shift row are missed at every corner. Ending eq when clk rises removes the memory on the schematic (s3), and it needs two things that the design does not have yet: a preamplifier whose two stages reach several times the drawn StrongARM's offset within about 0.5 ns of clk's rise, and a drawn StrongARM whose outputs carry balanced wire. From the stages' time constants (about 1.3 ns for the first stage on the schematic, more on the extracted slice) the first would take about three times the preamplifier's current, which the power budget does not leave (an estimate, not simulated); the second is a change of the slice's router. With eq ending earlier, held must instead settle within a fraction of a millivolt about 1 ns after trk rises, where the switch's gate now starts to rise about 0.5 ns after trk.

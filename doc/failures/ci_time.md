@@ -1,0 +1,30 @@
+# CI over its time limit
+
+## Symptom
+
+The CI of c95323f did not finish within its 120 minutes; it was still in `make signoff` when it was stopped. The whole CI run of f7d1c1a on a clean clone here took about 108 minutes, 6387 s of it in the rimtrip configuration's spec check, against the 75 minutes aimed at (design review, DR35).
+
+## Cause
+
+The run was bound by CPU, not by its longest process. Its command benches alone took about 720 CPU minutes (the CPU times that they printed): the converter bench 87.5, 153.2 and 136.6 CPU minutes at tt, ss and ff and 29.6 at 300 MS/s, the model bench 94.3, 99.0 and 117.7. With the flow (18.5), the offset samples, the short benches and the planted faults the run came to about 800 CPU minutes on 8 cores. A simulated cycle of the long runs cost 1.6 to 1.9 times what it did in the CI of 6092c99 (72 minutes), after eq, the delay gate before phc and the sampler's stronger gate drivers added edges to every cycle. The trip sweeps at ss and ff ran at reltol 2e-4 and the model bench's slow ramps at 1e-4, because at 1e-3 Newton failed where the sampler's pump and switch gate move (failure notes "Converter bench: time step too small at ss" and "Model bench: time step too small at reltol 1e-3"); 1e-4 costs about 2.3 times and 2e-4 about 1.8 times the CPU of 1e-3 a cycle.
+
+## Attempts
+
+Each row names its run; the CPU times are of one ngspice thread on this machine, which was shared with other runs.
+
+| Attempt | Run | Result |
+|---|---|---|
+| 1. A larger maximum time step in the trip sweep: 0.5 ns or 250 ps instead of 50 ps | copy sweep of taps 1 to 4 at ss, reltol 2e-4, from the CI's deck | 243.1 and 244.0 CPU s against 238.6; the step is set by the truncation error at the clock edges, not by the maximum; not taken |
+| 2. The model bench's slow ramps at 2e-4 or 1e-3 instead of 1e-4 | first 120 cycles of the plain slow ramp at tt, ss and ff | 2.0 and 1.15 CPU s a cycle against 2.5; held at phc's edges within 0.03 mV (2e-4) and 0.1 mV (1e-3) of 1e-4 |
+| 3. KLU instead of the default sparse solver at 1e-3 | the copy sweep of taps 9 to 12 at ff that stopped in the CI of da5e99e | stopped at the same instant, 468.5 ns |
+| 4. cshunt 1e-17 or 1e-16 (0.01 or 0.1 fF from every node to ground) at 1e-3 | the same copy sweep | ran through in 156 and 152 CPU s, against 266 at 2e-4; trips within 0.29 mV of 1e-4 |
+| 5. cshunt 1e-17 at 1e-3, the model bench's slow pair | whole slow ramps at ss from the CI's decks | both stopped, at 2598 and 2663 ns, "trouble with node refp"; with cshunt 1e-16 the plain ramp stopped at 288 ns |
+| 6. cshunt 1e-17 at 1e-3 for the converter bench | `signoff sim` of the converter bench at ss | ran through: ramps 22.3 and 23.7 CPU minutes against 38.9 and 41.4 at 2e-4, copy sweeps 1.9 to 2.7 against 3.4 to 4.8, the sweep through the whole converter 18.6 against 36.3, the plain ramp at 300 MS/s 17.1 against 29.6; shift flatness 0.0287 LSB against 0.0277 at 2e-4 |
+| 7. cshunt 1e-17 at 1e-3 for the model bench | `signoff sim` of the model bench at tt and ff | ran through; ramps 14.7 and 16.1 CPU minutes at tt and 17.2 and 18.3 at ff against 35.6 to 40.2 at 1e-4; shift flatness 0.0256 and 0.0355 LSB against 0.0227 and 0.0353; but the solved trip points lay 0.043 and 0.037 LSB rms from the swept ones against 0.016 and 0.029 at 1e-4 |
+
+| 8. cshunt 1e-17 at 1e-3 for the converter bench at tt and ff | `signoff sim` | ran through: ramps 23.0 and 24.2 CPU minutes at tt, 28.5 and 29.5 at ff, copy sweeps 2.1 to 3.2, the sweep through the whole converter 20.7 and 22.1 against 39.2 at ff and 2e-4; shift flatness 0.0461 and 0.0478 LSB against 0.0468 and 0.0519 at 1e-3 without cshunt |
+| 9. the model bench's slow pair at 2e-4 with cshunt | the ramps alone at tt and ff; `signoff sim` of the model bench at ss | ran through; 28.0 and 30.0 CPU minutes at tt, 30.8 and 32.3 at ff, 23.4 and 25.2 at ss, on a machine loaded with about 12 runs; shift flatness 0.0228, 0.0423 and 0.0360 LSB against 0.0227, 0.0418 and 0.0353 at 1e-4; trip points solved at ss 0.043 LSB rms from the swept ones |
+
+## Fix
+
+The converter bench's ramps and every trip sweep run at reltol 1e-3 with cshunt 1e-17 at every corner (python/rimtrip/bench.py, LONG_OPTIONS). The model bench's slow pair runs at 2e-4 with cshunt (python/rimtrip/model_bench.py), because at 1e-3 its ramps stopped at ss, and at tt the tolerance rather than the design set its trip-point figure. Before the CI run each of these decks ran through once at its corner, the converter bench at tt, ss and ff and the model bench at ss in `signoff sim`, the model bench's slow ramps at tt and ff as the same decks run alone, and its trip sweeps at tt and ff in `signoff sim` at 1e-3; ngspice gives the same result for the same deck. The cause of the Newton failure was not found: cshunt moves where it happens, so a deck that passes here is known to pass only as it stands.
