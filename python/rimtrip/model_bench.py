@@ -24,9 +24,8 @@ MARGIN_SHARE = 0.03
 
 # The slow pair runs at reltol 2e-4 with the long runs' other options. At 1e-3 it stopped with
 # "Timestep too small" at ss near the end of the plain ramp, with cshunt of 1e-17 and 1e-16 alike
-# (failure note "Model bench: time step too small at reltol 1e-3"), and at tt its solved trip
-# points lay 0.043 LSB rms from the swept ones against 0.016 at 1e-4, so the tolerance, not the
-# design, set that figure (tolerance table of the reference page "Ramp generator").
+# (failure note "Model bench: time step too small at reltol 1e-3"); at 2e-4 its held node lies
+# within 0.06 mV of 1e-4 (tolerance table of the reference page "Ramp generator").
 OPTIONS = bench.LONG_OPTIONS.replace("reltol=1e-3 ", "reltol=2e-4 ")
 
 KINDS = {"plain": False, "shifted": True}

@@ -19,7 +19,7 @@ The ladder spans 0.52 V (refn) to 1.00 V (refp), so 1 LSB is 15 mV, and the macr
 
 The slice of four comparators with its ladder segment is drawn and extracted. signoff/rimtrip_slice.toml judges the drawn slice (DRC, LVS, the offset and decision rows on the extracted netlist), while signoff/rimtrip.toml simulates every block as a schematic with estimated wire loads, because the whole converter on the extracted slices did not run through (signoff/pending, slice_extracted_in_models). The sign-off corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, slow passives) and ff (1.32 V, 85 C, fast passives).
 
-"CI" below is the whole CI run on a clean clone of commit da5e99e on this machine (2026-12-22), schematic unless named. `signoff run signoff/rimtrip.toml` ended SIGNOFF FAIL there, because the start-up deck stopped with "Timestep too small" at ss (at reltol 1e-3) and one trip sweep of the converter bench stopped the same way at ff, so the converter's figures at ff are missing; the deck now runs at 1e-4 and the sweeps at ff at 2e-4, which ran through in `signoff sim` and single runs (failure note "Converter bench: time step too small at ss"). "slice run" is `signoff run signoff/rimtrip_slice.toml` in the same CI run, which ended SIGNOFF PASS. The converter bench runs at reltol 2e-4 at ss. signoff/pending lists every row that is not met yet, with its figure and reason. The datasheet (doc/datasheet.md) still gives the figures of the front end before eq and the NMOS-only sampler, from the CI run of 6092c99.
+"CI" below is the whole CI run on a clean clone of commit 42cbc7e on this machine (2026-12-23), schematic unless named. `signoff run signoff/rimtrip.toml` ended SIGNOFF OPEN there, with only the rows listed on signoff/pending open, and "slice run" is `signoff run signoff/rimtrip_slice.toml` in the same CI run, which ended SIGNOFF PASS. The converter bench and every trip sweep run at reltol 1e-3 with cshunt 1e-17, and the model bench's slow pair at 2e-4 (failure note "CI over its time limit"). signoff/pending lists every row that is not met yet, with its figure and reason. The datasheet (doc/datasheet.md) still gives the figures of the front end before eq and the NMOS-only sampler, from the CI run of 6092c99.
 
 | Row | Limit | tt (1.20 V, 27 C) | ss (1.08 V, -40 C) | ff (1.32 V, 85 C) | Run, netlist |
 |---|---|---|---|---|---|
@@ -35,40 +35,40 @@ The slice of four comparators with its ladder segment is drawn and extracted. si
 | trip after a sample 60 mV lower minus after one 15 mV lower | 0.1 mV (project row) | 1.05 mV | 0.87 mV | 1.53 mV | history, CI |
 | change of the pedestal's slope over 0.52 to 1.00 V | 10 mV/V (project row) | 2.25 mV/V | 9.02 mV/V | 6.41 mV/V | pedestal, CI |
 | sampler supply current | | 507 uA | 357 uA | 673 uA | pedestal, CI |
-| pump start-up from 0 V | 1000 ns | 78.7 ns | 139.4 ns | 53.5 ns | startup, CI at reltol 1e-3 (tt, ff); ss at 1e-4, a single run of the deck |
-| codes seen in the self-test, least of both ramps | all 32 | 32 | 32 | | converter, CI |
-| code reversals, both ramps | 0 | 0 | 0 | | converter, CI |
+| pump start-up from 0 V | 1000 ns | 78.7 ns | 139.4 ns | 53.5 ns | startup, CI at reltol 1e-4 |
+| codes seen in the self-test, least of both ramps | all 32 | 32 | 32 | 32 | converter, CI |
+| code reversals, both ramps | 0 | 0 | 0 | 0 | converter, CI |
 | codes seen at 300 MS/s, plain ramp (stretch) | all 32 | | 31 | | converter at 300 MHz, CI |
-| power of the analog macro while converting | 3.2 mW at tt with the logic | 2.58 mW | 1.79 mW | | converter, CI |
+| power of the analog macro while converting | 3.2 mW at tt with the logic | 2.58 mW | 1.79 mW | 3.61 mW | converter, CI |
 | power of the routed logic while converting | | 1.34 mW | | | flow, CI, routed netlist with parasitics |
 | total power while converting (goal) | 3.2 mW | 3.92 mW | | | CI |
-| fast span from the plain histogram | 128 samples within 10 % | 121.6 (trim 7) | 130.1 (trim 9) | | converter, CI |
-| shift flatness at the held node, fast pair | 0.05 LSB | 0.0468 LSB | 0.0277 LSB | | converter, CI |
-| shift at the held node, fast pair | about 2 LSB | 1.78 LSB | 1.79 LSB | | converter, CI |
-| DNL and INL of the swept trip points, worst | | 0.02, 0.03 LSB | 0.10, 0.11 LSB | | converter, CI, sweep |
-| model against transistors, samples differing on a 128-sample ramp | 4 | 7 | 11 | | converter, CI, model |
-| largest code difference, model against transistors | 1 | 1 | 1 | | converter, CI, model |
-| shift flatness at the held node, slow pair | 0.05 LSB | 0.0227 LSB | 0.0418 LSB | 0.0353 LSB | model bench at reltol 1e-4, CI |
+| fast span from the plain histogram | 128 samples within 10 % | 121.6 (trim 7) | 130.1 (trim 9) | 131.2 (trim 4) | converter, CI |
+| shift flatness at the held node, fast pair | 0.05 LSB | 0.0461 LSB | 0.0287 LSB | 0.0478 LSB | converter, CI |
+| shift at the held node, fast pair | about 2 LSB | 1.78 LSB | 1.79 LSB | 1.76 LSB | converter, CI |
+| DNL and INL of the swept trip points, worst | | 0.02, 0.03 LSB | 0.09, 0.09 LSB | 0.11, 0.12 LSB | converter, CI, sweep |
+| model against transistors, samples differing on a 128-sample ramp | 4 | 7 | 14 | 11 | converter, CI, model |
+| largest code difference, model against transistors | 1 | 1 | 1 | 1 | converter, CI, model |
+| shift flatness at the held node, slow pair | 0.05 LSB | 0.0228 LSB | 0.0423 LSB | 0.0360 LSB | model bench at reltol 2e-4, CI |
 | shift at the held node, slow pair | about 2 LSB | 1.83 LSB | 1.84 LSB | 1.79 LSB | model bench, CI |
-| slow span at the held node | 512 samples within 10 % | 521.2 (trim 5) | 504.9 (trim 8) | 509.3 (trim 3) | model bench, CI |
-| trip points solved from sixteen slow pairs, rms | 0.1 LSB | 0.016 LSB | 0.048 LSB | 0.041 LSB | model bench, CI, model |
-| the same, worst trip point | 0.25 LSB | 0.032 LSB | 0.065 LSB | 0.071 LSB | model bench, CI, model |
-| solved alpha against the held-node shift | 0.05 LSB | 0.0005 LSB | 0.0026 LSB | 0.0013 LSB | model bench, CI, model |
-| plain histogram read as a straight ramp, worst error | at least 0.5 LSB | 0.86 LSB | 0.83 LSB | 0.73 LSB | model bench, CI, model |
-| yield free of missing codes, 1000 samples, offset sigma 4 mV | | 0.867 | 0.852 | 0.875 | model bench, CI, model |
+| slow span at the held node | 512 samples within 10 % | 521.3 (trim 5) | 505.0 (trim 8) | 509.3 (trim 3) | model bench, CI |
+| trip points solved from sixteen slow pairs, rms | 0.1 LSB | 0.038 LSB | 0.043 LSB | 0.043 LSB | model bench, CI, model; sweeps at reltol 1e-3 |
+| the same, worst trip point | 0.25 LSB | 0.062 LSB | 0.065 LSB | 0.075 LSB | model bench, CI, model |
+| solved alpha against the held-node shift | 0.05 LSB | 0.0023 LSB | 0.0024 LSB | 0.0001 LSB | model bench, CI, model |
+| plain histogram read as a straight ramp, worst error | at least 0.5 LSB | 0.86 LSB | 0.84 LSB | 0.73 LSB | model bench, CI, model |
+| yield free of missing codes, 1000 samples, offset sigma 4 mV | | 0.868 | 0.862 | 0.874 | model bench, CI, model |
 | comparator noise at the input, estimate from .noise | | 0.43 mV | 0.37 mV | 0.49 mV | model bench, CI |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, CI, Icarus |
 | route violations; setup and hold slack at the slow and fast corners, 5 % derate | 0; 0; 0 | 0; 0.413 ns; 0.105 ns | | | flow, CI |
 
 The sampler is a thick-oxide NMOS switch alone on a clamped tripler, whose gate is pulled down by a 72 um thick NMOS and pulled up without the level shifter, with a dummy whose driver finishes within about 0.5 ns of the switch opening; phc waits for trk through dlygate4sd3_1, and both preamplifier stages are shorted while eq is high (reference pages "Sampler and clocks", "Comparator and slice"). Held is within 2.7 mV of its settled level when phc rises after a sample near tap 1, against 13 to 50 mV with the 24 um pull-down, so the shift flatness, the solved trip points and the pedestal's bend now meet their rows at tt, ss and ff. The step and trip-shift rows are still missed, because eq ends while held is still far from the new sample and the first stage keeps part of the last one; ending eq when clk rises removed both on the schematic but left the drawn slice without a decision at 10 mV at tt and ff (failure note "Equalized preamplifier: full-scale step"). The StrongARM's tail and latch were enlarged for the drawn outputs' wire, so the extracted decision at ss fell from 1.24 to 0.88 ns, and the extracted offset at ss is 2.88 mV (2.39 mV before). The stronger gate drivers take the sampler's supply at tt from 425 to 507 uA and the analog macro from 2.30 to 2.58 mW (failure note "Sampler: the NMOS-only switch on a clamped tripler").
 
-The real-number model (model/) plays the simulated plain and shifted held-node curves through the sampler, the ladder and the comparators into the unchanged rimtrip_logic in Icarus. Its trip points come from a sweep that bisects each comparator's input to 0.05 mV at the held node at the rising edge of phc (python/rimtrip/trip_sweep.py), run on sampler copies that carry the whole held load of first stages. The converter bench moves each group of copies by a sweep of its first trip through the whole converter, whose trials follow one 60 mV lower; the comparator still remembers that sample (history row), and the model misses the transistors in 7 and 11 samples at tt and ss (CI of da5e99e). The logic bench and the reset test run in Icarus, and the flow bench (flow/run.py) places and routes rimtrip_logic with the kit's stock OpenROAD flow (doc/logic.md).
+The real-number model (model/) plays the simulated plain and shifted held-node curves through the sampler, the ladder and the comparators into the unchanged rimtrip_logic in Icarus. Its trip points come from a sweep that bisects each comparator's input to 0.05 mV at the held node at the rising edge of phc (python/rimtrip/trip_sweep.py), run on sampler copies that carry the whole held load of first stages. The converter bench moves each group of copies by a sweep of its first trip through the whole converter, whose trials follow one 60 mV lower; the comparator still remembers that sample (history row), and the model misses the transistors in 7, 14 and 11 samples at tt, ss and ff (CI). The logic bench and the reset test run in Icarus, and the flow bench (flow/run.py) places and routes rimtrip_logic with the kit's stock OpenROAD flow (doc/logic.md).
 
-The model bench runs at reltol 1e-4 with gear integration, because at 1e-3 its slow pair stops with "Timestep too small" (failure note "Model bench: time step too small at reltol 1e-3"); on the design before the held-node change, 1e-4 gave the same slow-pair flatness at tt as 1e-5 (0.1631 LSB both, `make reltol-case`).
+The model bench's slow pair runs at reltol 2e-4 with gear integration and cshunt 1e-17, which leaves its held node within 0.06 mV of 1e-4 and its shift flatness within 0.0007 LSB; at 1e-3 it stopped with "Timestep too small" at ss (failure note "Model bench: time step too small at reltol 1e-3"). Its trip sweeps run at 1e-3 with the converter bench, and one copy sweep compared at 1e-4 lay 0.28 mV higher, so part of the solved trip points' figure is the sweeps' own error (reference page "Ramp generator", tolerance table; signoff/pending, sweep_tolerance).
 
 The unit tests (227 passed and 3 listed misses) include the logic's testbench in Icarus, the gating testbench, Yosys synthesis, the model's and the flow script's readers, the solver's tests with three listed misses (tests/test_solver.py), and tests of the decks' own measurements (tests/test_deck_measures.py, tests/test_sampler_deck.py, tests/test_history_deck.py). The planted faults (alpha sign and doubled step in the solver, a pump of thick-oxide devices, an inverted ramp_step caught through the model by tests/test_ramp_model.py, and a window that closes one sample of code 0 early, caught by the logic bench) were all caught in CI, and the slice's layout fault (a missing via in the ladder, caught by LVS) in the slice run.
 
-CPU time of each bench (this machine, one ngspice thread a run): from `signoff sim` runs of 2026-12-22 on the design as built, decision 0.35 to 0.4 CPU minutes on the schematic and 0.5 to 0.75 on the extracted slice, step 1.0 to 1.1, history 2.5 to 3.4, pedestal 2.4 to 3.1, and startup 4.2 at ss at the deck's reltol of 1e-4 (a single run of the deck; 4.6 to 4.7 at tt and ff with the tripler before); offset about 0.15 CPU minutes a sample on the schematic and heldcap about 0.6 minutes (CI run of c9d45d8, not timed again). The converter and model figures below are from the CI run of da5e99e. The converter's two ramps took 20.9 and 22.1 CPU minutes at tt and 35.2 and 37.5 at ss (reltol 2e-4), the plain ramp at ss and 300 MS/s 26.8, and its sweep through the whole converter 18.5 and 32.9 minutes at tt and ss, its copy sweeps 1.9 to 4.7 minutes each; at ff the run stopped in a copy sweep and printed no times. The model bench's ramps took 32.5 and 34.8 at tt, 27.4 and 29.5 at ss and 35.4 and 37.4 at ff, and its copy sweeps 1.9 to 4.7 minutes each. The planted faults took 298 s with the start-up deck at reltol 1e-3; the deck now runs at 1e-4, which adds about 3 CPU minutes a run. The whole CI run of da5e99e took about 104 minutes of wall time with `make signoff` running the configurations side by side, against the 75 minutes aimed at.
+CPU time of each bench (this machine, one ngspice thread a run): from `signoff sim` runs of 2026-12-22 on the design as built, decision 0.35 to 0.4 CPU minutes on the schematic and 0.5 to 0.75 on the extracted slice, step 1.3 to 1.7, history 3.0 to 4.0 and pedestal 2.4 to 3.1 (step and history on a machine shared with the long runs); startup 4.2 at ss at the deck's reltol of 1e-4 (a single run of the deck); offset about 0.15 CPU minutes a sample on the schematic and heldcap about 0.6 minutes (CI run of c9d45d8, not timed again). The converter and model figures are from the CI run of 42cbc7e. The converter's two ramps took 21.6 and 23.0 CPU minutes at tt, 21.1 and 22.8 at ss and 27.1 and 28.3 at ff, the plain ramp at ss and 300 MS/s 15.9, its sweep through the whole converter 19.1, 17.2 and 20.9 minutes, and its copy sweeps 1.9 to 3.0 minutes each. The model bench's ramps took 27.3 and 28.6 at tt, 22.4 and 24.0 at ss and 29.2 and 30.2 at ff, and its copy sweeps 1.8 to 2.8 minutes each. The flow took 1102 CPU s. The whole CI run of 42cbc7e took 92.6 minutes of wall time with `make signoff` running the configurations side by side (the rimtrip configuration's spec check 4789 s, its planted faults 718 s), against about 108 minutes before the change of tolerance and the 75 minutes aimed at.
 
 ## Blocks
 

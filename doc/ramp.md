@@ -48,21 +48,21 @@ In a ramp-only slow pair at tt (`python3 -m rimtrip.bootstrap_case`, schematic) 
 
 ## Tolerance of the slow-pair runs
 
-The model bench's figures rest on held-node curves that differ by a few tenths of a millivolt, so the tolerance of its runs was compared on the same slow pairs (same trim and cycles, schematic, one ngspice thread a run). The 1e-4 figures are the CI run of f7d1c1a; 1e-3 and 2e-4 ran with cshunt 1e-17, 1e-3 as the whole model bench in `signoff sim`, 2e-4 as the ramp decks with only the options changed, and at ss also as the whole model bench in `signoff sim` with its trip sweeps at 1e-3 (2026-12-22).
+The model bench's figures rest on held-node curves that differ by a few tenths of a millivolt, so the tolerance of its runs was compared on the same slow pairs (same trim and cycles, schematic, one ngspice thread a run). The 1e-4 figures are the CI run of f7d1c1a, whose trip sweeps ran at 1e-3 at tt and 2e-4 at ss and ff, without cshunt. 1e-3 and 2e-4 ran with cshunt 1e-17: 1e-3 as the whole model bench in `signoff sim`, 2e-4 as the ramp decks with only the options changed and then in the whole CI run of 42cbc7e, where the trip sweeps ran at 1e-3 with cshunt at every corner.
 
 | Corner | reltol | Shift flatness (LSB) | Solved trips against swept, rms (LSB) | Held against 1e-4, largest (mV) |
 |---|---|---|---|---|
 | tt | 1e-4 | 0.0227 | 0.016 | |
-| tt | 2e-4 | 0.0228 | | 0.063 |
+| tt | 2e-4 | 0.0228 | 0.038 | 0.063 |
 | tt | 1e-3 | 0.0256 | 0.043 | 0.146 |
 | ss | 1e-4 | 0.0418 | 0.048 | |
 | ss | 2e-4 | 0.0423 | 0.043 | 0.059 |
 | ss | 1e-3 | stopped at 2598 ns | | |
 | ff | 1e-4 | 0.0353 | 0.029 | |
-| ff | 2e-4 | 0.0360 | | 0.049 |
+| ff | 2e-4 | 0.0360 | 0.043 | 0.049 |
 | ff | 1e-3 | 0.0355 | 0.037 | 0.168 |
 
-A fast pair through the same deck at ff (the first stages as held's load, trim 4, 240 and 255 cycles) gave a flatness of 0.0487, 0.0491 and 0.0499 LSB at 1e-4, 2e-4 and 1e-3, with held within 0.03 and 0.11 mV of 1e-4; the converter bench's fast pair therefore runs at 1e-3. Its own flatness at ff lies close to the limit, and within the spread of that tolerance: 0.0519 LSB at 1e-3 without cshunt (CI run of f7d1c1a) and 0.0478 with it (`signoff sim`, 2026-12-22). The slow pair runs at 2e-4: at 1e-3 it stopped at ss, and at tt the solved trip points moved from 0.016 to 0.043 LSB rms, so the tolerance rather than the design would set that figure. An earlier comparison on the design before the held-node change (trim 7 at tt) gave 0.1641, 0.1631 and 0.1631 LSB at 1e-3, 1e-4 and 1e-5. At 1e-5 the slow pair's transient operating point now fails at ss.
+A fast pair through the same deck at ff (the first stages as held's load, trim 4, 240 and 255 cycles) gave a flatness of 0.0487, 0.0491 and 0.0499 LSB at 1e-4, 2e-4 and 1e-3, with held within 0.03 and 0.11 mV of 1e-4; the converter bench's fast pair therefore runs at 1e-3. Its own flatness at ff lies close to the limit, and within the spread of that tolerance: 0.0519 LSB at 1e-3 without cshunt (CI run of f7d1c1a) and 0.0478 with it (`signoff sim`, 2026-12-22). The slow pair runs at 2e-4, because at 1e-3 it stopped at ss. The solved trip points' figure moved from 0.016 to 0.038 LSB rms at tt and from 0.029 to 0.043 at ff with the slow pair at 2e-4, so most of that move comes from the trip sweeps at 1e-3 with cshunt: the one copy sweep compared, taps 9 to 12 at ff, placed its four trips 0.28 mV above the same sweep at 1e-4; an offset of that size that differs from one copy to the next, which was not measured, would be of the order of the figure (signoff/pending, sweep_tolerance). An earlier comparison on the design before the held-node change (trim 7 at tt) gave 0.1641, 0.1631 and 0.1631 LSB at 1e-3, 1e-4 and 1e-5. At 1e-5 the slow pair's transient operating point now fails at ss.
 
 ## A ramp alone and a ramp after another
 

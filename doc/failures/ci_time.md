@@ -27,4 +27,8 @@ Each row names its run; the CPU times are of one ngspice thread on this machine,
 
 ## Fix
 
-The converter bench's ramps and every trip sweep run at reltol 1e-3 with cshunt 1e-17 at every corner (python/rimtrip/bench.py, LONG_OPTIONS). The model bench's slow pair runs at 2e-4 with cshunt (python/rimtrip/model_bench.py), because at 1e-3 its ramps stopped at ss, and at tt the tolerance rather than the design set its trip-point figure. Before the CI run each of these decks ran through once at its corner, the converter bench at tt, ss and ff and the model bench at ss in `signoff sim`, the model bench's slow ramps at tt and ff as the same decks run alone, and its trip sweeps at tt and ff in `signoff sim` at 1e-3; ngspice gives the same result for the same deck. The cause of the Newton failure was not found: cshunt moves where it happens, so a deck that passes here is known to pass only as it stands.
+The converter bench's ramps and every trip sweep run at reltol 1e-3 with cshunt 1e-17 at every corner (python/rimtrip/bench.py, LONG_OPTIONS). The model bench's slow pair runs at 2e-4 with cshunt (python/rimtrip/model_bench.py), because at 1e-3 its ramps stopped at ss. Before the CI run each of these decks ran through once at its corner, the converter bench at tt, ss and ff and the model bench at ss in `signoff sim`, the model bench's slow ramps at tt and ff as the same decks run alone, and its trip sweeps at tt and ff in `signoff sim` at 1e-3; ngspice gives the same result for the same deck. The cause of the Newton failure was not found: cshunt moves where it happens, so a deck that passes here is known to pass only as it stands.
+
+## The CI run after the change
+
+The whole CI run on a clean clone of 42cbc7e here took 92.6 minutes (4789 s in the rimtrip configuration's spec check, then 718 s for its planted faults), against about 108 before, and ended green: `signoff run signoff/rimtrip.toml` SIGNOFF OPEN with only the rows on signoff/pending open, the slice run SIGNOFF PASS. The figures of the converter bench at every corner and of the model bench at ss equal those of the `signoff sim` runs of the same decks, and the model bench's flatness at tt and ff equals that of its ramp decks run alone. The model bench at ff started 25 minutes after the others, once earlier runs had ended, and set the end of the spec check. The solved trip points lie 0.038, 0.043 and 0.043 LSB rms from the swept ones at tt, ss and ff, against 0.016, 0.048 and 0.029 before: the slow pair at 2e-4 moved its held node by 0.06 mV at most, so most of that change is the trip sweeps' own error at 1e-3 (signoff/pending, sweep_tolerance). The run is still over the 75 minutes aimed at.

@@ -75,7 +75,7 @@ Step and history testbenches on the schematic, decision testbench on the extract
 | Run | Change from da5e99e | step_errors tt / ss / ff | trip_shift tt / ss / ff | Extracted decision at 10 mV tt / ss / ff |
 |---|---|---|---|---|
 | p1 | second-stage pair 2u instead of 4u (2 um2) | 3 / 3 / 3 | 0.763 / 0.621 / 1.076 mV | 0.518 / 0.886 / 0.375 ns |
-| p2 | p1 with eq after three dlygate4sd3_1 (e4) | 2 / 0 / 3 | 0.313 / none / not run | 0.526 ns / not run / not run |
+| p2 | p1 with eq after three dlygate4sd3_1 (e4) | 2 / 0 / 3 | 0.313 / none / 0.582 mV | 0.526 / none / 0.378 ns |
 | p3 | p1 with the second stage at twice its current (tail 4u) on loads of half the value (rppd w 1u) | 3 / - / - | 0.601 mV / - / - | not drawn: the layout script found no room for the wider tail |
 | p4 | the second stage as in p3, pair as built | 3 / - / - | 0.917 mV / - / - | not drawn |
 
