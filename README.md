@@ -68,7 +68,7 @@ The model bench's slow pair runs at reltol 2e-4 with gear integration and cshunt
 
 The unit tests (227 passed and 3 listed misses) include the logic's testbench in Icarus, the gating testbench, Yosys synthesis, the model's and the flow script's readers, the solver's tests with three listed misses (tests/test_solver.py), and tests of the decks' own measurements (tests/test_deck_measures.py, tests/test_sampler_deck.py, tests/test_history_deck.py). The planted faults (alpha sign and doubled step in the solver, a pump of thick-oxide devices, an inverted ramp_step caught through the model by tests/test_ramp_model.py, and a window that closes one sample of code 0 early, caught by the logic bench) were all caught in CI, and the slice's layout fault (a missing via in the ladder, caught by LVS) in the slice run.
 
-CPU time of each bench (this machine, one ngspice thread a run): from `signoff sim` runs of 2026-12-22 on the design as built, decision 0.35 to 0.4 CPU minutes on the schematic and 0.5 to 0.75 on the extracted slice, step 1.3 to 1.7, history 3.0 to 4.0 and pedestal 2.4 to 3.1 (step and history on a machine shared with the long runs); startup 4.2 at ss at the deck's reltol of 1e-4 (a single run of the deck); offset about 0.15 CPU minutes a sample on the schematic and heldcap about 0.6 minutes (CI run of c9d45d8, not timed again). The converter and model figures are from the CI run of 42cbc7e. The converter's two ramps took 21.6 and 23.0 CPU minutes at tt, 21.1 and 22.8 at ss and 27.1 and 28.3 at ff, the plain ramp at ss and 300 MS/s 15.9, its sweep through the whole converter 19.1, 17.2 and 20.9 minutes, and its copy sweeps 1.9 to 3.0 minutes each. The model bench's ramps took 27.3 and 28.6 at tt, 22.4 and 24.0 at ss and 29.2 and 30.2 at ff, and its copy sweeps 1.8 to 2.8 minutes each. The flow took 1102 CPU s. The whole CI run of 42cbc7e took 92.6 minutes of wall time with `make signoff` running the configurations side by side (the rimtrip configuration's spec check 4789 s, its planted faults 718 s), against about 108 minutes before the change of tolerance and the 75 minutes aimed at.
+CPU time of each bench (this machine, one ngspice thread a run): from `signoff sim` runs of 2026-12-22 on the design as built, decision 0.35 to 0.4 CPU minutes on the schematic and 0.5 to 0.75 on the extracted slice, step 1.3 to 1.7, history 3.0 to 4.0 and pedestal 2.4 to 3.1 (step and history on a machine shared with the long runs); startup 4.2 at ss at the deck's reltol of 1e-4 (a single run of the deck); offset about 0.15 CPU minutes a sample on the schematic and heldcap about 0.6 minutes (CI run of c9d45d8, not timed again). The converter and model figures are from the CI run of 42cbc7e. The converter's two ramps took 21.6 and 23.0 CPU minutes at tt, 21.1 and 22.8 at ss and 27.1 and 28.3 at ff, the plain ramp at ss and 300 MS/s 15.9, its sweep through the whole converter 19.1, 17.2 and 20.9 minutes, and its copy sweeps 1.9 to 3.0 minutes each. The model bench's ramps took 27.3 and 28.6 at tt, 22.4 and 24.0 at ss and 29.2 and 30.2 at ff, and its copy sweeps 1.8 to 2.8 minutes each. The flow took 1102 CPU s. The whole CI run of 42cbc7e took 92.6 minutes of wall time with `make signoff` running the configurations side by side (the rimtrip configuration's spec check 4789 s, its planted faults 718 s), against more than 106 minutes before the change of tolerance and the 75 minutes aimed at.
 
 ## Blocks
 

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The CI of c95323f did not finish within its 120 minutes; it was still in `make signoff` when it was stopped. The whole CI run of f7d1c1a on a clean clone here took about 108 minutes, 6387 s of it in the rimtrip configuration's spec check, against the 75 minutes aimed at (design review, DR35).
+The CI of c95323f did not finish within its 120 minutes; it was still in `make signoff` when it was stopped. The whole CI run of f7d1c1a on a clean clone here spent 6387 s (106 minutes) in the rimtrip configuration's spec check alone and had not finished its planted faults when it was stopped, against the 75 minutes aimed at (design review, DR35).
 
 ## Cause
 
@@ -31,4 +31,4 @@ The converter bench's ramps and every trip sweep run at reltol 1e-3 with cshunt 
 
 ## The CI run after the change
 
-The whole CI run on a clean clone of 42cbc7e here took 92.6 minutes (4789 s in the rimtrip configuration's spec check, then 718 s for its planted faults), against about 108 before, and ended green: `signoff run signoff/rimtrip.toml` SIGNOFF OPEN with only the rows on signoff/pending open, the slice run SIGNOFF PASS. The figures of the converter bench at every corner and of the model bench at ss equal those of the `signoff sim` runs of the same decks, and the model bench's flatness at tt and ff equals that of its ramp decks run alone. The model bench at ff started 25 minutes after the others, once earlier runs had ended, and set the end of the spec check. The solved trip points lie 0.038, 0.043 and 0.043 LSB rms from the swept ones at tt, ss and ff, against 0.016, 0.048 and 0.029 before: the slow pair at 2e-4 moved its held node by 0.06 mV at most, so most of that change is the trip sweeps' own error at 1e-3 (signoff/pending, sweep_tolerance). The run is still over the 75 minutes aimed at.
+The whole CI run on a clean clone of 42cbc7e here took 92.6 minutes (4789 s in the rimtrip configuration's spec check, then 718 s for its planted faults), against more than 106 minutes before, and ended green: `signoff run signoff/rimtrip.toml` SIGNOFF OPEN with only the rows on signoff/pending open, the slice run SIGNOFF PASS. The figures of the converter bench at every corner and of the model bench at ss equal those of the `signoff sim` runs of the same decks, and the model bench's flatness at tt and ff equals that of its ramp decks run alone. The model bench at ff started 25 minutes after the others, once earlier runs had ended, and set the end of the spec check. The solved trip points lie 0.038, 0.043 and 0.043 LSB rms from the swept ones at tt, ss and ff, against 0.016, 0.048 and 0.029 before: the slow pair at 2e-4 moved its held node by 0.06 mV at most, so most of that change is the trip sweeps' own error at 1e-3 (signoff/pending, sweep_tolerance). The run is still over the 75 minutes aimed at.
