@@ -103,11 +103,6 @@ def test_corner_needs_the_environment():
         bench.corner_from_environment({"SIGNOFF_CORNER": "tt_1p20V_27C"})
 
 
-def corner(name):
-    return bench.Corner(name=name, vdd=1.2, temp=27, fclk=200e6, refp=1.0, refn=0.52,
-                        header=None, netlist=None, workdir=None)
-
-
 def test_long_runs_share_one_tolerance():
     options = bench.LONG_OPTIONS
     for setting in ("reltol=1e-3 ", "method=gear ", "cshunt=1e-17 ", "xtrtol=7"):
@@ -201,10 +196,9 @@ def test_parallel_runs_report_their_own_cpu(tmp_path):
         run_parallel([(deck.format(stop="10n"), tmp_path / "good"), ("broken\nx1 a b nosuchcell\n.tran 1n 1u\n.control\nrun\n.endc\n.end\n", tmp_path / "bad")])
 
 
-def test_reltol_case_changes_only_the_tolerance(monkeypatch):
-    from rimtrip import reltol_case
-    assert reltol_case.options_at("2e-4") == bench.LONG_OPTIONS.replace("reltol=1e-3 ", "reltol=2e-4 ")
-    assert "cshunt=1e-17" in reltol_case.options_at("1e-4")
+def test_long_options_change_only_the_tolerance(monkeypatch):
+    assert bench.long_options("2e-4") == bench.LONG_OPTIONS.replace("reltol=1e-3 ", "reltol=2e-4 ")
+    assert "cshunt=1e-17" in bench.long_options("1e-4")
     monkeypatch.setattr(bench, "LONG_OPTIONS", ".options reltol=2e-4 method=gear")
     with pytest.raises(RuntimeError):
-        reltol_case.options_at("1e-5")
+        bench.long_options("1e-5")

@@ -40,6 +40,13 @@ SHIFT_ALLOWANCE = 3 * LSB
 LONG_OPTIONS = ".options reltol=1e-3 method=gear rshunt=1e12 cshunt=1e-17 xtrtol=7"
 
 
+def long_options(reltol):
+    """LONG_OPTIONS with another reltol; options that no longer hold reltol=1e-3 raise."""
+    if "reltol=1e-3 " not in LONG_OPTIONS:
+        raise RuntimeError(f"the long runs' options no longer hold reltol=1e-3: {LONG_OPTIONS}")
+    return LONG_OPTIONS.replace("reltol=1e-3 ", f"reltol={reltol} ")
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str

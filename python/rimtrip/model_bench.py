@@ -26,7 +26,7 @@ MARGIN_SHARE = 0.03
 # "Timestep too small" at ss near the end of the plain ramp, with cshunt of 1e-17 and 1e-16 alike
 # (failure note "Model bench: time step too small at reltol 1e-3"); at 2e-4 its held node lies
 # within 0.06 mV of 1e-4 (tolerance table of the reference page "Ramp generator").
-OPTIONS = bench.LONG_OPTIONS.replace("reltol=1e-3 ", "reltol=2e-4 ")
+OPTIONS = bench.long_options("2e-4")
 
 KINDS = {"plain": False, "shifted": True}
 

@@ -21,19 +21,13 @@ from rimtrip.crossings import corner_files
 TOLERANCES = ("1e-3", "2e-4", "1e-4")
 
 
-def options_at(reltol):
-    if "reltol=1e-3 " not in bench.LONG_OPTIONS:
-        raise RuntimeError(f"the long runs' options no longer hold reltol=1e-3: {bench.LONG_OPTIONS}")
-    return bench.LONG_OPTIONS.replace("reltol=1e-3 ", f"reltol={reltol} ")
-
-
 def main(workdir, name="tt_1p20V_27C"):
     corner = corner_files(name, Path(workdir))
     trim, trial = bench.trim_search(corner, False, 512, corner.workdir / "trim", log=lambda text: None)
     print(f"{name}: trim {trim}, span {trial.span:.1f} samples with the held node's load")
 
     def pair(reltol):
-        return model_bench.run_pair(corner, trim, trial, corner.workdir / f"reltol_{reltol}", options_at(reltol),
+        return model_bench.run_pair(corner, trim, trial, corner.workdir / f"reltol_{reltol}", bench.long_options(reltol),
                                     log=lambda text: print(f"reltol {reltol}: {text}"))
 
     with ThreadPoolExecutor(len(TOLERANCES)) as pool:
