@@ -1,19 +1,23 @@
 rimtrip decision time at tap 1
 
 .param period={1/fclk}
-.param center={refn+(refp-refn)/32}
+.param nominal={refn+(refp-refn)/32}
 .param shift=0
-.param overdrive=0
-.param boost={2*vdd}
+.param calibrate=1
+.param overdrive=10m
+.param large=200m
+.param edge=100p
+.param centre={nominal+shift}
+.param up={centre+(1-calibrate)*overdrive}
+.param down={centre-(1-calibrate)*overdrive}
+.param far_up={centre+(1-calibrate)*large}
+.param far_down={centre-(1-calibrate)*large}
 .csparam half={vdd/2}
 .csparam period={1/fclk}
 .csparam nominal={refn+(refp-refn)/32}
 
-* The non-overlapping pair of rimtrip_clocks has no operating point at ss and -40 C without gmin
-* stepping, so the operating point starts there, with 1 pS on every node.
-.option rshunt=1e12 noopiter
-
 * supplies
+* Every block but the slice runs from vdd_driver, so comparator_fj counts the slice alone.
 vsupply vdd 0 {vdd}
 vdriver vdd_driver 0 {vdd}
 
@@ -49,31 +53,42 @@ xunit26 ladder25 ladder26 0 rppd w=6u l=0.9u b=0
 xunit27 ladder26 ladder27 0 rppd w=6u l=0.9u b=0
 xunit28 ladder27 ladder28 0 rppd w=6u l=0.9u b=0
 
-* clock driver
-* The slice's clk is phc from rimtrip_clocks, so eq reaches it with the converter's timing. The loads
-* are half of the rest of the phc and eq routes and their comparators, and the driver supply keeps
-* the clocks out of the comparators' energy.
-vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p {period/2-100p} {period})
-xclock1 clock_buffer clock_source vdd_driver 0 sg13g2_buf_2
-xclock2 clock_input clock_buffer vdd_driver 0 sg13g2_buf_8
-xclocks vdd_driver 0 clock_input clk trk trk_b eq rimtrip_clocks
-xclock_load clk 0 cparasitic c=120f
-xeq_load eq 0 cparasitic c=40f
+* clock through the converter's pin and rimtrip_clocks
+vclock clock_source 0 pulse(0 {vdd} {period/2} 50p 50p {period/2-50p} {period})
+xclock_buffer clock_pin clock_source vdd_driver 0 sg13g2_buf_8
+xclocks vdd_driver 0 clock_pin phc trk trk_b eq rimtrip_clocks
 
-* sampler
-* The switch opens about 0.2 ns before clk rises and closes 0.1 to 0.3 ns after it falls, so held floats
-* through the evaluation. The dummy takes back the switch charge and leaves held within 1 mV of the source.
-vtrack track 0 pulse({boost} 0 1n 50p 50p {period/2+400p} {period})
-vtrack_b track_b 0 pulse(0 {boost} 1n 50p 50p {period/2+400p} {period})
-* steps while the switch is open, so held steps at the start of each track phase
-vheld held_source 0 pulse({center+shift+overdrive} {center+shift-overdrive} {1n+period/4} 50p 50p {period-50p} {2*period})
-xsource held_source sampled 0 rppd w=1u l=1.5u b=0
-xswitch sampled track held 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdummy held track_b held 0 sg13_hv_nmos w=2.3u l=0.45u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
-* rest of the held node, 4/31 of 1.4 pF with the four comparators
-xheld_load held 0 cparasitic c=25f
+* the rest of the converter on phc and eq: six more slices, the top segment and 27 comparators
+.include $ROOT/benches/clock_load.spice
+xrest vdd_driver 0 phc eq rimtrip_clock_load slices=6.75 comparators=27
 
-xdut vdd 0 clk eq held bottom top q1 q2 q3 q4 rimtrip_slice
+* input through about 50 Ohm of board and pin
+* Two samples 10 mV below the balance point, then four above, four below and twelve that alternate, then four at
+* 200 mV either side. Each edge ends as clk falls, so held tracks the new sample for a whole phase.
+vinput input_source 0 pwl(0 {down}
++ {3*period-edge} {down} {3*period} {up} {7*period-edge} {up} {7*period} {down}
++ {11*period-edge} {down} {11*period} {up} {12*period-edge} {up} {12*period} {down}
++ {13*period-edge} {down} {13*period} {up} {14*period-edge} {up} {14*period} {down}
++ {15*period-edge} {down} {15*period} {up} {16*period-edge} {up} {16*period} {down}
++ {17*period-edge} {down} {17*period} {up} {18*period-edge} {up} {18*period} {down}
++ {19*period-edge} {down} {19*period} {up} {20*period-edge} {up} {20*period} {down}
++ {21*period-edge} {down} {21*period} {up} {22*period-edge} {up} {22*period} {down}
++ {23*period-edge} {down} {23*period} {far_up} {24*period-edge} {far_up} {24*period} {far_down}
++ {25*period-edge} {far_down} {25*period} {far_up} {26*period-edge} {far_up} {26*period} {far_down})
+xsource input_source vin 0 rppd w=4u l=0.5u b=0
+
+* sampler, ramp parked at vdd by its reset switch as while converting
+xsampler vdd_driver 0 vin ramp held 0 trk trk_b rimtrip_sampler
+xramp_reset ramp 0 vdd_driver vdd_driver sg13_hv_pmos w=80u l=0.45u as=27.2p ad=27.2p ps=160.7u pd=160.7u
+xramp_cap ramp 0 cap_cmim w=115.4u l=115.4u
+xramp_wire ramp 0 cparasitic c=70f
+
+* the rest of held
+* 27 first stages, each near its least capacitance (about 18 fF) with held far below its tap, six
+* slices' drawn held wiring (71.6 fF each) and the converter's held wire (90 fF)
+xheld_rest held 0 cparasitic c=1.01p
+
+xdut vdd 0 phc eq held bottom top q1 q2 q3 q4 rimtrip_slice
 
 * next stage and route, 100 um at 0.1 fF/um
 xnext1 d1 q1 vdd_driver 0 sg13g2_buf_1
@@ -85,72 +100,178 @@ xroute2 q2 0 cparasitic c=10f
 xroute3 q3 0 cparasitic c=10f
 xroute4 q4 0 cparasitic c=10f
 
-.ic v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0
+* operating point in the track phase
+* The pump starts near its running level and its floating nodes are set as in the track phase, with
+* a 1 TOhm shunt on every node, or the operating point fails at ss and -40 C.
+.option rshunt=1e12 noopiter
+.ic v(xsampler.vmid)={1.8*vdd} v(xsampler.vbst)={2.3*vdd} v(xsampler.pa)={1.8*vdd} v(xsampler.pb)={vdd}
++ v(xsampler.qa)={2.3*vdd} v(xsampler.qb)={1.8*vdd} v(xsampler.gate)={2.3*vdd} v(xsampler.gated)=0
++ v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0
 
 .control
-save clk q1 held xdut.tap1 vsupply#branch
+save clock_pin phc eq held q1 xdut.tap1 vsupply#branch
 
-* centre the input on the simulated tap 1
+* balance point of comparator 1
+* Bisection on a steady input over 32 mV around the simulated tap 1, three cycles a trial, reading
+* the third decision as phc falls. held at phc's rise lies below the tracked input by
+* the pedestal, and the preamplifier has mostly followed the input before the switch opens, so the
+* balance point lies near the tap plus the pedestal, and the samples are placed about it.
 op
-let shift = v(xdut.tap1) - nominal
+let tap_level = v(xdut.tap1)
+set tap_level = "$&tap_level"
+setplot const
+let tap_level = $tap_level
+let low = tap_level - nominal - 0.016
+let high = tap_level - nominal + 0.016
+let held_low = 0
+let held_high = 0
+let seen_low = 0
+let seen_high = 0
+let step = 0
+let stop = 3 * period + 2.5n
+while step lt 6
+  let middle = (low + high) / 2
+  alterparam shift = $&middle
+  reset
+  tran 20p $&stop
+  meas tran sampled when v(phc)=$&half rise=3
+  meas tran released when v(phc)=$&half fall=3
+  meas tran held_trial find v(held) at=$&sampled
+  meas tran q_trial find v(q1) at=$&released
+  if q_trial gt half
+    let high = middle
+    let held_high = held_trial
+    let seen_high = 1
+  else
+    let low = middle
+    let held_low = held_trial
+    let seen_low = 1
+  end
+  let step = step + 1
+end
+let balance = (held_low + held_high) / 2
+let balance_mv = (balance - tap_level) * 1000
+let found = seen_low * seen_high
+let shift = (low + high) / 2
 set shift = "$&shift"
+set balance = "$&balance"
+set balance_mv = "$&balance_mv"
+set found = "$&found"
+if $found eq 0
+  echo "balance point outside the search"
+  quit 1
+end
 
-* take out what is left of the sampler pedestal at the first edge
 alterparam shift = $shift
+alterparam calibrate = 0
 reset
-tran 10p 3n
-meas tran held_first find v(held) when v(clk)=$&half rise=1
-meas tran tap_first find v(xdut.tap1) when v(clk)=$&half rise=1
-let shift = $shift - (held_first - tap_first)
-set shift = "$&shift"
+let stop = 28 * period + 0.2n
+tran 20p $&stop
+let balance = $balance
 
-* 10 mV overdrive on alternate cycles, so q1 flips every cycle
-alterparam shift = $shift
-alterparam overdrive = 10m
-reset
-tran 10p 20n
-meas tran rise_10 trig v(clk) val=$&half rise=3 targ v(q1) val=$&half rise=2
-meas tran fall_10 trig v(clk) val=$&half rise=4 targ v(q1) val=$&half fall=2
-meas tran edge_3 when v(clk)=$&half rise=3
-meas tran edge_4 when v(clk)=$&half rise=4
-meas tran held_3 find v(held) at=$&edge_3
-meas tran held_4 find v(held) at=$&edge_4
-meas tran tap_3 find v(xdut.tap1) at=$&edge_3
-meas tran tap_4 find v(xdut.tap1) at=$&edge_4
+* sample k is decided while phc is high for the k + 2nd time, and the logic captures it as clk falls
+* Samples 2 to 21 are at 10 mV and counted, 22 to 25 at 200 mV. A decision that has not reached a
+* rail when phc falls counts as wrong, and one whose edge is not seen before then is not timed.
+compose above values 0 0 1 1 1 1 0 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
+let samples = length(above)
+let wrong = 0
+let counted = 0
+let decision_ns = 0
+let decision_min_ns = 1000
+let capture_margin_ns = 1000
+let low_margin_mv = 1000
+let high_margin_mv = 1000
+let kick_mv = 0
+let timed = 0
+let k = 2
+while k lt samples
+  let n = k + 2
+  let sampled = -1
+  let released = -1
+  meas tran sampled when v(phc)=$&half rise=$&n
+  meas tran released when v(phc)=$&half fall=$&n
+  meas tran captured when v(clock_pin)=$&half fall=$&n
+  let q_read = half
+  meas tran q_read find v(q1) at=$&released
+  meas tran held_edge find v(held) at=$&sampled
+  let overdrive_mv = (held_edge - balance) * 1000
+  let right = above[k] * (q_read gt 1.6 * half) + (1 - above[k]) * (q_read lt 0.4 * half)
+  let large_sample = (k gt 21)
+  if large_sample eq 0
+    let counted = counted + 1
+    let wrong = wrong + 1 - right
+    if above[k] gt 0
+      let high_margin_mv = min(high_margin_mv, overdrive_mv)
+    else
+      let low_margin_mv = min(low_margin_mv, -overdrive_mv)
+    end
+  end
 
-* held from the clock edge to the decision
-let end_3 = edge_3 + rise_10
-let end_4 = edge_4 + fall_10
-meas tran top_3 max v(held) from=$&edge_3 to=$&end_3
-meas tran bottom_3 min v(held) from=$&edge_3 to=$&end_3
-meas tran top_4 max v(held) from=$&edge_4 to=$&end_4
-meas tran bottom_4 min v(held) from=$&edge_4 to=$&end_4
+  * a change of sign makes q1 move, and the decision is timed from phc's rise
+  if above[k] ne above[k - 1]
+    let flipped = -1
+    meas tran flipped when v(q1)=$&half cross=1 td=$&sampled
+    if flipped gt sampled
+      if flipped lt released
+        let delay_ns = (flipped - sampled) * 1e9
+        if large_sample eq 0
+          let timed = timed + 1
+          let decision_ns = max(decision_ns, delay_ns)
+          let capture_margin_ns = min(capture_margin_ns, (captured - flipped) * 1e9)
+          meas tran held_top max v(held) from=$&sampled to=$&flipped
+          meas tran held_bottom min v(held) from=$&sampled to=$&flipped
+          let kick_mv = max(kick_mv, max(held_top - held_edge, held_edge - held_bottom) * 1000)
+        else
+          let decision_min_ns = min(decision_min_ns, delay_ns)
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
 
-* supply charge of cycles 2 and 3, four comparators with two decisions
-let start = 1n + period - 0.25n
-let stop = start + 2 * period
-meas tran charge integ vsupply#branch from=$&start to=$&stop
+* clocks as the slice sees them, in the last counted cycle
+meas tran clock_rise when v(clock_pin)=$&half rise=23
+meas tran phc_rise when v(phc)=$&half rise=23
+meas tran phc_fall when v(phc)=$&half fall=23
+let eq_rise = -1
+let eq_fall = -1
+meas tran eq_rise when v(eq)=$&half rise=1 td=$&phc_rise
+if eq_rise gt 0
+  meas tran eq_fall when v(eq)=$&half fall=1 td=$&eq_rise
+end
+let cycle_end = clock_rise + period
+meas tran eq_peak max v(eq) from=$&phc_rise to=$&cycle_end
+let phc_delay_ns = (phc_rise - clock_rise) * 1e9
+let eq_width_ns = (eq_fall - eq_rise) * 1e9
+let eq_after_phc_ns = (eq_rise - phc_fall) * 1e9
+let eq_peak_percent = eq_peak / (2 * half) * 100
 
-let decision_ns = max(rise_10, fall_10) * 1e9
-let kick_3 = max(top_3 - held_3, held_3 - bottom_3)
-let kick_4 = max(top_4 - held_4, held_4 - bottom_4)
-let held_kick_mv = max(kick_3, kick_4) * 1000
-let overdrive_high_mv = (held_3 - tap_3) * 1000
-let overdrive_low_mv = (held_4 - tap_4) * 1000
+* supply charge of cycles 13 and 14, four comparators and two decisions of comparator 1
+meas tran cycle_start when v(clock_pin)=$&half rise=13
+let cycle_stop = cycle_start + 2 * period
+meas tran charge integ vsupply#branch from=$&cycle_start to=$&cycle_stop
 let comparator_fj = -charge * 2 * half / 8 * 1e15
-echo "decision_ns = $&decision_ns"
-echo "held_kick_mv = $&held_kick_mv"
-echo "overdrive_high_mv = $&overdrive_high_mv"
-echo "overdrive_low_mv = $&overdrive_low_mv"
-echo "comparator_fj = $&comparator_fj"
 
-* 200 mV overdrive, fastest decision
-alterparam overdrive = 200m
-reset
-tran 10p 20n
-meas tran rise_200 trig v(clk) val=$&half rise=3 targ v(q1) val=$&half rise=2
-meas tran fall_200 trig v(clk) val=$&half rise=4 targ v(q1) val=$&half fall=2
-let decision_min_ns = min(rise_200, fall_200) * 1e9
-echo "decision_min_ns = $&decision_min_ns"
+echo "balance_mv = $balance_mv"
+echo "decision_errors = $&wrong"
+echo "decision_samples = $&counted"
+echo "overdrive_high_mv = $&high_margin_mv"
+echo "overdrive_low_mv = $&low_margin_mv"
+if timed gt 0
+  echo "decision_ns = $&decision_ns"
+  echo "capture_margin_ns = $&capture_margin_ns"
+  echo "held_kick_mv = $&kick_mv"
+end
+if decision_min_ns lt 1000
+  echo "decision_min_ns = $&decision_min_ns"
+end
+echo "phc_delay_ns = $&phc_delay_ns"
+if eq_fall gt eq_rise
+  echo "eq_width_ns = $&eq_width_ns"
+  echo "eq_after_phc_ns = $&eq_after_phc_ns"
+end
+echo "eq_peak_percent = $&eq_peak_percent"
+echo "comparator_fj = $&comparator_fj"
 .endc
 .end

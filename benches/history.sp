@@ -51,10 +51,9 @@ xunit32 tap31 refp 0 rppd w=6u l=0.9u b=0
 vclock clock_source 0 pulse(0 {vdd} {period/2} 50p 50p {period/2-50p} {period})
 xclock_buffer clk clock_source vdd_driver 0 sg13g2_buf_4
 xclocks vdd 0 clk phc trk trk_b eq rimtrip_clocks
-* clock pins of comparators 5 to 28, 6.3 fF each at tt, and the clk wire of six slices
-xphc_load phc 0 cparasitic c=175f
-* eq pins of comparators 5 to 28, one inv_1 input (about 3 fF) each, and the eq wire of six slices
-xeq_load eq 0 cparasitic c=96f
+* the rest of phc and eq: six more slices, the top segment, and the pins of comparators 5 to 28
+.include $ROOT/benches/clock_load.spice
+xrest vdd 0 phc eq rimtrip_clock_load slices=6.75 comparators=24
 
 * input through about 50 Ohm of board and pin
 * One sample at the approach level below the trial level, then the trial itself. The edge ends

@@ -6,6 +6,7 @@ rimtrip sampler pedestal over the input span
 .csparam period={1/fclk}
 .csparam warmup={warmup}
 .csparam dwell={dwell}
+.csparam half={vdd/2}
 
 * The pump's nodes have no path to ground but leakage, so at ss and -40 C the operating point fails
 * and the transient that ngspice falls back to ends in NaN. The pump starts near its running levels,
@@ -149,8 +150,9 @@ let ended = time[length(time) - 1] ge 0.999 * stop_time
 let valid = ended
 
 * pedestal at each level, from two hold phases before its last
-* held is read just before trk rises, where the dummy has settled, and the switch's conductance late in
-* the track phase
+* held is read 50 ps before trk rises, found in each cycle, where the dummy has settled, and the switch's
+* conductance late in the track phase. A fixed instant does not serve: at ff trk rises 0.40 ns after clk
+* falls, before the 0.5 ns at which held was once read.
 let inputs = vector(levels)
 let pedestals = vector(levels)
 let r_on_max = 0
@@ -161,7 +163,11 @@ while k lt levels
   let readings = vector(2)
   let j = 0
   while j lt 2
-    let hold_time = (last - j + 0.1) * period
+    let cycle_start = (last - j) * period
+    let trk_rise = 1e30
+    meas tran trk_rise when v(trk)=$&half rise=1 from=$&cycle_start
+    let valid = valid and (trk_rise lt cycle_start + period)
+    let hold_time = trk_rise - 50e-12
     let track_time = (last - j - 1 + 0.48) * period
     let held_hold = 1e30
     let input = 1e30

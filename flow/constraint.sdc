@@ -14,12 +14,13 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# The comparators decide after the rising edge of clk at the macro, ahead of this block's
-# tree, so d counts from the clock port. The least delay is the fastest decision seen at ff
-# and 200 mV of overdrive, the largest is the decision limit of the specification.
+# The comparators decide after phc rises, which follows the rising edge of clk at the macro,
+# ahead of this block's tree. d's largest delay is phc's at ss, 1.08 V and 85 C (1.21 ns under
+# the drawn slices) plus the decision limit of the specification, 1.5 ns; its least is the
+# earliest decision seen, at 200 mV at ff on the schematic (phc 0.55 ns, decision 0.15 ns).
 set comparators [get_ports {d[*]}]
-set_input_delay -clock clk -min 0.192 $comparators
-set_input_delay -clock clk -max 1.5 $comparators
+set_input_delay -clock clk -min 0.69 $comparators
+set_input_delay -clock clk -max 2.71 $comparators
 
 # Control comes from SoC registers on the same clock and is static while a self-test runs.
 # It gets 30 percent of the cycle from the registers' mean clock arrival, and no hold credit.

@@ -36,6 +36,7 @@ ISOLATED = {"tail", "amp_tail", "xinput.pre_tail"}
 DEVICE_GAP, RESISTOR_GAP = 0.6, 1.0
 RING = 0.5
 COMPARATOR_WIDTH, BIAS_WIDTH = 40.0, 20.0
+FOOT_PITCH, CLOCK_GAP = 2.0, 2
 
 # sg13g2_nand2_1 and sg13g2_inv_1: pin centres for a via, cell widths and rail heights
 NAND_PINS = {"Y": (0.96, 2.6), "A": (1.435, 1.685), "B": (0.475, 1.685)}
@@ -342,8 +343,9 @@ class Column:
             rect(self.top, "nwell", x0 - 0.45, y0 - 0.45, x1 + 0.45, y1 + 0.45)
         self.rings.append(("vss" if kind == "p" else "vdd", y0 + RING / 2, y1 - RING / 2))
 
-    def wire(self, external, buses):
-        """Draws tracks, stubs and landings, and a trunk for each net that leaves its channel or the column."""
+    def wire(self, external, buses, single=()):
+        """Draws tracks, stubs and landings, and a trunk for each net that leaves its channel or the column.
+        A net of single has one stub and leaves from it straight to its bus, in no slot."""
         seen = {}
         for index, channel in enumerate(self.channels):
             for net in channel["tracks"]:
@@ -359,8 +361,9 @@ class Column:
         axis = sum(self.span) / 2
         crossing = {net for channel in self.channels for net, x, _ in channel["stubs"] if net in PARTNER and (x < axis) != (net in LEFT)}
         crossing |= {PARTNER[net] for net in crossing}
-        groups = list(dict.fromkeys(tuple(sorted({net, PARTNER.get(net, net)})) for net in sorted(needs)))
-        count = sum(3 if group[0] in crossing else 1 for group in groups)
+        alone = {net for net in single if net in needs}
+        groups = list(dict.fromkeys(tuple(sorted({net, PARTNER.get(net, net)})) for net in sorted(needs - alone)))
+        count = sum(3 if group[0] in crossing else 1 for group in groups) + CLOCK_GAP * ("clk" in needs)
         for pitch in (1.5 * PITCH, PITCH):
             offsets = [(index + 0.5) * pitch for index in range(int((self.span[1] - axis) / pitch))]
             if count <= len(offsets):
@@ -375,6 +378,11 @@ class Column:
         where, taken = {}, set()
         free = lambda group: next(offset for offset in offsets if offset not in taken and all(offset > self.keep_out.get(net, 0) for net in group))
         for group in groups:
+            if group == ("clk",):
+                # slots left empty inside clk, because its trunks beside the vss trunks at one pitch
+                # added about 30 fF to every slice
+                for _ in range(CLOCK_GAP):
+                    taken.add(free(group))
             offset = free(group)
             taken.add(offset)
             if len(group) == 1:
@@ -388,6 +396,9 @@ class Column:
                 offset = free(group)
                 taken.add(offset)
                 where[left][False], where[right][True] = axis + offset, axis - offset
+        for net in alone:
+            (x,) = [x for channel in self.channels for n, x, _ in channel["stubs"] if n == net]
+            where[net] = {x < axis: x}
 
         ends = {net: [] for net in needs}
         extents = {}
@@ -444,7 +455,8 @@ def comparator_column(top, cells, devices, x0, y0):
     """Mirror-symmetric about its vertical axis: one net of every differential pair on the left, its partner
     on the right, and the devices of the axis split in two parallel halves. From the foot: SR latch, PMOS,
     StrongARM with the second stage, first-stage tail, input pair and its loads, so that the StrongARM's
-    nodes stay short and held and the taps come in from the buses above without passing the switching rows."""
+    nodes stay short, clk and eq come in from the buses at the foot, and held and the taps come in from
+    the buses above without passing the switching rows."""
     column = Column(top, x0, y0, COMPARATOR_WIDTH)
     pick = lambda *names: [devices[name] for name in names]
 
@@ -574,13 +586,17 @@ def main():
     width = len(columns) * COMPARATOR_WIDTH + BIAS_WIDTH
     bias = bias_column(top, cells, slice_devices, width - BIAS_WIDTH, 0.0)
 
-    # buses above the columns, one lane a tap nearest the ladder; held floats while the comparators
-    # decide, so supplies shield it from clk
+    # clk and eq along the foot, where all their pins are. eq lies furthest out, because each column
+    # takes it down once and clk twice.
+    foot = {"clk": -0.8, "eq": -0.8 - FOOT_PITCH}
+
+    # buses above the columns, one lane a tap nearest the ladder. held floats while the comparators
+    # decide, so it lies between the supplies.
     lanes = [nets["inn"] for nets in connections]
-    names = ["clk", "eq", "vdd", "held", "vss", "bias", *lanes]
+    names = ["vdd", "held", "vss", "bias", *lanes]
     widths = {"vdd": 0.8, "vss": 0.8}
     y = max(column.y for column in [*columns, bias]) + 1.5
-    buses = {}
+    buses = dict(foot)
     for name in names:
         half = widths.get(name, WIRE) / 2
         buses[name] = y + half
@@ -589,12 +605,19 @@ def main():
         if name in ports:
             label(top, "m5", name, 0.4, buses[name], (0.1, buses[name] - half, 0.7, buses[name] + half))
 
-    trunks = []
+    # eq has one pin, its inverter's input below the latch, and its trunk ends under every track of a
+    # pair, so a mirrored trunk would add wire and balance nothing
+    trunks, foot_end = [], 0.0
     for column, nets in zip(columns, connections):
-        where, ends = column.wire({"vdd", "vss", "clk", "eq", "inp", "inn", "q", "bias"}, {port: buses[net] for port, net in nets.items() if net in buses})
+        local = {port: buses[net] for port, net in nets.items() if net in buses}
+        where, ends = column.wire({"vdd", "vss", "clk", "eq", "inp", "inn", "q", "bias"}, local, single={"eq"})
         trunks += [(x, max(ends[port])) for port in where for x in where[port].values()]
+        foot_end = max(foot_end, *(x for port in foot for x in where[port].values()))
         qx, qy = where["q"][True], min(ends["q"])
         label(top, "m4", nets["q"], qx, qy, (qx - WIRE / 2, qy - WIRE / 2, qx + WIRE / 2, qy + WIRE / 2))
+    for name, y_bus in foot.items():
+        rect(top, "m5", 0.0, y_bus - WIRE / 2, foot_end + END, y_bus + WIRE / 2)
+        label(top, "m5", name, 0.4, y_bus, (0.1, y_bus - WIRE / 2, 0.7, y_bus + WIRE / 2))
     bias.wire({"vdd", "vss", "bias"}, buses)
 
     # ladder above the buses, each tap taken down to its lane clear of the trunks that reach the lanes

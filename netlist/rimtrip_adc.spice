@@ -32,5 +32,8 @@ xcomp31 vdd vss phc eq held tap31 d31 bias rimtrip_comparator
 * held runs past 31 comparators, about 600 um at 0.15 fF/um
 xwheld held vss cparasitic c=90f
 xwramp ramp vss cparasitic c=30f
+* phc and eq of the top segment, three quarters of a drawn slice's clk and eq wiring
+xwphc phc vss cparasitic c=57f
+xweq eq vss cparasitic c=15f
 xwbias bias vss cparasitic c=3f
 .ends rimtrip_adc

@@ -8,16 +8,21 @@ xib clkb clk vdd vss sg13g2_inv_2
 xibb clki clkb vdd vss sg13g2_inv_2
 
 * non-overlapping pair
-* Each nor waits for the other phase's buffered output, delayed once more. phc waits for trk through
-* dlygate4sd3_1, so that the sampler's switch and its dummy have settled held before the comparators
-* decide (with dlygate4sd1_1, held was still 30 to 50 mV below its settled level when phc rose at tt and ff).
-xnc nc clkb trkd vdd vss sg13g2_nor2_1
-xnt nt clki phcd vdd vss sg13g2_nor2_1
+* Each nor waits for the other phase's output. phc waits for trk through dlygate4sd2_1: the switch
+* has opened and held has taken its pedestal when the comparators decide, and a decision at 10 mV
+* still reaches d before clk falls at ss, 1.08 V and 85 C. trk waits for phc through buf_1 alone, so
+* held has nearly the whole low phase to settle; phcd, one delay gate after phc, starts eq's end.
+xnc nc clkb trkd vdd vss sg13g2_nor2_2
+xnt nt clki phcb vdd vss sg13g2_nor2_1
+xdb phcb phc vdd vss sg13g2_buf_1
 xdc phcd phc vdd vss sg13g2_dlygate4sd1_1
-xdt trkd trk vdd vss sg13g2_dlygate4sd3_1
+xdt trkd trk vdd vss sg13g2_dlygate4sd2_1
 
 * drivers
-* phc drives 31 comparator clock inputs and about 600 um of wire; buf_16 (FO4 51 ps at tt, delay table)
+* phc carries seven slices' clk wiring, the top segment's and 31 clock pins, about 1 pF with the
+* top-level wire; buf_16 from a nor2_2 edges it in about 0.4 ns at ss (20 to 80 %, delay table).
+* Two buf_16 halve the edge without moving phc's delay, but the converter's shift flatness at ff,
+* read from held at phc's midpoint, then rose from 0.036 to 0.053 LSB.
 xbc phc nc vdd vss sg13g2_buf_16
 xbt trk nt vdd vss sg13g2_buf_4
 * trk_b drives the sampler's 72u thick pull-down
@@ -32,9 +37,10 @@ xit trk_b trk vdd vss sg13g2_inv_8
 xde1 eqd1 phcd vdd vss sg13g2_dlygate4sd3_1
 xde2 eqd2 eqd1 vdd vss sg13g2_dlygate4sd3_1
 xie eqd_b eqd2 vdd vss sg13g2_inv_1
-xne ne phc clki eqd_b vdd vss sg13g2_nor3_1
-* eq drives 31 local inverters (about 3 fF each) and 600 um of wire; buf_8
-xbe eq ne vdd vss sg13g2_buf_8
+xne ne phc clki eqd_b vdd vss sg13g2_nor3_2
+* eq carries the slices' eq wiring and 31 inverter inputs, about 0.35 pF; buf_16 takes it to the
+* supply for 0.7 to 1.2 ns a cycle at every corner
+xbe eq ne vdd vss sg13g2_buf_16
 
 * wire estimates
 xwc phc vss cparasitic c=100f

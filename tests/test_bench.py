@@ -3,7 +3,7 @@ import inspect
 import numpy as np
 import pytest
 
-from rimtrip import bench, deck, model_bench, trip_sweep
+from rimtrip import bench, converter, deck, model_bench, trip_sweep
 
 LSB = bench.LSB
 
@@ -109,8 +109,7 @@ def test_long_runs_share_one_tolerance():
         assert setting in options
     assert inspect.signature(trip_sweep.jobs).parameters["options"].default == options
     assert inspect.signature(trip_sweep.reference_job).parameters["options"].default == options
-    assert model_bench.OPTIONS == options.replace("reltol=1e-3 ", "reltol=2e-4 ")
-    assert "reltol=2e-4 " in model_bench.OPTIONS
+    assert model_bench.OPTIONS == options
 
 
 def test_read_columns_refuses_a_short_file(tmp_path):
@@ -202,3 +201,88 @@ def test_long_options_change_only_the_tolerance(monkeypatch):
     monkeypatch.setattr(bench, "LONG_OPTIONS", ".options reltol=2e-4 method=gear")
     with pytest.raises(RuntimeError):
         bench.long_options("1e-5")
+
+
+def test_compose_gives_the_deck_the_project_folder_as_root():
+    composed = deck.compose("title\n.include $ROOT/benches/clock_load.spice\n.end\n", "tt_1p20V_27C")
+    assert f".include {deck.ROOT}/benches/clock_load.spice" in composed
+    assert "$ROOT" not in composed
+    assert composed.splitlines()[0] == "title"
+
+
+def stopping_runs(monkeypatch, outcomes):
+    """run_ngspice replaced by one that takes its outcomes in turn and keeps the decks it was given."""
+    from rimtrip import spice
+    decks = []
+
+    def fake(deck_text, workdir, timeout=1800):
+        decks.append(deck_text)
+        outcome = outcomes[len(decks) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(spice, "run_ngspice", fake)
+    return spice, decks
+
+
+STOP = RuntimeError("ngspice failed in x:\ndoAnalyses: TRAN:  Timestep too small; time = 2.90665e-08, timestep = 1.25e-21: cause unrecorded.")
+
+
+def test_a_stopped_long_run_is_made_again_with_the_trapezoidal_rule(monkeypatch, tmp_path):
+    spice, decks = stopping_runs(monkeypatch, [STOP, "figure = 1\n"])
+    notes = []
+    log, seconds = spice.timed_run(bench.LONG_OPTIONS + "\n", tmp_path, log=lambda text, flush: notes.append(text))
+    assert "method=gear " in decks[0] and "method=trap " in decks[1]
+    assert decks[1] == decks[0].replace("method=gear ", "method=trap ")
+    assert log.endswith("figure = 1\n") and "stopped at 2.90665e-08 s with cshunt=1e-17" in log
+    assert len(notes) == 1 and "run again with method=trap" in notes[0]
+    assert seconds >= 0
+
+
+def test_after_the_trapezoidal_rule_the_other_shunts_follow_in_order(monkeypatch, tmp_path):
+    spice, decks = stopping_runs(monkeypatch, [STOP, STOP, STOP, "figure = 2\n"])
+    log, _ = spice.timed_run(bench.LONG_OPTIONS.replace("cshunt=1e-17 ", "cshunt=1e-16 ") + "\n", tmp_path,
+                             log=lambda text, flush: None)
+    assert [deck.split("cshunt=")[1].split()[0] for deck in decks] == ["1e-16", "1e-16", "1e-17", "3e-17"]
+    assert [deck.split("method=")[1].split()[0] for deck in decks] == ["gear", "trap", "gear", "gear"]
+    assert log.endswith("figure = 2\n")
+
+
+def test_a_run_that_stops_at_every_setting_fails(monkeypatch, tmp_path):
+    spice, decks = stopping_runs(monkeypatch, [STOP, STOP, STOP, STOP, STOP])
+    with pytest.raises(RuntimeError, match="Timestep too small"):
+        spice.timed_run(bench.LONG_OPTIONS + "\n", tmp_path, log=lambda text, flush: None)
+    assert [deck.split("cshunt=")[1].split()[0] for deck in decks] == ["1e-17", "1e-17", "1e-16", "3e-17", "1e-17"]
+    assert [deck.split("method=")[1].split()[0] for deck in decks] == ["gear", "trap", "gear", "gear", "gear"]
+    assert [deck.split("reltol=")[1].split()[0] for deck in decks] == ["1e-3", "1e-3", "1e-3", "1e-3", "5e-4"]
+
+
+def test_a_run_at_2e_4_falls_back_to_half_its_tolerance(monkeypatch, tmp_path):
+    spice, decks = stopping_runs(monkeypatch, [STOP, STOP, STOP, STOP, "figure = 3\n"])
+    log, _ = spice.timed_run(bench.long_options("2e-4") + "\n", tmp_path, log=lambda text, flush: None)
+    assert "reltol=1e-4 " in decks[4] and "cshunt=1e-17 " in decks[4] and "method=gear " in decks[4]
+    assert "stopped at 2.90665e-08 s with cshunt=3e-17; run again with reltol=1e-4" in log
+
+
+def test_other_failures_and_decks_without_a_shunt_are_not_run_again(monkeypatch, tmp_path):
+    spice, decks = stopping_runs(monkeypatch, [RuntimeError("ngspice failed in x:\nError: no such model")])
+    with pytest.raises(RuntimeError, match="no such model"):
+        spice.timed_run(bench.LONG_OPTIONS + "\n", tmp_path, log=lambda text, flush: None)
+    assert len(decks) == 1
+    spice, decks = stopping_runs(monkeypatch, [STOP])
+    with pytest.raises(RuntimeError, match="Timestep too small"):
+        spice.timed_run(".options reltol=1e-4 method=gear\n", tmp_path, log=lambda text, flush: None)
+    assert len(decks) == 1
+
+
+def test_the_long_decks_limit_their_time_step(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt dummy a b\n.ends dummy\n")
+    corner = bench.Corner(name="tt_1p20V_27C", vdd=1.2, temp=27, fclk=200e6, refp=1.0, refn=0.52,
+                          header=tmp_path / "header.spice", netlist=netlist, workdir=tmp_path)
+    text, _ = converter.converter_deck(corner, 7, 40, "logic.vvp", "plain")
+    assert [line for line in text.splitlines() if line.startswith(".tran ")] == [".tran 1n 2.37e-07 0 5e-11"]
+    text, _, _ = model_bench.model_deck(corner, 7, 40, (False,))
+    assert [line for line in text.splitlines() if line.startswith(".tran ")][0].endswith(" 0 5e-11")
+    assert bench.LONG_OPTIONS in text

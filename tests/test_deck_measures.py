@@ -140,3 +140,79 @@ def test_step_held_track_is_the_largest_distance_either_way(held, expected, tmp_
     figures = run("step.sp", circuit, tmp_path)
     assert figures["held_track_mv"] == pytest.approx(expected, abs=0.01)
     assert figures["held_track_down_mv"] == pytest.approx((held - 0.6) * 1000, abs=0.01)
+
+
+# the decision deck's clocks as ideal pulses (phc 1.0 ns after clk, eq 0.3 ns after phc falls and
+# 0.8 ns wide), held 5 mV below the input, and comparator 1 as an ideal one that samples held at
+# phc's rise against 0.545 V and charges q1 through a switch of known resistance while phc is high
+def decision_circuit(rise_ohm=800, fall_ohm=800, hysteresis=0.0, threshold=0.545):
+    deck = (BENCHES / "decision.sp").read_text().splitlines()
+    params = [line for line in deck if line.startswith((".param", ".csparam"))]
+    start = next(index for index, line in enumerate(deck) if line.startswith("vinput"))
+    end = start + 1
+    while deck[end].startswith("+"):
+        end += 1
+    return "\n".join([
+        ".param vdd=1.2 fclk=200e6 refp=1.0 refn=0.52", *params, *deck[start:end],
+        "vclock clock_pin 0 pulse(0 1.2 2.5n 50p 50p 2.45n 5n)",
+        "vphc phc 0 pulse(0 1.2 3.5n 50p 50p 2.0n 5n)",
+        "veq eq 0 pulse(0 1.2 5.85n 50p 50p 0.75n 5n)",
+        "vtap xdut.tap1 0 0.54",
+        "eheld held pedestal input_source 0 1", "vpedestal pedestal 0 -5m",
+        "vsupply vdd 0 1.2", "rload vdd 0 12k",
+        "bopen open 0 v = 1.2 - v(phc)",
+        "strack held sample open 0 track", "csample sample 0 1p",
+        f"bcompare raw 0 v = v(sample) > {threshold} + {hysteresis} * (v(q1) > 0.6 ? -1 : 1) ? 1.2 : 0",
+        "brise rise_on 0 v = (v(phc) > 0.6) * (v(raw) > 0.6)",
+        "bfall fall_on 0 v = (v(phc) > 0.6) * (v(raw) < 0.6)",
+        "srise raw q1 rise_on 0 rising", "sfall raw q1 fall_on 0 falling", "cq q1 0 0.5p",
+        ".model track sw vt=0.6 vh=0 ron=1 roff=1e12",
+        f".model rising sw vt=0.5 vh=0 ron={rise_ohm} roff=1e12",
+        f".model falling sw vt=0.5 vh=0 ron={fall_ohm} roff=1e12",
+        ".ic v(q1)=0"])
+
+
+def test_decision_of_an_ideal_comparator(tmp_path):
+    figures = run("decision.sp", decision_circuit(), tmp_path)
+    settle = 800 * 0.5e-12 * np.log(2) * 1e9
+    assert figures["decision_errors"] == 0
+    assert figures["decision_samples"] == 20
+    assert figures["balance_mv"] == pytest.approx(5.0, abs=0.3)
+    assert figures["overdrive_high_mv"] == pytest.approx(10.0, abs=0.3)
+    assert figures["overdrive_low_mv"] == pytest.approx(10.0, abs=0.3)
+    assert figures["decision_ns"] == pytest.approx(settle, rel=0.02)
+    assert figures["decision_min_ns"] == pytest.approx(settle, rel=0.02)
+    assert figures["capture_margin_ns"] == pytest.approx(1.5 - settle, rel=0.02)
+    assert figures["phc_delay_ns"] == pytest.approx(1.0, abs=0.01)
+    assert figures["eq_width_ns"] == pytest.approx(0.8, abs=0.01)
+    assert figures["eq_after_phc_ns"] == pytest.approx(0.3, abs=0.01)
+    assert figures["eq_peak_percent"] == pytest.approx(100, abs=0.5)
+    # 0.1 mA over two cycles at 1.2 V, over eight decisions
+    assert figures["comparator_fj"] == pytest.approx(150, rel=0.01)
+
+
+@pytest.mark.parametrize("rise_ohm, fall_ohm", [(400, 800), (800, 400)])
+def test_decision_is_the_slower_edge_either_way(rise_ohm, fall_ohm, tmp_path):
+    figures = run("decision.sp", decision_circuit(rise_ohm, fall_ohm), tmp_path)
+    slow = 800 * 0.5e-12 * np.log(2) * 1e9
+    assert figures["decision_errors"] == 0
+    assert figures["decision_ns"] == pytest.approx(slow, rel=0.02)
+    assert figures["capture_margin_ns"] == pytest.approx(1.5 - slow, rel=0.02)
+
+
+def test_decision_counts_a_comparator_that_keeps_its_last_decision(tmp_path):
+    # 15 mV of hysteresis: once high, every sample 10 mV below the balance point stays high
+    figures = run("decision.sp", decision_circuit(hysteresis=0.015, threshold=0.53), tmp_path)
+    assert figures["balance_mv"] == pytest.approx(5.0, abs=0.3)
+    assert figures["decision_errors"] == 10
+
+
+def test_decision_counts_a_late_decision_as_wrong(tmp_path):
+    # q1 not at a rail as phc falls after each change of sign: 14 of the 20 samples
+    figures = run("decision.sp", decision_circuit(4000, 4000), tmp_path)
+    assert figures["decision_errors"] == 14
+
+
+def test_decision_fails_without_a_balance_point(tmp_path):
+    with pytest.raises(RuntimeError):
+        run("decision.sp", decision_circuit(threshold=0.7), tmp_path)

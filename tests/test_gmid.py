@@ -42,3 +42,42 @@ def test_read_sweep_rejects_a_garbled_file(tmp_path):
     path.write_text("0 1 0 2\n")
     with pytest.raises(ValueError):
         gmid.read_sweep(path, len(gmid.LENGTHS_UM))
+
+
+@pytest.fixture(scope="module")
+def drivers_tt(tmp_path_factory):
+    rows = gmid.driver_delays("tt_1p20V_27C", tmp_path_factory.mktemp("drivers"))
+    return {(cell, load): times for cell, load, *times in rows}
+
+
+def test_driver_edges_scale_with_load(drivers_tt):
+    # an RC edge: twice the load takes about twice the 20 to 80 % time, and buf_8 into 1 pF is
+    # buf_16 into 2 pF
+    tphl, tplh, rise, fall = drivers_tt["sg13g2_buf_16", 2000]
+    _, _, rise_half, fall_half = drivers_tt["sg13g2_buf_16", 1000]
+    assert 1.7 < rise / rise_half < 2.3
+    assert 1.7 < fall / fall_half < 2.3
+    assert drivers_tt["sg13g2_buf_8", 1000][2] == pytest.approx(drivers_tt["sg13g2_buf_16", 2000][2], rel=0.05)
+
+
+def test_driver_delays_follow_their_own_edges(drivers_tt):
+    # every delay grows with the load on both edges, and the delay gates are ordered sd1, sd2, sd3;
+    # a buffer's pull-up is the weaker, so into 2 pF its rising edge is the later and the slower
+    tphl, tplh, rise, fall = drivers_tt["sg13g2_buf_16", 2000]
+    assert tplh > tphl and rise > 1.2 * fall
+    for cell in gmid.DRIVERS:
+        for edge in (0, 1):
+            delays = [drivers_tt[cell, load][edge] for load in gmid.DRIVER_LOADS_FF]
+            assert delays == sorted(delays) and delays[0] > 0
+    gates = [drivers_tt[cell, None][0] for cell in gmid.DELAY_GATES]
+    assert gates == sorted(gates)
+    assert 1.7 < gates[2] / gates[0] < 2.5
+
+
+@pytest.mark.parametrize("text", ["0 1e-10 2e-10 3e-11\n", "0 1e-10 2e-10 3e-11 4e-11\n"])
+def test_driver_reader_refuses_a_garbled_or_short_file(text, tmp_path, monkeypatch):
+    def written(deck, workdir):
+        (workdir / "drivers.txt").write_text(text)
+    monkeypatch.setattr(gmid, "run_ngspice", written)
+    with pytest.raises(RuntimeError):
+        gmid.driver_delays("tt_1p20V_27C", tmp_path)

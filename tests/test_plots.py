@@ -159,10 +159,10 @@ def test_the_command_exits_non_zero_on_a_missing_file(tmp_path):
 def test_the_deck_copy_changes_only_the_overdrive():
     text = decision_curve.SOURCE.read_text()
     copy = decision_curve.deck_at(text, 2)
-    assert "alterparam overdrive = 2m\n" in copy
+    assert ".param overdrive=2m\n" in copy
     assert decision_curve.FIXED not in copy
     assert len(copy.splitlines()) == len(text.splitlines())
-    assert "alterparam overdrive = 200m" in copy
+    assert ".param large=200m" in copy
 
 
 @pytest.mark.parametrize("count", [0, 2])

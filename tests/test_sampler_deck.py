@@ -29,18 +29,22 @@ def stimulus():
     return kept + lines[start:end]
 
 
-def circuit(pedestal):
+# trk rises 0.4 ns after each falling clk edge, as at ff
+TRK = "pulse(0 1.2 0.4n 50p 50p 2.2n 5n)"
+
+
+def circuit(pedestal, trk=TRK):
     nodes = sorted(set(re.findall(r"v\((xdut\.[a-z_]+)\)", DECK)))
     lines = [".param vdd=1.2 fclk=200e6 refp=1.0 refn=0.52"] + stimulus()
-    lines += ["rsource input_source vin 100", "vramp ramp 0 0.76", "vtrk trk 0 0", "vtrk_b trk_b 0 0",
+    lines += ["rsource input_source vin 100", "vramp ramp 0 0.76", f"vtrk trk 0 {trk}", "vtrk_b trk_b 0 0",
               "vsampler vdd_sampler 0 1.2", "rsampler vdd_sampler 0 12k",
               f"bheld held 0 v = v(vin) + {pedestal}"]
     lines += [f"v{index} {node} 0 {2.6 if node == 'xdut.vbst' else 0}" for index, node in enumerate(nodes)]
     return "\n".join(lines)
 
 
-def run(pedestal, tmp_path):
-    deck = "sampler measure test\n" + circuit(pedestal) + "\n" + DECK[DECK.index(".control"):]
+def run(pedestal, tmp_path, trk=TRK):
+    deck = "sampler measure test\n" + circuit(pedestal, trk) + "\n" + DECK[DECK.index(".control"):]
     (tmp_path / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=300)
@@ -75,3 +79,16 @@ def test_no_resistance_without_the_switch(tmp_path):
     figures = run("0", tmp_path)
     assert figures["pedestal_bend_mv_per_v"] == pytest.approx(0, abs=0.01)
     assert "r_on_max_ohm" not in figures
+
+
+def test_held_is_read_before_trk_rises(tmp_path):
+    # held carries a bend of 42 mV/V only while trk is high, from 0.4 or 1.2 ns after clk falls
+    bent = "(v(trk) > 0.6 ? 0.05 * (v(vin) - 0.76) ^ 2 : 0)"
+    for trk in (TRK, "pulse(0 1.2 1.2n 50p 50p 1.4n 5n)"):
+        figures = run(bent, tmp_path, trk)
+        assert figures["pedestal_bend_mv_per_v"] == pytest.approx(0, abs=0.01)
+
+
+def test_no_bend_without_a_rise_of_trk(tmp_path):
+    figures = run("0", tmp_path, trk="0")
+    assert "pedestal_bend_mv_per_v" not in figures

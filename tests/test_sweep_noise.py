@@ -82,12 +82,79 @@ def test_ladder_units_from_their_currents():
 
 def test_copies_referred_to_the_whole_converter():
     copies = bench.TAPS - 0.009
-    # the whole converter finds each group's first trip 0.3 mV lower, the top group's 0.5 mV higher
-    through_converter = [copies[tap - 1] - 0.3e-3 for tap in trip_sweep.REFERENCE_TAPS]
-    through_converter[-1] = copies[28] + 0.5e-3
+    # the whole converter finds trip 1 0.6 mV higher than its copy, trip 13 0.6 mV lower and
+    # trip 29 1.8 mV lower: each group moves by the difference interpolated at its first tap
+    differences = {1: 0.6e-3, 13: -0.6e-3, 29: -1.8e-3}
+    assert tuple(differences) == trip_sweep.REFERENCE_TAPS
+    through_converter = [copies[tap - 1] + differences[tap] for tap in trip_sweep.REFERENCE_TAPS]
     log = "\n".join(f"trip{position} = {value:.7f}" for position, value in enumerate(through_converter))
     trips = trip_sweep.referred(copies, log, log=lambda text: None)
-    assert trips[:28] == pytest.approx(copies[:28] - 0.3e-3, abs=1e-9)
-    assert trips[28:] == pytest.approx(copies[28:] + 0.5e-3, abs=1e-9)
+    expected = {1: 0.6e-3, 5: 0.2e-3, 9: -0.2e-3, 13: -0.6e-3, 17: -0.9e-3, 21: -1.2e-3, 25: -1.5e-3, 29: -1.8e-3}
+    for taps in trip_sweep.GROUPS:
+        moved = trips[taps[0] - 1:taps[-1]] - copies[taps[0] - 1:taps[-1]]
+        assert moved == pytest.approx([expected[taps[0]]] * len(taps), abs=1e-9)
+    # a copy sweep that lies above the converter everywhere moves every trip down, not up
+    log_below = "\n".join(f"trip{position} = {copies[tap - 1] - 0.3e-3:.7f}"
+                           for position, tap in enumerate(trip_sweep.REFERENCE_TAPS))
+    assert trip_sweep.referred(copies, log_below, log=lambda text: None) == pytest.approx(copies - 0.3e-3, abs=1e-9)
     with pytest.raises(RuntimeError):
         trip_sweep.referred(copies, "\n".join(log.splitlines()[:-1]), log=lambda text: None)
+
+
+CORNER = bench.Corner(name="tt_1p20V_27C", vdd=1.2, temp=27, fclk=200e6, refp=1.0, refn=0.52,
+                      header=None, netlist=None, workdir=None)
+
+
+def test_published_copies_reach_the_model_bench(tmp_path):
+    converter = tmp_path / "spec" / "converter" / "tt_1p20V_27C"
+    model_dir = tmp_path / "spec" / "model" / "tt_1p20V_27C"
+    folder = trip_sweep.shared_folder(model_dir)
+    assert folder == converter / "sweep"
+    # no converter run at this corner: the model bench sweeps its own copies
+    assert trip_sweep.wait_for_published(folder, CORNER, sleep=lambda seconds: None) is None
+    trip_sweep.announce(folder)
+    trips = np.array(bench.TAPS) - 0.004 + np.linspace(0, 1e-3, 31)
+    polls = []
+
+    def publish_later(seconds):
+        polls.append(seconds)
+        if len(polls) == 3:
+            trip_sweep.publish(folder, CORNER, trips)
+
+    read = trip_sweep.wait_for_published(folder, CORNER, polls=10, sleep=publish_later)
+    assert len(polls) == 3
+    assert read == pytest.approx(trips, abs=1e-7)
+    # trips of another corner or rate are refused
+    other = bench.Corner(name="ss_1p08V_m40C", vdd=1.08, temp=-40, fclk=200e6, refp=1.0, refn=0.52,
+                         header=None, netlist=None, workdir=None)
+    with pytest.raises(RuntimeError, match="written for"):
+        trip_sweep.wait_for_published(folder, other, sleep=lambda seconds: None)
+
+
+def test_a_failed_withdrawn_or_endless_converter_sweep(tmp_path):
+    folder = tmp_path / "sweep"
+    trip_sweep.announce(folder)
+    with pytest.raises(RuntimeError, match="after 4 checks"):
+        trip_sweep.wait_for_published(folder, CORNER, polls=4, sleep=lambda seconds: None)
+    # a converter bench that stopped before its sweep: the model bench sweeps its own copies
+    trip_sweep.withdraw(folder)
+    assert trip_sweep.wait_for_published(folder, CORNER, polls=4, sleep=lambda seconds: None) is None
+    # a copy sweep that failed is not run again: the same decks end the same way
+    trip_sweep.announce(folder)
+    trip_sweep.refuse(folder, "the copy sweep failed: taps 25")
+    with pytest.raises(RuntimeError, match="taps 25"):
+        trip_sweep.wait_for_published(folder, CORNER, polls=4, sleep=lambda seconds: None)
+
+
+def test_garbled_published_copies_are_refused(tmp_path):
+    folder = tmp_path / "sweep"
+    trip_sweep.announce(folder)
+    trip_sweep.publish(folder, CORNER, np.array(bench.TAPS))
+    path = folder / trip_sweep.COPIES
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(RuntimeError, match="31 trip points"):
+        trip_sweep.wait_for_published(folder, CORNER, sleep=lambda seconds: None)
+    path.write_text("\n".join(lines[:-1] + ["31 nan"]) + "\n")
+    with pytest.raises(RuntimeError, match="31 trip points"):
+        trip_sweep.wait_for_published(folder, CORNER, sleep=lambda seconds: None)

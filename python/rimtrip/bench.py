@@ -27,10 +27,9 @@ LOAD_CELL = "rimtrip_comparator_input"
 # room below trip 1 for the shifted ramp, which lies about 2 LSB above the plain one
 SHIFT_ALLOWANCE = 3 * LSB
 
-# The long runs, the converter's ramps and every trip sweep, run at reltol 1e-3, about 0.44 times
-# the CPU of 1e-4 a cycle; the model bench's slow pair takes the same options at 2e-4
-# (model_bench.OPTIONS). ngspice sets trtol to xtrtol, 1 by default, once an XSPICE instance is in
-# the deck, which doubles the time points of the analog part, so xtrtol is put back to ngspice's
+# The long runs, the converter's ramps, the model bench's slow pair and every trip sweep, run at
+# reltol 1e-3, about 0.44 times the CPU of 1e-4 a cycle. ngspice sets trtol to xtrtol, 1 by
+# default, once an XSPICE instance is in the deck, which doubles the time points of the analog part, so xtrtol is put back to ngspice's
 # own trtol of 7. Without cshunt, Newton failed at 1e-3 where the sampler's pump and switch gate
 # move (at ss about 1.1 ns after a falling clock edge, at ff 1.0 ns after a rising one) and the
 # run stopped with "Timestep too small"; 0.01 fF from every node to ground, a fiftieth of the
@@ -38,6 +37,12 @@ SHIFT_ALLOWANCE = 3 * LSB
 # limit"). On the fast pair at ff, 1e-3 moved held by 0.11 mV against 1e-4 and the shift flatness
 # by 0.0012 LSB (reference page "Ramp generator", tolerance table).
 LONG_OPTIONS = ".options reltol=1e-3 method=gear rshunt=1e12 cshunt=1e-17 xtrtol=7"
+# The ramps' largest time step, as in the trip sweeps. With ngspice's own limit of the printing
+# step (1 ns) a whole-converter run took one step of 0.12 ns across phc's rising edge at ss, as all
+# 31 latches regenerate, and could not leave it at any smaller step ("Timestep too small"); with
+# 50 ps the same deck ran through, at 1.17 times the CPU a cycle at tt (failure note "Converter
+# bench: time step too small after the clocks' change").
+MAX_STEP = 50e-12
 
 
 def long_options(reltol):

@@ -6,11 +6,13 @@ as ``python3 -m rimtrip.converter`` with the SIGNOFF_* variables set. Prints its
 as ``name = number``.
 """
 
+from concurrent.futures import ProcessPoolExecutor
+
 import numpy as np
 
 from rimtrip import bench, cosim, model, trip_figures, trip_sweep
 from rimtrip.solver import SolverError, solve
-from rimtrip.spice import run_parallel
+from rimtrip.spice import timed_run
 
 PRE_CYCLES = 4
 RESET_CYCLES = 32
@@ -25,8 +27,7 @@ READ_STEP = 1e-9
 CODE_LATENCY = 2.5
 LOGIC_FROM_RUN = "../logic/rimtrip_cosim.vvp"
 COMPARED_RATE = 200e6
-# a 128-sample ramp crosses a code in about 4 samples
-SAMPLES_PER_LSB = 4
+TIMEOUT = 9000
 
 # logic ramps input of each one-ramp run
 RAMPS = {"plain": 1, "shifted": 2}
@@ -133,7 +134,7 @@ def converter_deck(corner, trim, cycles, vvp, kind):
     dlist = " ".join(f"d{k}" for k in range(1, 32))
     lines += [f"xadc vdd 0 refp refn vin clk sel on reset step fast trim0 trim1 trim2 trim3 {dlist} rimtrip_adc",
               ".save " + " ".join(SAVES),
-              f".tran 1n {tstop}",
+              f".tran 1n {tstop} 0 {bench.MAX_STEP:g}",
               ".control",
               "run",
               "wrdata converter.txt " + " ".join(SAVES),
@@ -224,30 +225,48 @@ def combine(plain, shifted):
 def main():
     corner = bench.corner_from_environment()
     work = corner.workdir
-    trim, trial = bench.trimmed(corner, fast=True)
 
     # Off the specification's rate only codes_seen is judged (the 300 MS/s stretch), and the
     # plain ramp alone shows it, so the shifted ramp is not run there.
     compared = abs(corner.fclk - COMPARED_RATE) < 1.0
     kinds = list(RAMPS) if compared else ["plain"]
-
-    cosim.compile_wrapper(work / "logic")
-    jobs, read_starts, cycles = [], {}, {}
-    for kind in kinds:
-        cycles[kind] = run_cycles(trial, kind)
-        deck, read_starts[kind] = converter_deck(corner, trim, cycles[kind], LOGIC_FROM_RUN, kind)
-        jobs.append((deck, work / kind))
+    # the model bench at this corner waits for the copies' trips instead of sweeping them again
+    shared = work / "sweep"
+    if compared:
+        trip_sweep.announce(shared)
+    try:
+        trim, trial = bench.trimmed(corner, fast=True)
+        cosim.compile_wrapper(work / "logic")
+        jobs, read_starts, cycles = [], {}, {}
+        for kind in kinds:
+            cycles[kind] = run_cycles(trial, kind)
+            deck, read_starts[kind] = converter_deck(corner, trim, cycles[kind], LOGIC_FROM_RUN, kind)
+            jobs.append((deck, work / kind))
+    except Exception:
+        if compared:
+            trip_sweep.withdraw(shared)
+        raise
 
     # The model is held against the transistors at the specification's rate only, so the
     # sweep that it needs runs beside the two ramps at 200 MS/s alone. A sampler copy places
-    # the trips 0.3 to 0.4 mV higher than the whole converter (failure note "Trip sweep: a
-    # sampler copy misses the other comparators' kick"), so each group of copies is referred
-    # to its first trip swept through the whole converter.
-    sweep_jobs = []
-    if compared:
-        sweep_jobs = trip_sweep.jobs(corner, work / "sweep", SAMPLES_PER_LSB)
-        sweep_jobs.append(trip_sweep.reference_job(corner, work / "sweep", SAMPLES_PER_LSB))
-    results = run_parallel(jobs + sweep_jobs, timeout=9000)
+    # the trips up to 1.7 mV away from the whole converter (failure note "Trip sweep: a
+    # sampler copy misses the other comparators' kick"), so the copies are referred to three
+    # trips swept through the whole converter.
+    sweep_jobs = trip_sweep.jobs(corner, shared) if compared else []
+    reference_jobs = [trip_sweep.reference_job(corner, shared)] if compared else []
+    every = jobs + sweep_jobs + reference_jobs
+    with ProcessPoolExecutor(len(every), max_tasks_per_child=1) as pool:
+        futures = [pool.submit(timed_run, deck, folder, TIMEOUT) for deck, folder in every]
+        copy_futures = futures[len(jobs):len(jobs) + len(sweep_jobs)]
+        copies = None
+        if compared:
+            try:
+                copies = trip_sweep.collect([future.result() for future in copy_futures])
+                trip_sweep.publish(shared, corner, copies)
+            except Exception as error:
+                trip_sweep.refuse(shared, f"the copy sweep failed: {error}")
+                raise
+    results = [future.result() for future in futures]
     for kind, (_, seconds) in zip(kinds, results):
         print(f"* {kind} ramp: {cycles[kind]} cycles, {seconds / 60:.1f} CPU minutes")
 
@@ -276,7 +295,6 @@ def main():
     except SolverError as error:
         print(f"* solver refused one fast pair: {error}")
 
-    copies = trip_sweep.collect(results[len(jobs):-1])
     reference_log, reference_seconds = results[-1]
     print(f"* trip sweep of taps {', '.join(map(str, trip_sweep.REFERENCE_TAPS))} through the whole "
           f"converter: {reference_seconds / 60:.1f} CPU minutes")

@@ -33,10 +33,9 @@ RUN = ", run "
 LIMIT_NS = 1.5
 LIMIT_MV = 10
 
-# The deck sets its overdrive inside .control, after centring the input on tap 1 at zero
-# overdrive, so a .param from outside would only spoil the centring. The copy changes
-# that one line instead.
-FIXED = "alterparam overdrive = 10m"
+# The deck finds the balance point at zero overdrive and then places its counted samples
+# the overdrive either side of it. The copy changes the one line that sets the overdrive.
+FIXED = ".param overdrive=10m"
 
 
 def deck_at(text, overdrive_mv):
@@ -44,7 +43,7 @@ def deck_at(text, overdrive_mv):
     count = text.count(FIXED)
     if count != 1:
         raise ValueError(f"the decision deck holds '{FIXED}' {count} times, where exactly once is needed")
-    return text.replace(FIXED, f"alterparam overdrive = {overdrive_mv:g}m")
+    return text.replace(FIXED, f".param overdrive={overdrive_mv:g}m")
 
 
 def run_point(corner, overdrive_mv, workdir):

@@ -50,7 +50,8 @@ def parse_figures(log):
 
 def compose(deck_text, corner, refp=1.0, refn=0.52, fclk=200e6):
     process, vdd, temp = CORNERS[corner]
-    lines = deck_text.splitlines()
+    # signoff gives a deck $ROOT, the project's folder, for the files it includes
+    lines = deck_text.replace("$ROOT", str(ROOT)).splitlines()
     title, body = lines[0], lines[1:]
     netlists = sorted((ROOT / "netlist").glob("*.spice"))
     header = [title, corner_header(process, temp, vdd),

@@ -9,11 +9,13 @@ the swept ones. Run through signoff (command bench) with the SIGNOFF_* variables
 Prints its figures as ``name = number``.
 """
 
+from concurrent.futures import ProcessPoolExecutor
+
 import numpy as np
 
 from rimtrip import bench, model, noise, trip_figures, trip_sweep
 from rimtrip.solver import solve
-from rimtrip.spice import run_parallel
+from rimtrip.spice import run_parallel, timed_run
 
 PRE_CYCLES = 4
 RESET_CYCLES = 32
@@ -22,18 +24,19 @@ MARGIN_CYCLES = 8
 # slow run about 30 CPU seconds
 MARGIN_SHARE = 0.03
 
-# The slow pair runs at reltol 2e-4 with the long runs' other options. At 1e-3 it stopped with
-# "Timestep too small" at ss near the end of the plain ramp, with cshunt of 1e-17 and 1e-16 alike
-# (failure note "Model bench: time step too small at reltol 1e-3"); at 2e-4 its held node lies
-# within 0.06 mV of 1e-4 (tolerance table of the reference page "Ramp generator").
-OPTIONS = bench.long_options("2e-4")
+# The slow pair runs with the long runs' options at reltol 1e-3 and their largest time step, about
+# 0.55 times the CPU a cycle of 2e-4 (first 40 cycles at tt, 2026-12-24); at 2e-4 its held node lay
+# within 0.06 mV of 1e-4, at 1e-3 within 0.17 mV (tolerance table of the reference page "Ramp
+# generator"). At 1e-3 it once stopped with "Timestep too small" at ss (failure note "Model bench:
+# time step too small at reltol 1e-3"), and a run that stops is made again (spice.timed_run).
+OPTIONS = bench.LONG_OPTIONS
 
 KINDS = {"plain": False, "shifted": True}
 
 PAIRS = 16
 SLOW_TIMEOUT = 1536
-SAMPLES_PER_LSB = 16
 SEED = 1
+RUN_TIMEOUT = 3600 * 4
 
 # The offset bench's figure is not visible here, so the yield draws offsets at the
 # specification's bound of 4 mV, which the offset row holds.
@@ -76,7 +79,7 @@ def model_deck(corner, trim, cycles, shifted, fast=False, options=OPTIONS):
     lines.append("xramp vdd 0 refp ramp on reset step fast trim0 trim1 trim2 trim3 rimtrip_ramp")
     lines += bench.held_load("held")
     lines += [".save v(held) v(phc)",
-              f".tran 0.5n {end + 4 * period}",
+              f".tran 0.5n {end + 4 * period} 0 {bench.MAX_STEP:g}",
               ".control",
               "run",
               "wrdata model.txt v(held) v(phc)",
@@ -137,14 +140,28 @@ def main():
     trim, trial = bench.trimmed(corner, fast=False)
     noise_mv = noise.estimate(corner, work / "noise")
 
-    # the slow pair and the trip sweep side by side
+    # The slow pair, and beside it the trip sweep's copies. The sweep is the converter bench's at
+    # this corner, the same decks, whose trials follow a sample a quarter LSB higher (a slow ramp's
+    # follows one a sixteenth higher; at tt the two sweeps' trips differed by 0.21 mV rms in the CI
+    # run of f7a2f24). When the converter bench runs beside this one in a sign-off run, its copies'
+    # trips are taken instead of sweeping them twice, and a failure there fails this bench;
+    # otherwise this bench sweeps them itself.
     jobs, windows, cycles = pair_jobs(corner, trim, trial, work)
-    sweep_jobs = trip_sweep.jobs(corner, work / "sweep", SAMPLES_PER_LSB)
-    results = run_parallel(jobs + sweep_jobs, timeout=3600 * 4)
-    for kind, (_, seconds) in zip(KINDS, results):
-        print(f"* {kind} ramp: {PRE_CYCLES + RESET_CYCLES + cycles[kind]} cycles, {seconds / 60:.1f} CPU minutes")
+    own = []
+    with ProcessPoolExecutor(len(jobs) + len(trip_sweep.GROUPS), max_tasks_per_child=1) as pool:
+        pair = [pool.submit(timed_run, deck, folder, RUN_TIMEOUT) for deck, folder in jobs]
+        shared = trip_sweep.shared_folder(work)
+        trips = trip_sweep.wait_for_published(shared, corner)
+        if trips is None:
+            own = [pool.submit(timed_run, deck, folder, RUN_TIMEOUT)
+                   for deck, folder in trip_sweep.jobs(corner, work / "sweep")]
+        else:
+            print(f"* trip points of the sampler copies from the converter bench's sweep ({shared / trip_sweep.COPIES})")
+    for kind, future in zip(KINDS, pair):
+        print(f"* {kind} ramp: {PRE_CYCLES + RESET_CYCLES + cycles[kind]} cycles, {future.result()[1] / 60:.1f} CPU minutes")
+    if own:
+        trips = trip_sweep.collect([future.result() for future in own])
     plain, shifted = read_pair(corner, work, windows)
-    trips = trip_sweep.collect(results[len(jobs):])
     trip_sweep.write(work / "swept_trips.txt", trips)
 
     span = check_pair(plain, shifted)

@@ -75,15 +75,64 @@ def run_ngspice(deck, workdir, name="run.sp", timeout=1800, init=()):
     return log
 
 
-def timed_run(deck, workdir, timeout=1800):
+# A long run at reltol 1e-3 or 2e-4 stops with "Timestep too small" at an instant that any change
+# of the circuit or of cshunt moves (failure notes "CI over its time limit" and "Converter bench:
+# time step too small after the clocks' change"). Such a run is made again from its start, first
+# with the trapezoidal rule in place of gear, then with each other shunt, and last at half its
+# tolerance; the figures are those of the run that ends, and the log says which setting that was.
+# The copy sweep of taps 25 to 28 at ss that stopped at 186.0 ns with gear ran through with the
+# trapezoidal rule in 103 CPU s (four changed gear decks took 135 to 162 s), its trips within
+# 0.12 mV of gear's without cshunt (ngspice alone, 2026-12-24).
+SHUNTS = ("1e-17", "1e-16", "3e-17")
+GEAR = "method=gear "
+TRAP = "method=trap "
+TIGHTER = {"1e-3": "5e-4", "2e-4": "1e-4"}
+STOPPED = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+SHUNT = re.compile(r"cshunt=(\S+) ")
+RELTOL = re.compile(r"reltol=(\S+) ")
+
+
+def fallback_decks(deck):
+    """(setting, deck) for the deck as it is, with the trapezoidal rule, with each other of SHUNTS,
+    and at the tighter tolerance; only the deck itself when it holds no cshunt of SHUNTS."""
+    shunt = SHUNT.search(deck)
+    if shunt is None or shunt.group(1) not in SHUNTS:
+        return [(None, deck)]
+    own = shunt.group(1)
+    decks = [(f"cshunt={own}", deck)]
+    if GEAR in deck:
+        decks.append(("method=trap", deck.replace(GEAR, TRAP)))
+    decks += [(f"cshunt={other}", deck.replace(f"cshunt={own} ", f"cshunt={other} ")) for other in SHUNTS
+              if other != own]
+    reltol = RELTOL.search(deck)
+    if reltol is not None and reltol.group(1) in TIGHTER:
+        tighter = TIGHTER[reltol.group(1)]
+        decks.append((f"reltol={tighter}", deck.replace(f"reltol={reltol.group(1)} ", f"reltol={tighter} ")))
+    return decks
+
+
+def timed_run(deck, workdir, timeout=1800, log=print):
     """run_ngspice in a worker process of its own; returns the log and the run's CPU seconds.
 
-    The worker starts no other process, so its children's usage is this run's alone.
+    The CPU seconds count every try. The worker starts no other process, so its children's
+    usage is this run's alone.
     """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = run_ngspice(deck, workdir, timeout=timeout)
+    decks = fallback_decks(deck)
+    notes = []
+    for index, (setting, text) in enumerate(decks):
+        try:
+            output = run_ngspice(text, workdir, timeout=timeout)
+            break
+        except RuntimeError as error:
+            stop = STOPPED.search(str(error))
+            if stop is None or index == len(decks) - 1:
+                raise
+            note = f"* {workdir}: stopped at {stop.group(1)} s with {setting}; run again with {decks[index + 1][0]}"
+            log(note, flush=True)
+            notes.append(note)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return "\n".join(notes + [output]), (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 def run_parallel(jobs, timeout=1800):

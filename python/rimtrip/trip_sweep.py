@@ -9,6 +9,7 @@ run stops after each decision, the input source is altered, and the run resumes.
 """
 
 import re
+import time
 from pathlib import Path
 
 import numpy as np
@@ -17,18 +18,23 @@ from rimtrip import bench
 
 # taps of each group; the seven slices and the top segment, as in rimtrip_adc
 GROUPS = [tuple(range(4 * slice + 1, 4 * slice + 5)) for slice in range(7)] + [(29, 30, 31)]
-# the first tap of every group, swept once more through the whole converter
-REFERENCE_TAPS = tuple(taps[0] for taps in GROUPS)
+# taps swept once more through the whole converter; every other group's first trip takes the
+# difference between copy and converter interpolated in tap between them (at tt it runs from
+# +0.68 mV at tap 1 to -1.67 mV at tap 29, nearly straight: failure note "CI over its time limit")
+REFERENCE_TAPS = (1, 13, 29)
 
 # the pump is within 5 % by 13 cycles at ss, and the round-robin order leaves the fine steps
 # of every trip to the second half of the run
 START_CYCLES = 16
-STEPS = 10
-# 10 halvings of 51.2 mV leave 0.05 mV
-WINDOW = 0.0256
-# held at the edge of phc lies below its final value by the switch's dip, so a trip is about
-# 8 to 10 mV below its tap there at tt
-PEDESTAL_GUESS = 0.009
+# 9 halvings of 25.6 mV leave 0.05 mV
+STEPS = 9
+WINDOW = 0.0128
+# a trip at the rising edge of phc lies 11.8 mV below to 4.1 mV above its tap over the corners
+# (copy sweeps of the CI run of f7a2f24), so the search is centred 4 mV below the tap
+TRIP_GUESS = 0.004
+# a trial follows one sample higher by a quarter LSB, as on the fast ramp, whose 128 samples
+# cross a code in about 4; the model bench's trips are this same sweep
+SAMPLES_PER_LSB = 4
 # clock pins of the comparators that a group leaves out, about 7 fF each, and their eq pins (one
 # inv_1 input)
 PHC_PIN_LOAD = 7e-15
@@ -121,7 +127,7 @@ def bisection(taps, vdd, period, approach, held, phc, outputs):
                f"let seen_low = vector({len(taps)}) * 0",
                f"let seen_high = vector({len(taps)}) * 0"]
     for position, tap in enumerate(taps):
-        centre = bench.TAPS[tap - 1] - PEDESTAL_GUESS
+        centre = bench.TAPS[tap - 1] - TRIP_GUESS
         control += [f"let low[{position}] = {centre - WINDOW:.6f}",
                     f"let high[{position}] = {centre + WINDOW:.6f}"]
     control += [f"let start_time = {START_CYCLES * period + 0.1e-9:.6g}",
@@ -210,25 +216,27 @@ def parse_trips(log, taps):
     return [found[position] for position in range(len(taps))]
 
 
-def jobs(corner, workdir, samples_per_lsb, options=bench.LONG_OPTIONS, groups=GROUPS):
+def jobs(corner, workdir, samples_per_lsb=SAMPLES_PER_LSB, options=bench.LONG_OPTIONS, groups=GROUPS):
     """(deck, folder) of every group, approached as a ramp of samples_per_lsb approaches a trip."""
     approach = bench.LSB / samples_per_lsb
     return [(group_deck(corner, taps, options, approach), Path(workdir) / f"taps{taps[0]}") for taps in groups]
 
 
-def reference_job(corner, workdir, samples_per_lsb, options=bench.LONG_OPTIONS):
+def reference_job(corner, workdir, samples_per_lsb=SAMPLES_PER_LSB, options=bench.LONG_OPTIONS):
     """(deck, folder) of the sweep of REFERENCE_TAPS through the whole converter."""
     return replica_deck(corner, REFERENCE_TAPS, options, bench.LSB / samples_per_lsb), Path(workdir) / "reference"
 
 
 def referred(copies, reference_log, log=print):
-    """Trip points of the copies, each group moved by its first trip's difference from the
-    sweep through the whole converter."""
+    """Trip points of the copies, each group moved by the difference between the whole converter
+    and the copies at its first tap, swept at REFERENCE_TAPS and interpolated in tap between them."""
     reference = parse_trips(reference_log, REFERENCE_TAPS)
     trips = np.array(copies, dtype=float)
-    for taps, through_converter in zip(GROUPS, reference):
-        difference = through_converter - trips[taps[0] - 1]
-        log(f"* taps {taps[0]} to {taps[-1]}: copy against the whole converter {-difference * 1e3:+.3f} mV")
+    differences = [through_converter - trips[tap - 1] for tap, through_converter in zip(REFERENCE_TAPS, reference)]
+    for tap, difference in zip(REFERENCE_TAPS, differences):
+        log(f"* tap {tap}: copy against the whole converter {-difference * 1e3:+.3f} mV")
+    for taps in GROUPS:
+        difference = float(np.interp(taps[0], REFERENCE_TAPS, differences))
         trips[taps[0] - 1:taps[-1]] += difference
     return trips
 
@@ -247,6 +255,78 @@ def collect(results, groups=GROUPS, log=print):
     return np.array([trips[tap] for tap in range(1, 32)])
 
 
-def write(path, trips):
-    np.savetxt(path, np.column_stack([np.arange(1, len(trips) + 1), trips]), fmt=["%d", "%.7f"],
-               header="trip point: tap, held node at the rising edge of phc (V)")
+def write(path, trips, header="trip point: tap, held node at the rising edge of phc (V)"):
+    np.savetxt(path, np.column_stack([np.arange(1, len(trips) + 1), trips]), fmt=["%d", "%.7f"], header=header)
+
+
+# The model bench takes the converter bench's copy sweep at the same corner, which is the same
+# deck, when the converter bench runs beside it in one sign-off run. The converter bench leaves
+# PENDING in its sweep folder when it starts, and COPIES or FAILED when its copies have ended; if it
+# stops before its sweep starts it takes PENDING away, and the model bench sweeps the copies itself.
+# A failed sweep is not run again by the model bench: ngspice gives the same run the same end.
+PENDING = "copies.pending"
+COPIES = "copies.txt"
+FAILED = "copies.failed"
+POLL_SECONDS = 10
+POLLS = 1620
+
+
+def shared_folder(workdir, bench_name="converter"):
+    """The converter bench's sweep folder at the same corner in the same run."""
+    workdir = Path(workdir)
+    return workdir.parent.parent / bench_name / workdir.name / "sweep"
+
+
+def published_header(corner):
+    return f"corner {corner.name} fclk {corner.fclk:.6g} approach {bench.LSB / SAMPLES_PER_LSB:.6g}"
+
+
+def announce(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / PENDING).write_text("copy sweep running\n")
+
+
+def withdraw(folder):
+    """The converter bench stopped before its sweep: the model bench sweeps its own copies."""
+    (Path(folder) / PENDING).unlink(missing_ok=True)
+
+
+def publish(folder, corner, trips):
+    """Writes the copies' trip points for the model bench, with the corner they belong to."""
+    part = Path(folder) / (COPIES + ".part")
+    write(part, trips, header=published_header(corner))
+    part.rename(Path(folder) / COPIES)
+
+
+def refuse(folder, reason):
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / FAILED).write_text(reason + "\n")
+
+
+def read_published(path, corner):
+    """Trip points that publish wrote for this corner; anything else raises."""
+    text = Path(path).read_text()
+    first = text.splitlines()[0] if text else ""
+    expected = "# " + published_header(corner)
+    if first != expected:
+        raise RuntimeError(f"{path} was written for '{first}', not '{expected}'")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape != (31, 2) or list(data[:, 0].astype(int)) != list(range(1, 32)) or not np.all(np.isfinite(data[:, 1])):
+        raise RuntimeError(f"{path} does not hold 31 trip points")
+    return data[:, 1]
+
+
+def wait_for_published(folder, corner, polls=POLLS, wait=POLL_SECONDS, sleep=time.sleep):
+    """The converter bench's copies at this corner: None when it runs no sweep here, else the 31
+    trips; a failed sweep, or one still pending after polls checks, raises."""
+    folder = Path(folder)
+    for _ in range(polls):
+        if (folder / COPIES).exists():
+            return read_published(folder / COPIES, corner)
+        if (folder / FAILED).exists():
+            raise RuntimeError(f"the converter bench's copy sweep failed: {(folder / FAILED).read_text().strip()}")
+        if not (folder / PENDING).exists():
+            return None
+        sleep(wait)
+    raise RuntimeError(f"the converter bench's copy sweep in {folder} had not ended after {polls} checks")

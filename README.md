@@ -17,58 +17,64 @@ The ladder spans 0.52 V (refn) to 1.00 V (refp), so 1 LSB is 15 mV, and the macr
 
 ## Results
 
-The slice of four comparators with its ladder segment is drawn and extracted. signoff/rimtrip_slice.toml judges the drawn slice (DRC, LVS, the offset and decision rows on the extracted netlist), while signoff/rimtrip.toml simulates every block as a schematic with estimated wire loads, because the whole converter on the extracted slices did not run through (signoff/pending, slice_extracted_in_models). The sign-off corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, slow passives) and ff (1.32 V, 85 C, fast passives).
+The slice of four comparators with its ladder segment is drawn and extracted. signoff/rimtrip_slice.toml judges the drawn slice (DRC, LVS, the offset and decision rows on the extracted netlist), while signoff/rimtrip.toml simulates every block as a schematic, whose slice carries the drawn slice's extracted clk and eq wiring and estimated wire loads elsewhere, because the whole converter on the extracted slices did not run through its benches (signoff/pending, slice_extracted_in_models). The sign-off corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, slow passives) and ff (1.32 V, 85 C, fast passives).
 
-"CI" below is the whole CI run on a clean clone of commit 42cbc7e on this machine (2026-12-23), schematic unless named. `signoff run signoff/rimtrip.toml` ended SIGNOFF OPEN there, with only the rows listed on signoff/pending open, and "slice run" is `signoff run signoff/rimtrip_slice.toml` in the same CI run, which ended SIGNOFF PASS. The converter bench and every trip sweep run at reltol 1e-3 with cshunt 1e-17, and the model bench's slow pair at 2e-4 (failure note "CI over its time limit"). signoff/pending lists every row that is not met yet, with its figure and reason. The datasheet (doc/datasheet.md) still gives the figures of the front end before eq and the NMOS-only sampler, from the CI run of 6092c99.
+The runs named below are: "CI" and "slice run", the whole CI run on a clean clone of f7a2f24 here (2026-12-24), `signoff run signoff/rimtrip.toml` and `signoff run signoff/rimtrip_slice.toml` in it, whose figures were read from its run folders as each run ended (that run did not pass: the pump start-up runs and the slice's decision run at ss and 85 C hit signoff's 30-minute limit for a run, which the configurations now raise, see the failure note "CI over its time limit"); "sim", `signoff sim` runs of the design as built (2026-12-24); and "CI 42cbc7e", the whole CI run on a clean clone of 42cbc7e (2026-12-23), which ended SIGNOFF OPEN with only pending rows open and its slice run SIGNOFF PASS, on the design before the clocks were sized for the drawn slices (phc after dlygate4sd3_1, eq on a buf_8, 4 fF of clk and eq wiring a slice in the schematic). Netlists are schematic unless named. The converter bench, the model bench's slow pair and every trip sweep run at reltol 1e-3 with cshunt 1e-17 and a largest step of 50 ps; a run that stops with "Timestep too small" is made again with the trapezoidal rule, then with other shunts, and last at half its tolerance (failure notes "CI over its time limit" and "Converter bench: time step too small after the clocks' change"). signoff/pending lists every row that is not met yet, with its figure and reason. The datasheet (doc/datasheet.md) gives the figures of the front end before eq and the NMOS-only sampler, from the CI run of 6092c99, except where it names a later run.
 
 | Row | Limit | tt (1.20 V, 27 C) | ss (1.08 V, -40 C) | ff (1.32 V, 85 C) | Run, netlist |
 |---|---|---|---|---|---|
-| offset sigma, lowest tap, 30 samples | 4 mV (3 mV stretch) | | 2.88 mV | | offset, slice run, extracted |
-| offset sigma, lowest tap, 30 samples | 4 mV (3 mV stretch) | | 3.30 mV | | offset, CI |
+| offset sigma, lowest tap, 30 samples | 4 mV (3 mV stretch) | | 2.67 mV | | offset, slice run, extracted |
+| offset sigma, lowest tap, 30 samples | 4 mV (3 mV stretch) | | 3.13 mV | | offset, CI |
 | offset sigma at ff devices and 1.08 V, 30 samples | 4 mV at ss and 1.08 V | | | 3.24 mV | offset, slice run with that crossing as a row, extracted, design before the StrongARM's larger tail and latch |
-| decision time at 10 mV | 1.5 ns | 0.512 ns | 0.875 ns | 0.370 ns | decision, slice run, extracted |
-| decision time at 10 mV | 1.5 ns | 0.328 ns | 0.554 ns | 0.241 ns | decision, CI |
-| fastest decision at 200 mV | | 0.196 ns | 0.332 ns | 0.138 ns | decision, CI |
-| held capacitance swing over 0.52 to 1.00 V | 1.5 % of the ramp node | 1.08 % | 0.76 % | 1.25 % | heldcap, CI |
-| held minus the input at trk's fall after a full-scale step | 3.75 mV (project row) | 0.69 mV | 3.16 mV | 0.46 mV | step, CI |
-| wrong decisions after a full-scale step | 0 | 3 | 3 | 3 | step, CI |
-| trip after a sample 60 mV lower minus after one 15 mV lower | 0.1 mV (project row) | 1.05 mV | 0.87 mV | 1.53 mV | history, CI |
-| change of the pedestal's slope over 0.52 to 1.00 V | 10 mV/V (project row) | 2.25 mV/V | 9.02 mV/V | 6.41 mV/V | pedestal, CI |
-| sampler supply current | | 507 uA | 357 uA | 673 uA | pedestal, CI |
-| pump start-up from 0 V | 1000 ns | 78.7 ns | 139.4 ns | 53.5 ns | startup, CI at reltol 1e-4 |
-| codes seen in the self-test, least of both ramps | all 32 | 32 | 32 | 32 | converter, CI |
-| code reversals, both ramps | 0 | 0 | 0 | 0 | converter, CI |
-| codes seen at 300 MS/s, plain ramp (stretch) | all 32 | | 31 | | converter at 300 MHz, CI |
-| power of the analog macro while converting | 3.2 mW at tt with the logic | 2.58 mW | 1.79 mW | 3.61 mW | converter, CI |
-| power of the routed logic while converting | | 1.34 mW | | | flow, CI, routed netlist with parasitics |
-| total power while converting (goal) | 3.2 mW | 3.92 mW | | | CI |
-| fast span from the plain histogram | 128 samples within 10 % | 121.6 (trim 7) | 130.1 (trim 9) | 131.2 (trim 4) | converter, CI |
-| shift flatness at the held node, fast pair | 0.05 LSB | 0.0461 LSB | 0.0287 LSB | 0.0478 LSB | converter, CI |
-| shift at the held node, fast pair | about 2 LSB | 1.78 LSB | 1.79 LSB | 1.76 LSB | converter, CI |
-| DNL and INL of the swept trip points, worst | | 0.02, 0.03 LSB | 0.09, 0.09 LSB | 0.11, 0.12 LSB | converter, CI, sweep |
-| model against transistors, samples differing on a 128-sample ramp | 4 | 7 | 14 | 11 | converter, CI, model |
-| largest code difference, model against transistors | 1 | 1 | 1 | 1 | converter, CI, model |
-| shift flatness at the held node, slow pair | 0.05 LSB | 0.0228 LSB | 0.0423 LSB | 0.0360 LSB | model bench at reltol 2e-4, CI |
-| shift at the held node, slow pair | about 2 LSB | 1.83 LSB | 1.84 LSB | 1.79 LSB | model bench, CI |
-| slow span at the held node | 512 samples within 10 % | 521.3 (trim 5) | 505.0 (trim 8) | 509.3 (trim 3) | model bench, CI |
-| trip points solved from sixteen slow pairs, rms | 0.1 LSB | 0.038 LSB | 0.043 LSB | 0.043 LSB | model bench, CI, model; sweeps at reltol 1e-3 |
-| the same, worst trip point | 0.25 LSB | 0.062 LSB | 0.065 LSB | 0.075 LSB | model bench, CI, model |
-| solved alpha against the held-node shift | 0.05 LSB | 0.0023 LSB | 0.0024 LSB | 0.0001 LSB | model bench, CI, model |
-| plain histogram read as a straight ramp, worst error | at least 0.5 LSB | 0.86 LSB | 0.84 LSB | 0.73 LSB | model bench, CI, model |
-| yield free of missing codes, 1000 samples, offset sigma 4 mV | | 0.868 | 0.862 | 0.874 | model bench, CI, model |
-| comparator noise at the input, estimate from .noise | | 0.43 mV | 0.37 mV | 0.49 mV | model bench, CI |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, CI, Icarus |
-| route violations; setup and hold slack at the slow and fast corners, 5 % derate | 0; 0; 0 | 0; 0.413 ns; 0.105 ns | | | flow, CI |
+| decision time at 10 mV, under the converter's phc and eq loads | 1.5 ns | 0.581 ns | 1.054 ns | 0.408 ns | decision, slice run, extracted |
+| the same with ss devices at 1.08 V and 85 C | 1.5 ns | | 1.140 ns | | decision, sim, extracted |
+| wrong decisions of 20 at 10 mV, runs of one sign then alternating | 0 (project row) | 0 | 0 | 0 | decision, slice run, extracted; 0 with ss devices at 1.08 V and 85 C and at 1.32 V and -40 C, and ff devices at 1.08 V and 85 C (sim) |
+| decision time at 10 mV | 1.5 ns | 0.364 ns | 0.665 ns | 0.249 ns | decision, CI |
+| fastest decision at 200 mV | | 0.227 ns | 0.423 ns | 0.146 ns | decision, CI |
+| phc after clk's rise at the pin | | 0.76 ns | 1.18 ns | 0.55 ns | decision, slice run, extracted; 1.21 ns with ss devices at 1.08 V and 85 C (sim) |
+| clk's fall at the pin after the last decision at 10 mV | | 1.16 ns | 0.27 ns | 1.55 ns | decision, slice run, extracted; 0.16 ns with ss devices at 1.08 V and 85 C (sim) |
+| held capacitance swing over 0.52 to 1.00 V | 1.5 % of the ramp node | 1.08 % | 0.76 % | 1.25 % | heldcap, CI 42cbc7e |
+| held minus the input at trk's fall after a full-scale step | 3.75 mV (project row) | 0.69 mV | 3.67 mV | 0.45 mV | step, sim |
+| wrong decisions after a full-scale step | 0 | 3 | 3 | 3 | step, sim |
+| trip after a sample 60 mV lower minus after one 15 mV lower | 0.1 mV (project row) | 0.94 mV | 0.62 mV | 1.56 mV | history, sim |
+| change of the pedestal's slope over 0.52 to 1.00 V | 10 mV/V (project row) | 1.95 mV/V | 9.91 mV/V | 6.64 mV/V | pedestal, `signoff sim` 2026-12-24, schematic |
+| sampler supply current | | 510 uA | 364 uA | 675 uA | pedestal, `signoff sim` 2026-12-24, schematic |
+| pump start-up from 0 V | 1000 ns | 78.7 ns | 139.4 ns | 53.5 ns | startup, CI 42cbc7e at reltol 1e-4 |
+| codes seen in the self-test, least of both ramps | all 32 | 32 | 32 | 32 | converter, CI 42cbc7e |
+| code reversals, both ramps | 0 | 0 | 0 | 0 | converter, CI 42cbc7e |
+| codes seen at 300 MS/s, plain ramp (stretch) | all 32 | | 31 | | converter at 300 MHz, CI 42cbc7e |
+| power of the analog macro while converting | 3.2 mW at tt with the logic | 2.58 mW | 1.79 mW | 3.61 mW | converter, CI 42cbc7e, schematic whose slices carry neither the drawn clk and eq wiring nor the rest of the drawn slices' wiring (more than 3.2 mW at tt with the drawn slices, see below) |
+| power of the routed logic while converting | | 1.34 mW | | | flow, CI 42cbc7e, routed netlist with parasitics |
+| total power while converting (goal) | 3.2 mW | 3.92 mW | | | CI 42cbc7e |
+| fast span from the plain histogram | 128 samples within 10 % | 121.6 (trim 7) | 130.1 (trim 9) | 131.2 (trim 4) | converter, CI 42cbc7e |
+| shift flatness at the held node, fast pair | 0.05 LSB | 0.0461 LSB | 0.0287 LSB | 0.0478 LSB | converter, CI 42cbc7e |
+| shift at the held node, fast pair | about 2 LSB | 1.78 LSB | 1.79 LSB | 1.76 LSB | converter, CI 42cbc7e |
+| DNL and INL of the swept trip points, worst | | 0.02, 0.03 LSB | 0.09, 0.09 LSB | 0.11, 0.12 LSB | converter, CI 42cbc7e, sweep |
+| model against transistors, samples differing on a 128-sample ramp | 4 | 7 | 14 | 11 | converter, CI 42cbc7e, model |
+| largest code difference, model against transistors | 1 | 1 | 1 | 1 | converter, CI 42cbc7e, model |
+| shift flatness at the held node, slow pair | 0.05 LSB | 0.0228 LSB | 0.0423 LSB | 0.0360 LSB | model bench at reltol 2e-4, CI 42cbc7e |
+| shift at the held node, slow pair | about 2 LSB | 1.83 LSB | 1.84 LSB | 1.79 LSB | model bench, CI 42cbc7e |
+| slow span at the held node | 512 samples within 10 % | 521.3 (trim 5) | 505.0 (trim 8) | 509.3 (trim 3) | model bench, CI 42cbc7e |
+| trip points solved from sixteen slow pairs, rms | 0.1 LSB | 0.038 LSB | 0.043 LSB | 0.043 LSB | model bench, CI 42cbc7e, model; sweeps at reltol 1e-3 |
+| the same, worst trip point | 0.25 LSB | 0.062 LSB | 0.065 LSB | 0.075 LSB | model bench, CI 42cbc7e, model |
+| solved alpha against the held-node shift | 0.05 LSB | 0.0023 LSB | 0.0024 LSB | 0.0001 LSB | model bench, CI 42cbc7e, model |
+| plain histogram read as a straight ramp, worst error | at least 0.5 LSB | 0.86 LSB | 0.84 LSB | 0.73 LSB | model bench, CI 42cbc7e, model |
+| yield free of missing codes, 1000 samples, offset sigma 4 mV | | 0.868 | 0.862 | 0.874 | model bench, CI 42cbc7e, model |
+| comparator noise at the input, estimate from .noise | | 0.43 mV | 0.37 mV | 0.49 mV | model bench, CI 42cbc7e |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, CI 42cbc7e, Icarus |
+| route violations; setup and hold slack at the slow and fast corners, 5 % derate | 0; 0; 0 | 0; 0.413 ns; 0.105 ns | | | flow, CI 42cbc7e |
 
-The sampler is a thick-oxide NMOS switch alone on a clamped tripler, whose gate is pulled down by a 72 um thick NMOS and pulled up without the level shifter, with a dummy whose driver finishes within about 0.5 ns of the switch opening; phc waits for trk through dlygate4sd3_1, and both preamplifier stages are shorted while eq is high (reference pages "Sampler and clocks", "Comparator and slice"). Held is within 2.7 mV of its settled level when phc rises after a sample near tap 1, against 13 to 50 mV with the 24 um pull-down, so the shift flatness, the solved trip points and the pedestal's bend now meet their rows at tt, ss and ff. The step and trip-shift rows are still missed, because eq ends while held is still far from the new sample and the first stage keeps part of the last one; ending eq when clk rises removed both on the schematic but left the drawn slice without a decision at 10 mV at tt and ff (failure note "Equalized preamplifier: full-scale step"). The StrongARM's tail and latch were enlarged for the drawn outputs' wire, so the extracted decision at ss fell from 1.24 to 0.88 ns, and the extracted offset at ss is 2.88 mV (2.39 mV before). The stronger gate drivers take the sampler's supply at tt from 425 to 507 uA and the analog macro from 2.30 to 2.58 mW (failure note "Sampler: the NMOS-only switch on a clamped tripler").
+The sampler is a thick-oxide NMOS switch alone on a clamped tripler, whose gate is pulled down by a 72 um thick NMOS and pulled up without the level shifter, with a dummy whose driver finishes within about 0.5 ns of the switch opening; phc waits for trk through dlygate4sd2_1, and both preamplifier stages are shorted while eq is high (reference pages "Sampler and clocks", "Comparator and slice"). After a sample 10 mV from tap 1, held moves by at most 1.7 mV between phc's rise and the decision (decision testbench, extracted slice, 2026-12-24). phc and eq each come from a buf_16 and carry the drawn slices' clk and eq wiring, which run along the slice's foot; the decision testbench loads them as the converter does and counts wrong decisions at 10 mV either side of the balance point (project rows decision_errors and decision_errors_ss_hot). The step and trip-shift rows are still missed, because eq ends while held is still far from the new sample and the first stage keeps part of the last one; ending eq when clk rises removed both on the schematic but left the drawn slice without a decision at 10 mV at tt and ff (failure note "Equalized preamplifier: full-scale step"). The StrongARM's tail and latch were enlarged for the drawn outputs' wire, so the extracted decision at ss fell from 1.24 to 0.88 ns, and the extracted offset at ss is 2.88 mV (2.39 mV before). The stronger gate drivers take the sampler's supply at tt from 425 to 507 uA and the analog macro from 2.30 to 2.58 mW (failure note "Sampler: the NMOS-only switch on a clamped tripler").
 
-The real-number model (model/) plays the simulated plain and shifted held-node curves through the sampler, the ladder and the comparators into the unchanged rimtrip_logic in Icarus. Its trip points come from a sweep that bisects each comparator's input to 0.05 mV at the held node at the rising edge of phc (python/rimtrip/trip_sweep.py), run on sampler copies that carry the whole held load of first stages. The converter bench moves each group of copies by a sweep of its first trip through the whole converter, whose trials follow one 60 mV lower; the comparator still remembers that sample (history row), and the model misses the transistors in 7, 14 and 11 samples at tt, ss and ff (CI). The logic bench and the reset test run in Icarus, and the flow bench (flow/run.py) places and routes rimtrip_logic with the kit's stock OpenROAD flow (doc/logic.md).
+The analog macro's power in the table is the schematic's, whose slices carry estimated wiring. With all seven slices drawn and extracted the analog macro alone draws more than the 3.2 mW of the total power row while converting at tt: 3.23 mW, counting vdd, refp and refn, for a staircase of half an LSB a sample at 200 MS/s with refp and refn through 10 Ohm (cycles 20 to 40 of a 40-cycle run of a deck written once for this and not kept in the project, ngspice alone, reltol 1e-3, 2026-12-24), against 2.80 mW in the same deck with the schematic slices, which carry the drawn clk and eq wiring but estimates for the rest. So no cut in the logic's power meets the row by itself (signoff/pending, total_power_mw).
 
-The model bench's slow pair runs at reltol 2e-4 with gear integration and cshunt 1e-17, which leaves its held node within 0.06 mV of 1e-4 and its shift flatness within 0.0007 LSB; at 1e-3 it stopped with "Timestep too small" at ss (failure note "Model bench: time step too small at reltol 1e-3"). Its trip sweeps run at 1e-3 with the converter bench, and one copy sweep compared at 1e-4 lay 0.28 mV higher, so part of the solved trip points' figure is the sweeps' own error (reference page "Ramp generator", tolerance table; signoff/pending, sweep_tolerance).
+The real-number model (model/) plays the simulated plain and shifted held-node curves through the sampler, the ladder and the comparators into the unchanged rimtrip_logic in Icarus. Its trip points come from a sweep that bisects each comparator's input to 0.05 mV at the held node at the rising edge of phc (python/rimtrip/trip_sweep.py), run on sampler copies that carry the whole held load of first stages. Each trial follows a sample a quarter LSB higher, as on the fast ramp. The converter bench moves each group of copies by the difference from a sweep of trips 1, 13 and 29 through the whole converter, interpolated in tap to the group's first trip; those trials follow one 60 mV lower; the comparator still remembers that sample (history row), and the model misses the transistors in 7, 14 and 11 samples at tt, ss and ff (CI). The logic bench and the reset test run in Icarus, and the flow bench (flow/run.py) places and routes rimtrip_logic with the kit's stock OpenROAD flow (doc/logic.md).
 
-The unit tests (227 passed and 3 listed misses) include the logic's testbench in Icarus, the gating testbench, Yosys synthesis, the model's and the flow script's readers, the solver's tests with three listed misses (tests/test_solver.py), and tests of the decks' own measurements (tests/test_deck_measures.py, tests/test_sampler_deck.py, tests/test_history_deck.py). The planted faults (alpha sign and doubled step in the solver, a pump of thick-oxide devices, an inverted ramp_step caught through the model by tests/test_ramp_model.py, and a window that closes one sample of code 0 early, caught by the logic bench) were all caught in CI, and the slice's layout fault (a missing via in the ladder, caught by LVS) in the slice run.
+The model bench's slow pair runs at reltol 1e-3 with gear integration, cshunt 1e-17 and a largest time step of 50 ps, like the converter's ramps; against 1e-4 that moved held by up to 0.17 mV and the shift flatness by up to 0.003 LSB in the tolerance table (reference page "Ramp generator"), where 1e-3 had stopped at ss without the step limit. The shift-flatness figures of the slow pair in the table above are still those of 2e-4 (CI 42cbc7e). The model bench takes its trip points from the converter bench's copy sweep at the same corner when both run in one sign-off run, and sweeps the same copies itself otherwise. One copy sweep compared at 1e-4 lay 0.28 mV higher than at 1e-3, so part of the solved trip points' figure is the sweeps' own error (signoff/pending, sweep_tolerance).
 
-CPU time of each bench (this machine, one ngspice thread a run): from `signoff sim` runs of 2026-12-22 on the design as built, decision 0.35 to 0.4 CPU minutes on the schematic and 0.5 to 0.75 on the extracted slice, step 1.3 to 1.7, history 3.0 to 4.0 and pedestal 2.4 to 3.1 (step and history on a machine shared with the long runs); startup 4.2 at ss at the deck's reltol of 1e-4 (a single run of the deck); offset about 0.15 CPU minutes a sample on the schematic and heldcap about 0.6 minutes (CI run of c9d45d8, not timed again). The converter and model figures are from the CI run of 42cbc7e. The converter's two ramps took 21.6 and 23.0 CPU minutes at tt, 21.1 and 22.8 at ss and 27.1 and 28.3 at ff, the plain ramp at ss and 300 MS/s 15.9, its sweep through the whole converter 19.1, 17.2 and 20.9 minutes, and its copy sweeps 1.9 to 3.0 minutes each. The model bench's ramps took 27.3 and 28.6 at tt, 22.4 and 24.0 at ss and 29.2 and 30.2 at ff, and its copy sweeps 1.8 to 2.8 minutes each. The flow took 1102 CPU s. The whole CI run of 42cbc7e took 92.6 minutes of wall time with `make signoff` running the configurations side by side (the rimtrip configuration's spec check 4789 s, its planted faults 718 s), against more than 106 minutes before the change of tolerance and the 75 minutes aimed at.
+The unit tests (247 passed and 3 listed misses in the CI run of f7a2f24) include the logic's testbench in Icarus, the gating testbench, Yosys synthesis, the model's and the flow script's readers, the solver's tests with three listed misses (tests/test_solver.py), and tests of the decks' own measurements (tests/test_deck_measures.py, tests/test_sampler_deck.py, tests/test_history_deck.py). The planted faults (alpha sign and doubled step in the solver, a pump of thick-oxide devices, an inverted ramp_step caught through the model by tests/test_ramp_model.py, and a window that closes one sample of code 0 early, caught by the logic bench) were all caught in CI, and the slice's layout fault (a missing via in the ladder, caught by LVS) in the slice run.
+
+CPU time of each bench (this machine, one ngspice thread a run): the decision testbench under the converter's loads took 314 CPU s on the extracted slice at tt, the step testbench 143 s and the history testbench 352 s at tt (copies of their `signoff sim` decks of 2026-12-24 run by ngspice alone beside other runs); offset about 0.15 CPU minutes a sample on the schematic and heldcap about 0.6 minutes (CI run of c9d45d8, not timed again); startup 4.2 minutes at ss at the deck's reltol of 1e-4 (a single run of the deck, 2026-12-22). The same circuits now take about twice the CPU time they took on 2026-12-22 and 23 (failure note "CI over its time limit"): the whole converter at tt runs at 10.5 to 11.5 CPU s a cycle against 5.3 in the CI of 42cbc7e, where the converter's two ramps took 21.6 and 23.0 CPU minutes at tt, 21.1 and 22.8 at ss and 27.1 and 28.3 at ff, the plain ramp at ss and 300 MS/s 15.9, its sweep through the whole converter 17.2 to 20.9 and its copy sweeps 1.9 to 3.0 minutes each, and the model bench's ramps 22.4 to 30.2 minutes and its copy sweeps 1.8 to 2.8. The flow took 1102 CPU s there. The whole CI run of 42cbc7e took 92.6 minutes of wall time here with `make signoff` running the configurations side by side (the rimtrip configuration's spec check 4789 s, its planted faults 718 s), against the 75 minutes aimed at.
 
 ## Blocks
 

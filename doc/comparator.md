@@ -74,34 +74,52 @@ Lengths and thresholds come from the project's gm/ID and threshold tables of the
 
 The gain from held to the StrongARM inputs is 3.7 at tt, 5.2 at ss and 2.5 at ff (AC at the balance point, schematic). Each comparator loads held with 18 to 38 fF, most where its own input pair turns over.
 
-The slice is drawn (reference page "Slice layout"), and signoff/rimtrip_slice.toml simulates its extracted netlist. signoff/rimtrip.toml simulates the comparators as schematics, with wire loads estimated with the kit's cparasitic at 0.1 fF/um: 1 fF on each preamplifier output, on each StrongARM output and on q and qb (about 10 um), and 0.5 fF on each inner node. The extracted StrongARM outputs carry about 19 fF of wire each, which sets most of the decision time of the drawn slice. With the tail at 1 um and the latch at 2 um and 1 um, the extracted decision at 10 mV took 1.24 ns at ss; a 2 um tail gave 1.13 ns, and the latch at twice the width 0.98 ns, and the 4 um tail of the design 0.91 ns, all with the clocks of that time (`signoff sim signoff/rimtrip_slice.toml decision`, 2026-12-22). The preamplifier outputs carry 8 fF (first stage) and 5.6 fF (second stage) between the two nets of each pair, which slows both stages on the drawn slice (failure note "Equalized preamplifier: full-scale step").
+The slice is drawn (reference page "Slice layout"), and signoff/rimtrip_slice.toml simulates its extracted netlist. signoff/rimtrip.toml simulates the comparators as schematics, with wire loads estimated with the kit's cparasitic at 0.1 fF/um: 1 fF on each preamplifier output, on each StrongARM output and on q and qb (about 10 um), and 0.5 fF on each inner node. The slice's schematic carries the drawn slice's extracted clk and eq wiring (75.7 and 20.0 fF), and keeps estimates on held and bias. The extracted StrongARM outputs carry about 23 fF of wire each, which sets most of the decision time of the drawn slice, and the preamplifier outputs carry 8 fF (first stage) and 5.6 fF (second stage) between the two nets of each pair, which slows both stages on the drawn slice (failure note "Equalized preamplifier: full-scale step").
 
 ## Testbenches
 
-Both testbenches drive the lowest slice with the other 28 ladder units above it. refn and refp reach the ladder through rppd resistors of about 10 Ohm. The clock comes from a pulse source through sg13g2_buf_2 and sg13g2_buf_8, loaded with 120 fF, half of the rest of the phc load that sg13g2_buf_16 drives in the converter. Each q drives an sg13g2_buf_1 and 10 fF of route to the logic. The latches start from q = 0 through .ic.
+Both testbenches drive the lowest slice with the other 28 ladder units above it. refn and refp reach the ladder through rppd resistors of about 10 Ohm. Each q drives an sg13g2_buf_1 and 10 fF of route to the logic. The latches start from q = 0 through .ic.
 
-held is sampled as in the converter. The source reaches held through a 0.5 kOhm rppd resistor and a thick-oxide switch (sg13_hv_nmos, 4 um / 0.45 um, about 0.6 kOhm) whose gate is driven from 0 to 2 vdd. The switch opens 0.16 to 0.31 ns before clk rises and closes 0.1 to 0.3 ns after it falls, so held floats through the whole evaluation. A dummy of 2.3 um with its gate on the opposite level takes back the switch charge and leaves held within 1 mV of the source. held carries 25 fF besides the four comparators, 181 fF in all, which is the slice's share (4/31) of the 1.4 pF of the converter's held node.
+The offset testbench clocks the slice through sg13g2_buf_2, sg13g2_buf_8 and rimtrip_clocks, with 120 fF on phc and 40 fF on eq. held is sampled by a thick-oxide switch (sg13_hv_nmos, 4 um / 0.45 um) whose gate is driven from 0 to 2 vdd, behind a 0.5 kOhm rppd resistor from the source, with a 2.3 um dummy on the opposite level, and carries 25 fF besides the four comparators.
+
+The decision testbench builds the converter's front end around the slice. The clock comes from a pulse source with 50 ps edges through sg13g2_buf_8 into rimtrip_clocks, and phc and eq carry the rest of the converter (benches/clock_load.spice): 6.75 times the drawn slice's clk and eq wiring for six more slices and the top segment, the StrongARM tails and reset gates of 27 comparators on phc, and on eq the devices of 27 sg13g2_inv_1 with the switch gates and wire they drive. held comes from rimtrip_sampler, its input from a source through 50 Ohm of rppd with sel_ramp low and the ramp parked at vdd, and held carries 1.01 pF for the other 27 first stages near their least capacitance, six slices' drawn held wiring and the converter's held wire. Every block but the slice runs from a supply of its own.
 
 The offset testbench finds the trip point of comparator 1 by bisection on the held source, 10 steps over plus and minus 25.6 mV around the simulated tap 1, which resolves 0.05 mV. Each step is a transient of one clock cycle from the operating point, and the decision is read 3.2 ns after the source clock's rising edge, where the SR latch holds it. A trial of two cycles, whose second cycle starts from periodic operation, puts the trip 0.8 mV higher at tt and 0.6 mV higher at ss, and takes 40 to 70 % more time. The offset is the held voltage minus the simulated tap 1 voltage at the rising edge of clk, averaged over the last bracketing pair. A trip outside the search range stops the run with an error.
 
-The decision testbench centres held on the simulated tap 1 from an operating point, then runs a short transient to the first clock edge and removes what is left of the switch pedestal. It then runs four cycles at plus and minus 10 mV on alternate cycles and four at plus and minus 200 mV. The source steps while the switch is open, so held steps at the start of each track phase. decision_ns is the slower of the rising and falling decision of the third and fourth cycles, clk 50 % to q1 50 %. decision_min_ns is the faster one at 200 mV. held_kick_mv is the largest excursion of held from its value at the clock edge until q1 crosses, and overdrive_high_mv and overdrive_low_mv are held minus tap 1 at those edges. comparator_fj is the charge drawn from the slice supply over the second and third cycles times vdd, divided by eight (four comparators, two decisions), and includes the static current of the preamplifiers and the generator.
+The decision testbench first finds comparator 1's balance point, by six steps of bisection on a steady input over 32 mV around the simulated tap 1, three cycles a trial, reading the third decision as phc falls. The balance point is held at phc's rise, the mean of the last bracketing pair. It lies below tap 1 by about the pedestal (balance_mv), because the preamplifier follows the input while the switch tracks and has only a few hundred picoseconds after the switch opens. The testbench then runs 26 samples, each placed by the input 10 mV above or below the balance point: two below, four above, four below and twelve that alternate, then four at 200 mV either side. Each input edge ends as clk falls, so held tracks each sample for a whole low phase.
+
+| Figure | Definition |
+|---|---|
+| decision_errors | samples of the 20 at 10 mV whose q1 is not beyond 0.8 vdd (above) or below 0.2 vdd (below) when phc falls, at the end of the comparator's evaluation |
+| decision_ns | the slowest of the 13 changes of q1 at 10 mV, phc 50 % to q1 50 %; a change not seen before phc falls is counted only in decision_errors |
+| capture_margin_ns | least time from such a change of q1 to clk's fall at the macro's pin, before the logic's own clock tree delays its capture |
+| decision_min_ns | the fastest change of q1 at 200 mV |
+| overdrive_high_mv, overdrive_low_mv | least distance of held at phc's rise from the balance point, above and below |
+| held_kick_mv | largest excursion of held from its value at phc's rise until q1 changes |
+| phc_delay_ns, eq_width_ns, eq_after_phc_ns, eq_peak_percent | phc's rise after clk's at the pin, eq's pulse from 50 % to 50 %, eq's rise after phc's fall, and eq's peak as a share of vdd, in the last counted cycle |
+| comparator_fj | charge drawn from the slice's supply over two cycles of the alternating run, times vdd, over eight (four comparators, two decisions), with the static current of the preamplifiers and the generator |
+
+The project row decision_errors holds the count at 0 in both configurations.
 
 ## Measured figures
 
-The extracted figures are from the slice run (`signoff run signoff/rimtrip_slice.toml`, SIGNOFF PASS) inside the whole CI run on a clean clone of da5e99e (2026-12-22). The schematic figures at the crossings are from `signoff sim` runs on the design before the StrongARM's tail and latch were enlarged and phc was delayed, and were not run again. The earlier comparator, with rhigh second-stage loads, a 2 um2 second-stage pair and no eq, gave 3.49 mV at ss and 7.57 mV at ff, 1.08 V, 85 C on the extracted slice.
+The extracted figures at tt, ss and ff are from the slice run (`signoff run signoff/rimtrip_slice.toml`) inside the whole CI run on a clean clone of f7a2f24 here (2026-12-24), read from its run folders; those with ss devices at 1.08 V and 85 C are from `signoff sim` runs of the same design on the same day, because that run hit signoff's 30-minute limit inside the CI run. The schematic figures at the crossings are from `signoff sim` runs on the design before the StrongARM's tail and latch were enlarged and phc was delayed, and were not run again. The earlier comparator, with rhigh second-stage loads, a 2 um2 second-stage pair and no eq, gave 3.49 mV at ss and 7.57 mV at ff, 1.08 V, 85 C on the extracted slice.
 
 | Figure | Value | Testbench | Corner, netlist |
 |---|---|---|---|
-| offset, 30 mismatch samples | sigma 2.88 mV (limit 4 mV, stretch 3 mV) | offset | ss, 1.08 V, -40 C, extracted |
+| offset, 30 mismatch samples | sigma 2.67 mV (limit 4 mV, stretch 3 mV) | offset | ss, 1.08 V, -40 C, extracted |
 | offset, 30 mismatch samples | sigma 3.24 mV (design before) | offset | ff devices, 1.08 V, 85 C, extracted |
 | offset, 30 mismatch samples | sigma 2.92 and 3.10 mV (design before) | offset | ss devices with fast passives, ff devices with slow passives, schematic |
-| decision at 10 mV | 0.512, 0.875 and 0.370 ns | decision | tt, ss and ff, extracted |
-| decision at 200 mV | 0.293, 0.487 and 0.209 ns | decision | tt, ss and ff, extracted |
-| held kick until the decision | 2.81, 2.17 and 3.49 mV | decision | tt, ss and ff, extracted |
-| supply energy a comparator and cycle | 317, 219 and 447 fJ | decision | tt, ss and ff, extracted |
-| CPU time a run | 28 to 45 s | decision | tt, ss and ff, extracted, one thread |
+| wrong decisions at 10 mV, of 20 | 0, 0 and 0; 0 at ss devices, 1.08 V, 85 C | decision | tt, ss and ff, extracted |
+| decision at 10 mV | 0.581, 1.054 and 0.408 ns; 1.140 ns at ss devices, 1.08 V, 85 C | decision | tt, ss and ff, extracted |
+| clk's fall at the pin after the last decision at 10 mV | 1.16, 0.27 and 1.55 ns; 0.16 ns at ss devices, 1.08 V, 85 C | decision | tt, ss and ff, extracted |
+| decision at 200 mV | 0.328, 0.575 and 0.222 ns | decision | tt, ss and ff, extracted |
+| held kick until the decision | 1.19, 1.00 and 1.72 mV | decision | tt, ss and ff, extracted |
+| phc after clk; eq above half the supply | 0.76, 1.18 and 0.55 ns; 0.78, 1.03 and 0.66 ns | decision | tt, ss and ff, extracted |
+| supply energy a comparator and cycle | 314, 216 and 446 fJ | decision | tt, ss and ff, extracted |
+| CPU time a run | 5.2 minutes at tt (a copy of the `signoff sim` deck run by ngspice alone beside other runs) | decision | extracted, one thread |
 
-The larger tail and latch raised the offset at ss from 2.39 to 2.88 mV on the extracted slice. With 30 samples a sigma is known to about 13 %, so part of the rise may be the spread of the estimate; the split by stage was not run again.
+The extracted offset at ss was 2.39 mV before the larger tail and latch, 2.88 mV with them on the slice drawn before the clk and eq buses moved to its foot (CI run of da5e99e), and is 2.67 mV now. With 30 samples a sigma is known to about 13 %, so these differences lie within the spread of the estimate; the split by stage was not run again.
 
 The split of the offset by stage, which led to the second stage's rppd loads and larger pair, is in the reference page "Comparator offset split by stage".
 

@@ -23,6 +23,8 @@ The sampler deck (benches/sampler.sp through python/rimtrip/deck.py, the same co
 
 The worst on-resistance, 876 Ohm at 0.76 V with ss devices and fast passives, is within the plan's 1 kOhm. The pedestal bows at mid-span only with ss devices at 1.08 V, as at the ss corner (failure note "Shift flatness at ss: the sampler's pedestal bends where the PMOS switch turns on").
 
+The decision testbench under the converter's phc and eq loads (reference page "Comparator and slice") ran again at the crossings on the design as built (`signoff sim`, 2026-12-24). It decided every one of its 20 samples at 10 mV right at each: the decision took 0.535 ns with ss devices at 1.32 V and -40 C and 0.620 ns with ff devices at 1.08 V and 85 C (extracted slice), 0.629 ns with ss devices and fast passives and 0.263 ns with ff devices and slow passives (schematic), and 1.140 ns with ss devices at 1.08 V and 85 C, a row of the slice's configuration (extracted). The other decks were not run again there.
+
 Two blocks miss at the crossings. The offset sigma exceeds 4 mV at three of the four (failure note "Comparator: offset over 4 mV at the hot and fast-passive crossings"), and the step bench misses as it does at the corners. Both are listed on signoff/pending. An earlier comparator, with a second-stage pair of 4 um2, lost every decision of the decision bench at ff with slow passives on its extracted slice, and the design as built was chosen to keep that crossing working.
 
 ## The front end with eq and the NMOS-only sampler

@@ -85,9 +85,9 @@ The trim sets the ramp current. It must be chosen, once per part and setting, so
 | Quantity | Value |
 |---|---|
 | clock | 200 MHz (5 ns), 300 MHz shown at ss as a stretch figure |
-| comparators evaluate | while phc is high, phc about 0.63 ns after clk rises at tt (one-off run of the converter's trip-sweep deck, schematic) |
-| decision at 10 mV | at most 1.5 ns after phc rises, 0.674 ns at ss (decision bench, CI, schematic) |
-| capture of d | falling edge of clk |
+| comparators evaluate | while phc is high; phc rises 0.76, 1.18 and 0.55 ns after clk at tt, ss and ff, and 1.21 ns with ss devices at 1.08 V and 85 C (decision testbench under the converter's phc and eq loads, extracted slice, `signoff sim`, 2026-12-24) |
+| decision at 10 mV | at most 1.5 ns after phc rises; 1.05 ns at ss and 1.14 ns with ss devices at 1.08 V and 85 C, every decision right (the same runs) |
+| capture of d | falling edge of clk; at ss the last decision at 10 mV comes 0.27 ns before clk falls at the pin, 0.16 ns with ss devices at 1.08 V and 85 C (the same runs) |
 | reset of a ramp | 32 cycles |
 | step after release | 2 cycles |
 | window opens | 8 cycles after release |
@@ -95,16 +95,16 @@ The trim sets the ramp current. It must be chosen, once per part and setting, so
 
 ## Figures
 
-Every figure names its run and its netlist. "CI" is the whole CI run on a clean clone of commit 6092c99 (2026-12-21), schematic, whose figures the later commits do not change. "sim" is a `signoff sim` run of the same day at tt, schematic. The model rows use the real-number model in model/, which takes the swept trip points and the held-node curves of the same bench run.
+Every figure names its run and its netlist. "CI" is the whole CI run on a clean clone of commit 6092c99 (2026-12-21), schematic; later commits changed the front end (eq, the NMOS-only sampler, the clocks for the drawn slices), so the rows from that run describe the design of then, and the README's results give the later figures. "sim" is a `signoff sim` run of the same day at tt, schematic, and "sim 2026-12-24" one of the design as built. The model rows use the real-number model in model/, which takes the swept trip points and the held-node curves of the same bench run.
 
 | Figure | Limit | tt (1.20 V, 27 C) | ss (1.08 V, -40 C) | ff (1.32 V, 85 C) | Run, netlist |
 |---|---|---|---|---|---|
 | offset sigma, lowest tap, 30 samples | 4 mV (3 mV stretch) | | 3.58 mV | | offset, CI, schematic |
 | decision time at 10 mV | 1.5 ns | 0.414 ns | 0.674 ns | 0.310 ns | decision, CI, schematic |
-| decision time at 10 mV | 1.5 ns | 0.719 ns | 1.165 ns | 0.551 ns | decision, sim, extracted slice (reference page "Comparator and slice") |
+| decision time at 10 mV, under the converter's phc and eq loads | 1.5 ns | 0.581 ns | 1.054 ns | 0.408 ns | decision, sim 2026-12-24, extracted slice, no wrong decision of 20 (reference page "Comparator and slice") |
 | fastest decision, 200 mV | | 0.265 ns | 0.440 ns | 0.192 ns | decision, CI, schematic |
 | held capacitance swing over the span | 1.5 % of the ramp node | 1.10 % | 0.79 % | 1.27 % | heldcap, CI, schematic |
-| wrong decisions after a full-scale step | 0 | 3 | 6 | 3 | step, CI, schematic |
+| wrong decisions after a full-scale step | 0 | 3 | 3 | 3 | step, sim 2026-12-24, schematic |
 | pump start-up from 0 V | 1000 ns | 38.8 ns | 64.6 ns | 28.7 ns | startup, CI, schematic |
 | codes seen, both fast ramps | all 32 | 32 | 32 | 32 | converter, CI, schematic |
 | code reversals | 0 | 0 | 0 | 0 | converter, CI, schematic |
@@ -124,13 +124,15 @@ Every figure names its run and its netlist. "CI" is the whole CI run on a clean 
 | DNL, worst, from trips swept through the whole converter | | 0.011 LSB | | | converter, sim, schematic |
 | INL, worst, endpoint-corrected, the same trips | | 0.024 LSB | | | converter, sim, schematic |
 | comparator noise, input-referred, estimate from .noise | | 0.67 mV | 0.50 mV | 0.93 mV | model bench, CI, schematic |
-| power of the analog macro converting | | 1.80 mW | 1.28 mW | 2.47 mW | converter, CI, schematic |
+| power of the analog macro converting | | 1.80 mW | 1.28 mW | 2.47 mW | converter, CI, schematic, without the drawn slices' clk and eq wiring; with all seven slices drawn and extracted it exceeds 3.2 mW at tt (below) |
 | power of the routed logic converting | | 1.34 mW | | | flow, CI, routed netlist with extracted parasitics |
 | total power converting | 3.2 mW | 3.14 mW | | | goal total_power_mw, CI |
 | logic: route violations, setup and hold slack (slow and fast, 5 % derate) | 0, 0, 0 | 0, 0.413 ns, 0.105 ns | | | flow, CI |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, CI, Icarus |
 
 The model misses the transistors in CI because the converter bench's trip points in that run came from sampler copies moved by a sweep through the whole converter whose trials followed one 60 mV lower, which the comparator remembers (failure note "Trip sweep: a sampler copy misses the other comparators' kick"). The solved trip points at ss miss 0.1 LSB rms by the bow that the shift's 0.068 LSB change across the span gives. Both rows, the shift flatness at ss and the full-scale step are on signoff/pending. The DNL and INL of the CI run (0.08 to 0.39 LSB) come from the same moved trips and are not the converter's, so the table gives the sweep through the whole converter.
+
+The analog macro's power above is the schematic's. With all seven slices drawn and extracted and the clocks as built, the analog macro alone draws more than the 3.2 mW of the total power row while converting at tt: 3.23 mW, counting vdd, refp and refn, for a staircase of half an LSB a sample at 200 MS/s (a deck written once for this and not kept in the project, ngspice alone, reltol 1e-3, 2026-12-24; 2.80 mW in the same deck with the schematic slices, which carry the drawn clk and eq wiring). The logic's power cannot bring the total under 3.2 mW by itself.
 
 The comparator noise is the two preamplifier stages' output noise from 10 kHz to 100 GHz over their gain, from .noise with the comparator in reset. ngspice has no periodic noise analysis, so the StrongARM's own noise is left out. The model's histograms use it as a seeded Gaussian on every decision.
 

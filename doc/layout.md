@@ -25,15 +25,18 @@ The substrate-tie ring (p+ in the substrate) encloses the three NMOS rows, and t
 
 A column is mirror-symmetric about its vertical axis. Every device on the left has its differential partner, the same device with the p and n nets exchanged, in the mirrored position on the right. Devices on the axis (the tails and the equalizing switches) are drawn as two parallel halves, which LVS merges. The second-stage loads stand at the ends of the StrongARM row, beside the rows above it, so that the second stage's outputs stay within one row.
 
-Terminals drop on Metal1 to horizontal Metal2 tracks in a channel below each row (sources, drains, resistor heads) and above it (gates, through a poly pad and contact). The two nets of a pair share one track, each on its own side of the axis, where their terminals allow it, and otherwise take a track each with free tracks around them. clk takes the first track of a channel beside a supply track. A net that leaves its channel gets a vertical Metal4 trunk in a slot mirrored about the axis. Pair trunks and trunks of the shared nets alternate from the axis outwards, and clk, vss and vdd take the outermost slots. The SR latch's pins are taken down on Metal2 to Metal3 tracks below the latch.
+Terminals drop on Metal1 to horizontal Metal2 tracks in a channel below each row (sources, drains, resistor heads) and above it (gates, through a poly pad and contact). The two nets of a pair share one track, each on its own side of the axis, where their terminals allow it, and otherwise take a track each with free tracks around them. clk takes the first track of a channel beside a supply track. A net that leaves its channel gets a vertical Metal4 trunk in a slot mirrored about the axis. Pair trunks and trunks of the shared nets alternate from the axis outwards, vdd and vss take the next two slots, and clk takes the outermost, with two slots left empty between it and vss. The SR latch's pins are taken down on Metal2 to Metal3 tracks below the latch.
 
-Horizontal Metal5 buses run above the columns: clk, eq, vdd, held, vss and bias, and one lane for each comparator's tap. held lies between vdd and vss, because it floats while the comparators decide and must not see clk or eq. The ladder is one row of six rppd units above the buses, four in series and a dummy at each end whose heads are tied to a substrate tap. The units are linked on Metal2, and each tap is taken down to its lane on Metal3 and Metal4.
+clk and eq run on Metal5 along the foot of the slice, below the SR latches, because every pin of theirs is in the lowest rows. clk lies nearer the columns and eq 2 um below it. Each comparator takes clk up on two mirrored trunks that end at the StrongARM row's gate channel, the highest clk pin, and crosses no row above it. eq has one pin, the input of its inverter, whose Metal3 track lies below every track of a pair, so it is taken down on one Metal4 trunk under that pin and has no mirrored trunk. The two buses end at the last comparator's clk trunk.
+
+Horizontal Metal5 buses run above the columns: vdd, held, vss and bias, and one lane for each comparator's tap. held lies between vdd and vss, because it floats while the comparators decide, and the switching buses are at the other end of the columns. The ladder is one row of six rppd units above the buses, four in series and a dummy at each end whose heads are tied to a substrate tap. The units are linked on Metal2, and each tap is taken down to its lane on Metal3 and Metal4.
 
 ## Ports
 
 | Port | Layer | Place |
 |---|---|---|
-| vdd, vss, clk, eq, held | Metal5 | the left end of each bus |
+| vdd, vss, held | Metal5 | the left end of each bus above the columns |
+| clk, eq | Metal5 | the left end of each bus at the foot |
 | top | Metal5 | the left end of its lane, which joins the upper head of the fourth ladder unit |
 | bottom | Metal1 | the lower head of the first ladder unit |
 | q1 to q4 | Metal4 | the q trunk of each comparator beside its SR latch |
@@ -42,35 +45,57 @@ Horizontal Metal5 buses run above the columns: clk, eq, vdd, held, vss and bias,
 
 `make layout` also writes the two netlists without their estimated wire loads to `build/layout/schematic/`, because LVS refuses the cparasitic elements as ideal capacitors, and signoff/rimtrip_slice.toml matches the layout against those copies.
 
-The checks and figures below are from `signoff run signoff/rimtrip_slice.toml` on this machine on 2026-12-22, with the equalized comparator as built (SIGNOFF PASS).
+The checks below are from `signoff run signoff/rimtrip_slice.toml --only drc,lvs` and `--only faults` on this machine on 2026-12-23, on the drawing with clk and eq at the foot (SIGNOFF PARTIAL, because only these checks were run).
 
 | Check | Result |
 |---|---|
 | DRC, kit KLayout deck | no violation (density and antenna rules not run) |
-| LVS | match |
-| area | 20104 um2 (180.2 um by 111.6 um) |
+| LVS | match, 138 devices and 11 ports |
+| area | 20335 um2 (180.15 um by 112.88 um) |
 | planted fault ladder_tap_via_missing | caught by LVS |
+
+## Wiring
+
+The figures below are from `signoff extract signoff/rimtrip_slice.toml` on 2026-12-23. The wiring of a net is the sum of every extracted capacitor that touches it. The previous drawing, with clk and eq among the buses above the columns (commit 8bf6fa4), was extracted by the same command on the same day. The four comparators give the same couplings, so one is listed.
+
+| Net or pair | Buses at the foot | Buses above (8bf6fa4) |
+|---|---|---|
+| clk | 75.7 fF (32.1 to vss, 25.2 to vdd, 4.9 to eq) | 161.8 fF (105.4 to vss, 22.4 to vdd, 19.0 to eq) |
+| eq | 20.0 fF (8.6 to vss, 5.5 to the four eq_b, 4.9 to clk) | 210.6 fF (116.0 to vdd, 20.7 to vss, 19.0 to clk) |
+| held | 70.4 fF | 71.6 fF |
+| bias | 117.3 fF | 118.5 fF |
+| clk to held, eq to held | 0.00 fF, 0.00 fF | 0.35 fF, 2.01 fF |
+| clk to amp_p, amp_n | 0.16 fF, 0.15 fF | 0.17 fF, 0.15 fF |
+| clk to out_p, out_n | 0.32 fF, 0.32 fF | 0.31 fF, 0.31 fF |
+| eq to amp_p, amp_n | 0.00 fF, 0.00 fF | 0.02 fF, 0.02 fF |
+| eq to out_p, out_n | 0.05 fF, 0.00 fF | 0.19 fF, 0.15 fF |
+| eq to outer_p, outer_n | 0.00 fF, 0.00 fF | 3.50 fF, 3.50 fF |
+| amp_p to amp_n | 5.62 fF | 5.62 fF |
+| out_p to out_n | 5.98 fF | 5.98 fF |
+
+The difference between eq's couplings to out_p and out_n comes from the Metal2 drop of the inverter's input, which crosses the out_p track below the latch. The two slots left empty beside clk's trunks take 32 fF off clk against a trunk next to the vss trunk, and a 2 um pitch of the foot buses takes 6 fF off clk to eq against a 1 um pitch (extractions of trial drawings on the same day).
 
 ## Figures on the extracted netlist
 
-The offset and decision testbenches run on the extracted slice, clocked through the schematic rimtrip_clocks, which the configuration includes. decision_ns is the slower of the two 10 mV decisions, and held kick is the largest excursion of held from the clock edge to the decision.
+The offset and decision testbenches run on the extracted slice, clocked through the schematic rimtrip_clocks, which the configuration includes; the decision testbench also samples through the schematic rimtrip_sampler and loads phc and eq as the converter does (reference page "Comparator and slice"). decision_ns is the slowest of the 10 mV decisions, and held kick is the largest excursion of held from phc's rise to the decision. The figures are from the slice run (`signoff run signoff/rimtrip_slice.toml`) inside the whole CI run on a clean clone of f7a2f24 here (2026-12-24), read from its run folders, except the CPU time, from a copy of the tt deck run by ngspice alone.
 
-| Corner | decision_ns at 10 mV | decision at 200 mV | held kick | Energy a decision |
-|---|---|---|---|---|
-| tt, 1.20 V, 27 C | 0.739 ns | 0.459 ns | 1.93 mV | 309 fJ |
-| ss, 1.08 V, -40 C | 1.238 ns | 0.768 ns | 1.32 mV | 214 fJ |
-| ff, 1.32 V, 85 C | 0.537 ns | 0.330 ns | 2.65 mV | 431 fJ |
+| Corner | decision_ns at 10 mV | decision at 200 mV | wrong decisions of 20 | held kick | Energy a decision | CPU time |
+|---|---|---|---|---|---|---|
+| tt, 1.20 V, 27 C | 0.581 ns | 0.328 ns | 0 | 1.19 mV | 314 fJ | 314 s |
+| ss, 1.08 V, -40 C | 1.054 ns | 0.575 ns | 0 | 1.00 mV | 216 fJ | |
+| ff, 1.32 V, 85 C | 0.408 ns | 0.222 ns | 0 | 1.72 mV | 446 fJ | |
 
 | Offset sigma, lowest tap, 30 samples | Value | Limit |
 |---|---|---|
-| ss, 1.08 V, -40 C (offset_sigma, locked) | 2.39 mV | 4 mV, 3 mV stretch |
-| ff devices, 1.08 V, 85 C (a row of the configuration for this run only) | 3.24 mV | 4 mV |
+| ss, 1.08 V, -40 C (offset_sigma, locked) | 2.67 mV | 4 mV, 3 mV stretch |
 
-The specification's limit on the decision is 1.5 ns at the worst corner, so ss leaves 0.26 ns. The energy counts the slice's own supply over two cycles, eq's local inverters included; it was 239, 157 and 352 fJ at tt, ss and ff before eq and the second stage's rppd loads. The whole configuration took 784 s of wall time for its testbenches on a machine shared with other runs.
+The specification's limit on the decision is 1.5 ns at the worst corner, so ss leaves 0.45 ns, and ss devices at 1.08 V and 85 C leave 0.36 ns (1.140 ns, `signoff sim`, 2026-12-24). The energy counts the slice's own supply over two cycles, eq's local inverters included.
+
+On the previous drawing (8bf6fa4), whose clk and eq buses ran above the columns, the decision testbench of that commit (phc and eq with 120 and 40 fF, the older clocks) gave 0.512 and 0.875 ns at tt and ss, and the offset sigma at ss was 2.88 mV. The extracted netlists of the two drawings list the devices in a different order, so the offset runs do not draw the same mismatch on the same devices, and 30 samples give a sigma to about 13 %. The offset at ff devices and 1.08 V was not run on this drawing.
 
 ## Sensitivity
 
-The comparator decides on a held node that steps by 20 mV every cycle, and its preamplifier does not settle within one cycle, so each decision carries some memory of the last one. Extraction adds enough capacitance to make that memory decide the outcome unless the layout keeps it small. In one-off runs of the testbench at ss with the schematic, 4 fF more on each second-stage output cut the second stage's difference before the clock edge from about 10 mV to 1 to 3 mV. Extracted layouts that failed the testbench had amp_p and amp_n near 7 fF of wiring, or unequal coupling of the two sides to a tail node or to clk. The drawn column keeps amp_p and amp_n near 5 fF of wiring each, with the same neighbours on both sides. The StrongARM outputs (out_p, out_n) carry about 19 fF of wiring each and set most of the extracted decision time.
+The comparator decides on a held node that steps by 20 mV every cycle, and its preamplifier does not settle within one cycle, so each decision carries some memory of the last one. Extraction adds enough capacitance to make that memory decide the outcome unless the layout keeps it small. In one-off runs of the testbench at ss with the schematic, 4 fF more on each second-stage output cut the second stage's difference before the clock edge from about 10 mV to 1 to 3 mV. Extracted layouts that failed the testbench had heavier amp_p and amp_n wiring, or unequal coupling of the two sides to a tail node or to clk. The drawn column gives amp_p and amp_n the same neighbours on both sides, with 15.5 and 15.7 fF of wiring each in the extraction above. The StrongARM outputs (out_p, out_n) carry 22.9 and 22.4 fF and set most of the extracted decision time.
 
 ## Not done
 

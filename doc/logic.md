@@ -35,7 +35,7 @@ rst_n is asserted asynchronously and must be released synchronously to clk, with
 
 ## Conversion
 
-The comparators evaluate while clk is high and reset while it is low, and their SR latches hold each decision through the low phase. A decision is ready 1.5 ns after the rising edge, so d is captured on the falling edge of clk, which leaves half a period of hold margin. All other registers are clocked on the rising edge.
+The comparators evaluate while phc is high and reset while it is low, and their SR latches hold each decision through the low phase. phc rises up to 1.21 ns after the rising edge of clk at the macro, and a decision may take 1.5 ns after phc, so d is captured on the falling edge of clk, through this block's clock tree, which leaves most of a period of hold margin. All other registers are clocked on the rising edge.
 
 The encoder counts the ones in the captured word. A single bubble below the transition or a single sparkle above it therefore moves the code by exactly one, and no pattern can give a code far from the number of comparators that tripped. The count is split over two rising edges, because the count of 31 bits does not fit the half period after the capture at the slow corner. The first edge registers the counts of four groups (d[7:0], d[15:8], d[23:16] and d[30:24], 15 registers), and the second registers their sum into code.
 
@@ -188,7 +188,7 @@ clk has a period of 5 ns and an uncertainty of 0.10 ns for setup and 0.05 ns for
 
 | Ports | Counted from | Min (ns) | Max (ns) | Reason |
 |---|---|---|---|---|
-| d | rising edge at the clk port | 0.192 | 1.5 | The comparators are clocked ahead of this block's tree. The minimum is the fastest decision of the decision bench (ff, 200 mV overdrive, schematic, CI run of commit 435c00e) and the maximum is the specification's decision limit. |
+| d | rising edge at the clk port | 0.69 | 2.71 | The comparators are clocked by phc ahead of this block's tree. The maximum is phc's delay after clk at ss, 1.08 V and 85 C (1.21 ns, extracted slice, `signoff sim`, 2026-12-24) plus the specification's decision limit of 1.5 ns. The minimum is the earliest decision seen, at 200 mV at ff on the schematic: phc 0.55 ns and decision 0.15 ns (CI run of f7a2f24). Both come from the decision testbench under the converter's phc and eq loads. |
 | rst_n, start, fast, single, ramps, trim, hist_addr | rising edge at the registers' mean clock arrival | 0 | 1.5 | static or slow control from SoC registers on the same clock, with 30 % of the cycle and no hold credit |
 | every output | rising edge at the registers' mean clock arrival | 0 | 1.5 | the analog macro's control pins and the SoC's registers, with the same 30 % |
 
@@ -200,14 +200,14 @@ The routed netlist runs in Icarus with the kit's cell models and no delays (flow
 
 ### Results
 
-The figures below come from one run of the flow bench (`signoff sim signoff/rimtrip.toml flow --corner tt_1p20V_27C`) on this machine on 2026-12-21, on the working tree before it was committed, from the routed layout with its extracted parasitics.
+The figures below come from one run of the flow bench (`signoff sim signoff/rimtrip.toml flow --corner tt_1p20V_27C`) on this machine on 2026-12-21, on the working tree before it was committed, from the routed layout with its extracted parasitics, with the constraint of then, which gave d at most 1.5 ns after clk. The flow has not been run to its end with the present constraint, d from 0.69 to 2.71 ns after clk.
 
 | Figure | Slow | Fast | Bench figure | Limit |
 |---|---|---|---|---|
 | route_violations | | | 0 | 0 |
 | setup slack | 0.413 ns | 1.368 ns | 0.413 ns | 0 |
 | hold slack | 0.316 ns | 0.105 ns | 0.105 ns | 0 |
-| power while converting, typical | | | 1.34 mW | printed; with the analog macro's 1.80 mW at tt the goal total_power_mw is at most 3.2 mW |
+| power while converting, typical | | | 1.34 mW | printed; the goal total_power_mw adds the analog macro's power (signoff/pending) |
 
 The worst setup path is a group count of the encoder, from a falling-edge register of d to a register of the first rising-edge stage (held[18] to partial[10] at the slow corner). The release of the falling-edge registers from their reset register has 0.95 ns of recovery slack at the slow corner. The worst hold paths are between the first two stages of the sequencer's window flags and from rst_n to the count registers.
 

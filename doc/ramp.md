@@ -62,7 +62,7 @@ The model bench's figures rest on held-node curves that differ by a few tenths o
 | ff | 2e-4 | 0.0360 | 0.043 | 0.049 |
 | ff | 1e-3 | 0.0355 | 0.037 | 0.168 |
 
-A fast pair through the same deck at ff (the first stages as held's load, trim 4, 240 and 255 cycles) gave a flatness of 0.0487, 0.0491 and 0.0499 LSB at 1e-4, 2e-4 and 1e-3, with held within 0.03 and 0.11 mV of 1e-4; the converter bench's fast pair therefore runs at 1e-3. Its own flatness at ff lies close to the limit, and within the spread of that tolerance: 0.0519 LSB at 1e-3 without cshunt (CI run of f7d1c1a) and 0.0478 with it (`signoff sim`, 2026-12-22). The slow pair runs at 2e-4, because at 1e-3 it stopped at ss. The solved trip points' figure moved from 0.016 to 0.038 LSB rms at tt and from 0.029 to 0.043 at ff with the slow pair at 2e-4, so most of that move comes from the trip sweeps at 1e-3 with cshunt: the one copy sweep compared, taps 9 to 12 at ff, placed its four trips 0.28 mV above the same sweep at 1e-4; an offset of that size that differs from one copy to the next, which was not measured, would be of the order of the figure (signoff/pending, sweep_tolerance). An earlier comparison on the design before the held-node change (trim 7 at tt) gave 0.1641, 0.1631 and 0.1631 LSB at 1e-3, 1e-4 and 1e-5. At 1e-5 the slow pair's transient operating point now fails at ss.
+A fast pair through the same deck at ff (the first stages as held's load, trim 4, 240 and 255 cycles) gave a flatness of 0.0487, 0.0491 and 0.0499 LSB at 1e-4, 2e-4 and 1e-3, with held within 0.03 and 0.11 mV of 1e-4; the converter bench's fast pair therefore runs at 1e-3. Its own flatness at ff lies close to the limit, and within the spread of that tolerance: 0.0519 LSB at 1e-3 without cshunt (CI run of f7d1c1a) and 0.0478 with it (`signoff sim`, 2026-12-22). The slow pair ran at 2e-4 until 2026-12-24, because at 1e-3 it stopped at ss; it now runs at 1e-3 with a largest time step of 50 ps (failure note "CI over its time limit"); the table's 1e-3 rows were run without that limit. The solved trip points' figure moved from 0.016 to 0.038 LSB rms at tt and from 0.029 to 0.043 at ff with the slow pair at 2e-4, so most of that move comes from the trip sweeps at 1e-3 with cshunt: the one copy sweep compared, taps 9 to 12 at ff, placed its four trips 0.28 mV above the same sweep at 1e-4; an offset of that size that differs from one copy to the next, which was not measured, would be of the order of the figure (signoff/pending, sweep_tolerance). An earlier comparison on the design before the held-node change (trim 7 at tt) gave 0.1641, 0.1631 and 0.1631 LSB at 1e-3, 1e-4 and 1e-5. At 1e-5 the slow pair's transient operating point now fails at ss.
 
 ## A ramp alone and a ramp after another
 

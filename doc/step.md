@@ -12,8 +12,7 @@ A flash converter at 200 MS/s must convert a full-scale input step right in the 
 | references | refn and refp through 10 Ohm of rppd each, 32 ladder units, units 1 to 4 inside the slice |
 | comparators | the lowest slice (comparators 1 to 4), the first stages (rimtrip_comparator_input) of comparators 5 to 28 with a bias generator for each four, and comparators 29 to 31 whole with their own generator, as in the converter's top segment |
 | held | 114 fF of wire: the converter's 90 fF and 4 fF in each of the other six slices |
-| phc | 175 fF for the clock pins of comparators 5 to 28 (6.3 fF each at tt, from the charge one pin draws over a clock edge) and the clk wire of six slices |
-| eq | 96 fF for the eq pins of comparators 5 to 28 (one sg13g2_inv_1 input each) and the eq wire of six slices |
+| phc and eq | the rest of the converter (benches/clock_load.spice): the drawn slice's extracted clk and eq wiring 6.75 times over for six more slices and the top segment, and on phc the StrongARM tails and reset gates of comparators 5 to 28, on eq the devices of their sg13g2_inv_1 with the switch gates and wire they drive |
 | outputs | each q drives sg13g2_buf_1 and 10 fF of route to the logic |
 
 Held sees each comparator through its first stage only, so the first stages of comparators 5 to 28 carry the whole of their load on held, including the nonlinear gate capacitance. Where the slice has a layout, its extracted netlist is simulated, and every other part is schematic.
@@ -51,14 +50,16 @@ The track phase ends where trk starts to fall, because the switch's gate starts 
 
 ## Results
 
-Whole CI run on a clean clone of da5e99e (2026-12-22), schematic, one ngspice thread a run; a `signoff sim` run of the same circuits takes 59 to 67 CPU seconds:
+`signoff sim signoff/rimtrip.toml step` on the design as built (2026-12-24), schematic, one ngspice thread a run, with phc and eq loaded as the converter loads them with the drawn slices' clk and eq wiring:
 
 | Figure | tt, 1.20 V, 27 C | ss, 1.08 V, -40 C | ff, 1.32 V, 85 C |
 |---|---|---|---|
 | step_errors | 3 | 3 | 3 |
-| held_track_mv | 0.69 | 3.16 | 0.46 |
-| held_eq_down_mv | 126.0 | 141.7 | 139.0 |
-| held_edge_down_mv | -7.87 | -5.24 | -8.54 |
-| held_edge_up_mv | -6.84 | -4.31 | -7.52 |
+| held_track_mv | 0.69 | 3.67 | 0.45 |
+| held_eq_down_mv | 95.5 | 86.6 | 116.9 |
+| held_edge_down_mv | -8.03 | -5.33 | -8.65 |
+| held_edge_up_mv | -7.08 | -4.56 | -7.68 |
+| stage_edge_down_mv | 1.25 | -2.97 | 9.83 |
+| stage_edge_up_mv | 8.48 | 5.04 | 11.07 |
 
-Held settles within 3.75 mV at trk's fall at every corner, and the project row held_settling holds held_track_mv (the larger of held_track_down_mv and held_track_up_mv, either sign) at 3.75 mV. The step row is missed at every corner. Held is now within 2.7 mV of its settled level when phc rises after a sample near tap 1 (reference page "Sampler and clocks"), so the three wrong decisions come from the preamplifier: eq ends while held is still 126 to 142 mV from the new sample, and the first stage still carries the old sign when phc rises. Ending eq when clk rises removes the errors on the schematic, but leaves the drawn slice too little time to decide (failure note "Equalized preamplifier: full-scale step"), and the row stands on signoff/pending.
+Held settles within 3.75 mV at trk's fall at every corner, with the least margin at ss, and the project row held_settling holds held_track_mv (the larger of held_track_down_mv and held_track_up_mv, either sign) at 3.75 mV. The step row is missed at every corner. The three wrong decisions come from the preamplifier: eq ends while held is still 87 to 117 mV from the new sample, and after a step down the first stage still carries the old sign when phc rises at tt and ff. Ending eq when clk rises removes the errors on the schematic, but leaves the drawn slice too little time to decide (failure note "Equalized preamplifier: full-scale step"), and the row stands on signoff/pending.

@@ -32,3 +32,17 @@ The converter bench's ramps and every trip sweep run at reltol 1e-3 with cshunt 
 ## The CI run after the change
 
 The whole CI run on a clean clone of 42cbc7e here took 92.6 minutes (4789 s in the rimtrip configuration's spec check, then 718 s for its planted faults), against more than 106 minutes before, and ended green: `signoff run signoff/rimtrip.toml` SIGNOFF OPEN with only the rows on signoff/pending open, the slice run SIGNOFF PASS. The figures of the converter bench at every corner and of the model bench at ss equal those of the `signoff sim` runs of the same decks, and the model bench's flatness at tt and ff equals that of its ramp decks run alone. The model bench at ff started 25 minutes after the others, once earlier runs had ended, and set the end of the spec check. The solved trip points lie 0.038, 0.043 and 0.043 LSB rms from the swept ones at tt, ss and ff, against 0.016, 0.048 and 0.029 before: the slow pair at 2e-4 moved its held node by 0.06 mV at most, so most of that change is the trip sweeps' own error at 1e-3 (signoff/pending, sweep_tolerance). The run is still over the 75 minutes aimed at.
+
+## The same work at half the speed (2026-12-23 and 24)
+
+The CI of 3485440, whose long benches are those of 42cbc7e, did not finish within its 120 minutes. On this machine the same circuits now take about twice the CPU time they took when 42cbc7e was run: the step testbench of 8bf6fa4 took 179 CPU s at tt (`signoff sim`, 2026-12-24) against 59 to 67 s for the same circuits of da5e99e (2026-12-22), and the whole converter at tt runs at 10.5 to 11.5 CPU s a cycle (a ramp deck of the CI run of 4b94a32 run alone, 674 CPU s to 293 ns) against 5.3 s in the CI of 42cbc7e (21.6 CPU minutes for 245 cycles). The clocks of 4b94a32 add about 14 % a cycle to the whole converter (the first 12 cycles of a converter deck at tt, 188 against 166 CPU s with the clocks of 8bf6fa4, 2026-12-23), and the decision testbench under the converter's loads takes about 5 CPU minutes a run against 0.5 before. No steal time shows in vmstat. At these speeds the CI's long benches need about twice their 92.6 minutes, and no change of tolerance that keeps the rows' figures halves them; what would, such as the converter bench's trip sweeps served once for both benches or a shorter ramp head, changes the benches' method and is not done.
+
+In the CI run on a clean clone of f7a2f24 here (2026-12-24), the three pump start-up runs (reltol 1e-4) and the slice's decision run with ss devices at 85 C (extracted slice) had not finished after signoff's default 30 minutes a run, because each got about a sixth of a core beside some fifty ngspice processes of the long benches; the slice run ended SIGNOFF FAIL on that alone. The short benches now get 90 minutes a run and the converter and model benches 300 minutes (signoff/rimtrip.toml and signoff/rimtrip_slice.toml). That run was still in its long benches 65 minutes after it started, and whether the whole CI fits its 120 minutes at this speed is not known; at twice the CPU time of 42cbc7e's long benches it would not.
+
+## Cuts of 2026-12-24 and the CI run after them
+
+CPU of single runs at tt here (decks of the CI run of f7a2f24 run by ngspice alone, four or five at once, 2026-12-24): the whole converter 184 CPU s for its first 20 cycles (about 9 s a cycle), 232 s with a largest step of 50 ps; one copy sweep (taps 1 to 4, 96 cycles) 323 s; the sweep through the whole converter 265 s for 20 cycles; the model bench's slow deck 151 to 187 s for 40 cycles at 2e-4 and 84 s at 1e-3 (87 s with the 50 ps step); a trim trial 3 s; the flow alone 2273 CPU s. KLU in place of the default solver gave 190 against 184 s (converter) and 152.6 against 150.9 s (slow deck), no gain. The step testbench of 8bf6fa4 took 154 CPU s (59 to 67 s on 2026-12-22).
+
+Cuts taken in 0f30b6a: the model bench takes the converter bench's copy sweep at the same corner (both now approach each trial from a quarter LSB above; at tt the two approaches' trips differed by 0.21 mV rms in the CI run of f7a2f24); its slow pair runs at 1e-3; the converter's ramps and the slow pair have a largest step of 50 ps; the sweep through the whole converter covers taps 1, 13 and 29 and is interpolated in tap; the search is centred 4 mV below each tap with 9 steps.
+
+The whole CI run on a clean clone of 0f30b6a here took 131 minutes (11:41 to 13:52; the rimtrip configuration's spec check 6735 s, its planted faults 1043 s) and failed. The copy sweep of taps 25 to 28 at ss stopped with "Timestep too small" (trouble with node refp) at every one of its four settings, so the converter and the model bench at ss gave no figures; the model bench's shifted slow ramp at ss stopped at three settings and ended at 5e-4. The converter ramps took 44.8 and 46.6 CPU minutes at ff and 36.7 and 38.7 at tt, the plain ramp at 300 MS/s 23.8, the copies 3.5 to 5.6 each and the three-tap sweeps 13.2 and 14.3; the slow ramps 27.4 to 46.5. The slice run ended SIGNOFF PASS. The pedestal bend at ff read 18.9 mV/V against 10 in this run. Even without the ss failure the run was over its 120 minutes.
