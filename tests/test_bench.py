@@ -1,4 +1,6 @@
 import inspect
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -286,3 +288,25 @@ def test_the_long_decks_limit_their_time_step(tmp_path):
     text, _, _ = model_bench.model_deck(corner, 7, 40, (False,))
     assert [line for line in text.splitlines() if line.startswith(".tran ")][0].endswith(" 0 5e-11")
     assert bench.LONG_OPTIONS in text
+
+
+def test_a_stop_that_the_control_loop_outlasts_is_still_made_again(monkeypatch, tmp_path):
+    # a trip sweep's loop prints a line for each resume after its transient has stopped
+    from rimtrip import spice
+    stopped = ("doAnalyses: TRAN:  Timestep too small; time = 1.86047e-07, timestep = 6.25e-23: "
+               "trouble with node \"refp\"\n" + "Note: run starting\n" * 40)
+    outputs = [stopped, "trip0 = 0.9\n"]
+    decks = []
+
+    def fake_run(command, cwd, capture_output, text, timeout):
+        decks.append((Path(cwd) / command[-1]).read_text())
+        return subprocess.CompletedProcess(command, 0, outputs[len(decks) - 1], "")
+
+    monkeypatch.setattr(spice.subprocess, "run", fake_run)
+    with pytest.raises(RuntimeError, match="time = 1.86047e-07") as error:
+        spice.run_ngspice(bench.LONG_OPTIONS + "\n", tmp_path)
+    assert str(error.value).count("Timestep too small") == 1
+    decks.clear()
+    log, _ = spice.timed_run(bench.LONG_OPTIONS + "\n", tmp_path, log=lambda text, flush: None)
+    assert log.endswith("trip0 = 0.9\n") and "method=trap " in decks[1]
+    assert "stopped at 1.86047e-07 s with cshunt=1e-17; run again with method=trap" in log

@@ -69,10 +69,24 @@ def run_ngspice(deck, workdir, name="run.sp", timeout=1800, init=()):
         raise RuntimeError(f"ngspice timed out after {timeout} s in {workdir}") from error
     log = result.stdout + result.stderr
     (workdir / (name + ".log")).write_text(log)
-    if result.returncode != 0 or FATAL.search(log):
+    fatal = FATAL.search(log)
+    if result.returncode != 0 or fatal:
         tail = "\n".join(log.splitlines()[-15:])
-        raise RuntimeError(f"ngspice failed in {workdir}:\n{tail}")
+        raise RuntimeError(f"ngspice failed in {workdir}:\n{first_line(log, fatal)}{tail}")
     return log
+
+
+def first_line(log, match):
+    """The whole line of the first fatal message with a newline, or nothing when there is none.
+
+    A deck whose .control loop goes on after its transient has stopped prints more lines after the
+    message than the tail of the error holds, and the fallback of timed_run looks for the message
+    in the error."""
+    if match is None:
+        return ""
+    start = log.rfind("\n", 0, match.start()) + 1
+    end = log.find("\n", match.end())
+    return log[start:len(log) if end < 0 else end] + "\n"
 
 
 # A long run at reltol 1e-3 or 2e-4 stops with "Timestep too small" at an instant that any change

@@ -48,7 +48,7 @@ The plain ramp's deck at ss from the CI run of f7a2f24, reltol 1e-3, cshunt 1e-1
 | a13 | largest step 50 ps | ran through, 79.9 CPU s |
 | a14 | the CI's own decks at 1 ns and 50 ps: ss at 1e-17 to 40 ns, 300 MS/s at 1e-16 to 20 ns | all four ran through, so the CI's stops at 29.07 and 13.25 ns did not repeat in the shorter runs |
 
-The converter's ramps and the model bench's slow pair now run with a largest step of 50 ps (python/rimtrip/bench.py, MAX_STEP), which cost 1.17 times the CPU a cycle on the first 20 cycles at tt (232 against 198.5 CPU s, different machine loads). The trip sweeps had always run with it and still stopped now and then. In the whole CI run on a clean clone of 0f30b6a the converter's ramps at tt, ss and ff and at 300 MS/s ran through without a fallback, but the model bench's slow ramps at ss stopped at 525.9 and 565.9 ns with 1e-17, the shifted one again at 1796 and 170.9 ns and ended at 5e-4, and the copy sweep of taps 25 to 28 at ss stopped with "trouble with node refp" at all four settings, which failed the converter and model benches at ss. The cause is still not found.
+The converter's ramps and the model bench's slow pair now run with a largest step of 50 ps (python/rimtrip/bench.py, MAX_STEP), which cost 1.17 times the CPU a cycle on the first 20 cycles at tt (232 against 198.5 CPU s, different machine loads). The trip sweeps had always run with it and still stopped now and then. In the whole CI run on a clean clone of 0f30b6a the converter's ramps at tt, ss and ff and at 300 MS/s ran through without a fallback, but the model bench's slow ramps at ss stopped at 525.9 and 565.9 ns with 1e-17, the shifted one again at 1796 and 170.9 ns and ended at 5e-4, and the copy sweep of taps 25 to 28 at ss stopped with "trouble with node refp" at its first setting and was not made again, which failed the converter and model benches at ss (next section). The cause is still not found.
 
 ## The trapezoidal rule as the first fallback (2026-12-24)
 
@@ -63,3 +63,5 @@ The copy sweep of taps 25 to 28 at ss, made by the bench's own code with the cor
 | b5 | vntol 1e-5, abstol 1e-10 | 135 | 0.890270, 0.904943, 0.918893, 0.934417 |
 
 The trapezoidal rule changed the trips by 0.12 mV at most against the gear runs b1, b3 and b5 and took the least CPU. A run that stops is now made again first with the trapezoidal rule, then with the other shunts, then at the tighter tolerance (python/rimtrip/spice.py). The cause of the stops is still not found, and whether every deck of the CI ends within these five settings is known only from the CI run.
+
+In the CI run on a clean clone of 9236e68 (2026-12-24, stopped by hand after 52 minutes) the model bench's slow ramps at ss stopped at 525.9 and 565.9 ns with cshunt 1e-17, as in the CI run of 0f30b6a, and went on with the trapezoidal rule. The copy sweep of taps 25 to 28 at ss stopped at 186.0 ns, as in the run alone, but was not made again: its deck in the run folder still held the first setting. The trip sweeps' .control loop goes on printing a line for each trial after the transient has stopped, and the error that timed_run reads for "Timestep too small" held only the last 15 lines of ngspice's output. The same code ran in the CI of 0f30b6a, so that run's copy sweep also stopped at its first setting alone, not at four. The error now carries the line of the first fatal message as well (python/rimtrip/spice.py, first_line), with a test of a stop followed by 40 lines of the loop.
