@@ -40,17 +40,28 @@ def test_trips_out_of_the_search_range_are_refused(tmp_path):
 
 
 def test_parse_trips_needs_every_trip():
-    assert trip_sweep.parse_trips("trip0 = 0.5\ntrip1 = 0.52\n", (1, 2)) == [0.5, 0.52]
-    assert trip_sweep.parse_trips("trip1 = 0.52\ntrip0 = 0.5\n", (1, 2)) == [0.5, 0.52]
+    assert trip_sweep.parse_trips("trip0 = 0.531\ntrip1 = 0.546\n", (1, 2)) == [0.531, 0.546]
+    assert trip_sweep.parse_trips("trip1 = 0.546\ntrip0 = 0.531\n", (1, 2)) == [0.531, 0.546]
     with pytest.raises(RuntimeError):
-        trip_sweep.parse_trips("trip0 = 0.5\n", (1, 2))
+        trip_sweep.parse_trips("trip0 = 0.531\n", (1, 2))
     with pytest.raises(ValueError):
-        trip_sweep.parse_trips("trip0 = 0.5\ntrip1 = nope\n", (1, 2))
+        trip_sweep.parse_trips("trip0 = 0.531\ntrip1 = nope\n", (1, 2))
+
+
+def test_a_trip_outside_the_levels_tried_is_refused():
+    # tap 29 lies at 0.955 V and its search at 0.951 V +-12.8 mV; held read 67 mV under its level
+    # in a first trial left a trip of 0.9167 V in the CI run of 84f195e
+    with pytest.raises(RuntimeError, match="tap 29 lies -34.3 mV"):
+        trip_sweep.parse_trips("trip0 = 0.916676\ntrip1 = 0.9634\ntrip2 = 0.9781\n", (29, 30, 31))
+    with pytest.raises(RuntimeError, match="tap 2 lies"):
+        trip_sweep.parse_trips("trip0 = 0.531\ntrip1 = 0.5660\n", (1, 2))
+    # 17.7 mV above the centre of tap 1 is still within the levels tried and the settling margin
+    assert trip_sweep.parse_trips("trip0 = 0.5487\ntrip1 = 0.546\n", (1, 2)) == [0.5487, 0.546]
 
 
 def test_collect_orders_the_groups():
     groups = [(1, 2), (3,)]
-    results = [("trip0 = 0.51\ntrip1 = 0.52\n", 60.0), ("trip0 = 0.53\n", 30.0)]
+    results = [("trip0 = 0.531\ntrip1 = 0.546\n", 60.0), ("trip0 = 0.561\n", 30.0)]
     with pytest.raises(RuntimeError, match="31"):
         trip_sweep.collect(results, groups, log=lambda text: None)
     with pytest.raises(RuntimeError):

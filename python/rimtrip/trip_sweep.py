@@ -23,15 +23,22 @@ GROUPS = [tuple(range(4 * slice + 1, 4 * slice + 5)) for slice in range(7)] + [(
 # +0.68 mV at tap 1 to -1.67 mV at tap 29, nearly straight: failure note "CI over its time limit")
 REFERENCE_TAPS = (1, 13, 29)
 
-# the pump is within 5 % by 13 cycles at ss, and the round-robin order leaves the fine steps
-# of every trip to the second half of the run
-START_CYCLES = 16
+# The sampler's pump starts from the operating point. At ss the boosted gate is within 5 % by 13
+# cycles, but with 16 cycles the first trial of tap 29 read held 67 mV below its level and the top
+# group's trips came out 32 and 3 mV low (CI run of 84f195e); from 24 cycles on
+# they no longer moved (0.948829 V at 24 and 28). 28 cycles are also the start-up testbench's
+# 139 ns at ss from 0 V. The round-robin order leaves the fine steps of every trip to the second
+# half of the run.
+START_CYCLES = 28
 # 9 halvings of 25.6 mV leave 0.05 mV
 STEPS = 9
 WINDOW = 0.0128
 # a trip at the rising edge of phc lies 11.8 mV below to 4.1 mV above its tap over the corners
 # (copy sweeps of the CI run of f7a2f24), so the search is centred 4 mV below the tap
 TRIP_GUESS = 0.004
+# held at phc's rise lies within a few mV of the level tried once the sampler has settled, so a
+# trip farther than this outside the levels tried comes from a trial that had not
+UNSETTLED = 0.005
 # a trial follows one sample higher by a quarter LSB, as on the fast ramp, whose 128 samples
 # cross a code in about 4; the model bench's trips are this same sweep
 SAMPLES_PER_LSB = 4
@@ -213,7 +220,13 @@ def parse_trips(log, taps):
     found = {int(position): float(value) for position, value in TRIP.findall(log)}
     if sorted(found) != list(range(len(taps))):
         raise RuntimeError(f"the sweep of taps {taps[0]} to {taps[-1]} printed trips {sorted(found)}")
-    return [found[position] for position in range(len(taps))]
+    trips = [found[position] for position in range(len(taps))]
+    for tap, trip in zip(taps, trips):
+        off = trip - (bench.TAPS[tap - 1] - TRIP_GUESS)
+        if abs(off) > WINDOW + UNSETTLED:
+            raise RuntimeError(f"the trip of tap {tap} lies {off * 1e3:+.1f} mV from its search centre, "
+                               "outside the levels tried: a trial's held node had not settled")
+    return trips
 
 
 def jobs(corner, workdir, samples_per_lsb=SAMPLES_PER_LSB, options=bench.LONG_OPTIONS, groups=GROUPS):
