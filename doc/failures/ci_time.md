@@ -46,3 +46,9 @@ CPU of single runs at tt here (decks of the CI run of f7a2f24 run by ngspice alo
 Cuts taken in 0f30b6a: the model bench takes the converter bench's copy sweep at the same corner (both now approach each trial from a quarter LSB above; at tt the two approaches' trips differed by 0.21 mV rms in the CI run of f7a2f24); its slow pair runs at 1e-3; the converter's ramps and the slow pair have a largest step of 50 ps; the sweep through the whole converter covers taps 1, 13 and 29 and is interpolated in tap; the search is centred 4 mV below each tap with 9 steps.
 
 The whole CI run on a clean clone of 0f30b6a here took 131 minutes (11:41 to 13:52; the rimtrip configuration's spec check 6735 s, its planted faults 1043 s) and failed. The copy sweep of taps 25 to 28 at ss stopped with "Timestep too small" (trouble with node refp) at its first setting and was not made again, so the converter and the model bench at ss gave no figures (the sweep's control loop prints on after a stop, and the error that the fallback reads held only the last 15 lines of the output; found in the CI run of 9236e68 from the folder's deck, which still held the first setting, and mended in python/rimtrip/spice.py); the model bench's shifted slow ramp at ss stopped at three settings and ended at 5e-4. The converter ramps took 44.8 and 46.6 CPU minutes at ff and 36.7 and 38.7 at tt, the plain ramp at 300 MS/s 23.8, the copies 3.5 to 5.6 each and the three-tap sweeps 13.2 and 14.3; the slow ramps 27.4 to 46.5. The slice run ended SIGNOFF PASS. The pedestal bend at ff read 18.9 mV/V against 10 in this run. Even without the ss failure the run was over its 120 minutes.
+
+## The CI runs of 84f195e and 48e0429 (2026-12-24, evening)
+
+On this machine that evening the step testbench of 8bf6fa4 took 78 CPU s at tt (`signoff sim`), against 179 s in the morning and 59 to 67 s on 2026-12-22.
+
+The whole CI run on a clean clone of 84f195e was stopped by hand after 90 minutes, with the converter bench at ff and every other spec bench ended and the planted faults not yet run, because its trips at ss were wrong (failure note "Trip sweep: the first trial before the sampler's pump had started"). CPU a run in it: the converter's ramps 28.3 and 29.5 CPU minutes at tt, 23.8 and 25.3 at ss, 35.2 and 36.8 at ff (280 and 294 cycles), the plain ramp at 300 MS/s 18.9; the copy sweeps 2.2 to 3.6 each; the three-tap sweeps 9.3, 8.9 and 10.3; the slow ramps 19.4 and 20.5 at tt, 13.3 and 14.6 at ss (each with its stop at gear and its run with the trapezoidal rule), 22.2 and 23.8 at ff. The converter bench at ff set the end: its trim search ended about 10 minutes into the run, and its ramps then shared the cores with some twelve other runs.
