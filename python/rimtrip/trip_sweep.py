@@ -26,8 +26,8 @@ REFERENCE_TAPS = (1, 13, 29)
 # The sampler's pump starts from the operating point. At ss the boosted gate is within 5 % by 13
 # cycles, but with 16 cycles the first trial of tap 29 read held 67 mV below its level and the top
 # group's trips came out 32 and 3 mV low (CI run of 84f195e); from 24 cycles on
-# they no longer moved (0.948829 V at 24 and 28). 28 cycles are also the start-up testbench's
-# 139 ns at ss from 0 V. The round-robin order leaves the fine steps of every trip to the second
+# they no longer moved (0.948829 V at 24 and 28). 28 cycles (140 ns) also cover the start-up
+# testbench's 134.4 ns at ss from 0 V (CI run of 48e0429). The round-robin order leaves the fine steps of every trip to the second
 # half of the run.
 START_CYCLES = 28
 # 9 halvings of 25.6 mV leave 0.05 mV
