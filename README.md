@@ -35,7 +35,7 @@ The runs named below are: "CI" and "slice run", the whole CI run on a clean clon
 | clk's fall at the pin after the last decision at 10 mV | | 1.16 ns | 0.27 ns | 1.55 ns | decision, slice run, extracted; 0.16 ns with ss devices at 1.08 V and 85 C (sim) |
 | held capacitance swing over 0.52 to 1.00 V | 1.5 % of the ramp node | 1.08 % | 0.76 % | 1.25 % | heldcap, CI |
 | held minus the input at trk's fall after a full-scale step | 3.75 mV (project row) | 0.69 mV | 3.67 mV | 0.45 mV | step, sim |
-| wrong decisions after a full-scale step | 0 | 3 | 3 | 3 | step, sim |
+| wrong decisions of comparator 1 after a full-scale step (in the whole converter the comparators nearest the new sample also keep the last sample's sign, so the code can be several LSB off) | 0 | 3 | 3 | 3 | step, sim |
 | trip after a sample 60 mV lower minus after one 15 mV lower | 0.1 mV (project row) | 0.94 mV | 0.62 mV | 1.56 mV | history, sim |
 | change of the pedestal's slope over 0.52 to 1.00 V | 10 mV/V (project row) | 1.95 mV/V | 9.91 mV/V | 6.64 mV/V | pedestal, `signoff sim` 2026-12-24, schematic |
 | sampler supply current | | 510 uA | 364 uA | 675 uA | pedestal, `signoff sim` 2026-12-24, schematic |

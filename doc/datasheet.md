@@ -104,7 +104,7 @@ Every figure names its run and its netlist. "CI" is the whole CI run on a clean 
 | decision time at 10 mV, under the converter's phc and eq loads | 1.5 ns | 0.581 ns | 1.054 ns | 0.408 ns | decision, sim 2026-12-24, extracted slice, no wrong decision of 20 (reference page "Comparator and slice") |
 | fastest decision, 200 mV | | 0.265 ns | 0.440 ns | 0.192 ns | decision, CI, schematic |
 | held capacitance swing over the span | 1.5 % of the ramp node | 1.10 % | 0.79 % | 1.27 % | heldcap, CI, schematic |
-| wrong decisions after a full-scale step | 0 | 3 | 3 | 3 | step, sim 2026-12-24, schematic |
+| wrong decisions of comparator 1 after a full-scale step (in the whole converter the comparators nearest the new sample also keep the last sample's sign, so the code can be several LSB off) | 0 | 3 | 3 | 3 | step, sim 2026-12-24, schematic |
 | pump start-up from 0 V | 1000 ns | 38.8 ns | 64.6 ns | 28.7 ns | startup, CI, schematic |
 | codes seen, both fast ramps | all 32 | 32 | 32 | 32 | converter, CI, schematic |
 | code reversals | 0 | 0 | 0 | 0 | converter, CI, schematic |
@@ -126,7 +126,7 @@ Every figure names its run and its netlist. "CI" is the whole CI run on a clean 
 | comparator noise, input-referred, estimate from .noise | | 0.67 mV | 0.50 mV | 0.93 mV | model bench, CI, schematic |
 | power of the analog macro converting | | 1.80 mW | 1.28 mW | 2.47 mW | converter, CI, schematic, without the drawn slices' clk and eq wiring; with all seven slices drawn and extracted it exceeds 3.2 mW at tt (below) |
 | power of the routed logic converting | | 1.34 mW | | | flow, CI, routed netlist with extracted parasitics |
-| total power converting | 3.2 mW | 3.14 mW | | | goal total_power_mw, CI |
+| total power converting, missed | 3.2 mW | 4.13 mW (2.80 mW analog macro, schematic, and 1.32 mW routed logic) | | | goal total_power_mw, open; whole CI run on a clean clone of 48e0429 (README's results) |
 | logic: route violations, setup and hold slack (slow and fast, 5 % derate) | 0, 0, 0 | 0, 0.413 ns, 0.105 ns | | | flow, CI |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, CI, Icarus |
 

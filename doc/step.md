@@ -62,4 +62,4 @@ The track phase ends where trk starts to fall, because the switch's gate starts 
 | stage_edge_down_mv | 1.25 | -2.97 | 9.83 |
 | stage_edge_up_mv | 8.48 | 5.04 | 11.07 |
 
-Held settles within 3.75 mV at trk's fall at every corner, with the least margin at ss, and the project row held_settling holds held_track_mv (the larger of held_track_down_mv and held_track_up_mv, either sign) at 3.75 mV. The step row is missed at every corner. The three wrong decisions come from the preamplifier: eq ends while held is still 87 to 117 mV from the new sample, and after a step down the first stage still carries the old sign when phc rises at tt and ff. Ending eq when clk rises removes the errors on the schematic, but leaves the drawn slice too little time to decide (failure note "Equalized preamplifier: full-scale step"), and the row stands on signoff/pending.
+Held settles within 3.75 mV at trk's fall at every corner, with the least margin at ss, and the project row held_settling holds held_track_mv (the larger of held_track_down_mv and held_track_up_mv, either sign) at 3.75 mV. The step row is missed at every corner. It counts comparator 1 alone; in the whole converter the comparators nearest the new sample also keep the last sample's sign, so a code after a full-scale step can be several LSB off. The three wrong decisions come from the preamplifier: eq ends while held is still 87 to 117 mV from the new sample, and after a step down the first stage still carries the old sign when phc rises at tt and ff. Ending eq when clk rises removes the errors on the schematic, but leaves the drawn slice too little time to decide (failure note "Equalized preamplifier: full-scale step"), and the row stands on signoff/pending.
