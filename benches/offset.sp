@@ -1,15 +1,15 @@
-rimtrip comparator offset at tap 1
+rimtrip comparator offset at tap 1, in operation
 
 .param period={1/fclk}
-.param center={refn+(refp-refn)/32}
+.param nominal={refn+(refp-refn)/32}
 .param shift=0
-.param boost={2*vdd}
 .csparam half={vdd/2}
+.csparam period={1/fclk}
 .csparam nominal={refn+(refp-refn)/32}
 
-* The non-overlapping pair of rimtrip_clocks has no operating point at ss and -40 C without gmin
-* stepping, so the operating point starts there, with 1 pS on every node.
-.option rshunt=1e12 noopiter
+* The offset is read as the converter meets it: clocked at 200 MS/s through rimtrip_clocks, so eq
+* shorts the preamplifier in every cycle before the decision, with phc and eq loaded as the whole
+* converter loads them, and held sampled by rimtrip_sampler.
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -47,30 +47,32 @@ xunit26 ladder25 ladder26 0 rppd w=6u l=0.9u b=0
 xunit27 ladder26 ladder27 0 rppd w=6u l=0.9u b=0
 xunit28 ladder27 ladder28 0 rppd w=6u l=0.9u b=0
 
-* clock driver
-* The slice's clk is phc from rimtrip_clocks, so eq reaches it with the converter's timing. The loads
-* are half of the rest of the phc and eq routes and their comparators, and the driver supply keeps
-* the clocks out of the comparators' energy.
-vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p {period/2-100p} {period})
-xclock1 clock_buffer clock_source vdd_driver 0 sg13g2_buf_2
-xclock2 clock_input clock_buffer vdd_driver 0 sg13g2_buf_8
-xclocks vdd_driver 0 clock_input clk trk trk_b eq rimtrip_clocks
-xclock_load clk 0 cparasitic c=120f
-xeq_load eq 0 cparasitic c=40f
+* clock through the converter's pin and rimtrip_clocks
+vclock clock_source 0 pulse(0 {vdd} {period/2} 50p 50p {period/2-50p} {period})
+xclock_buffer clock_pin clock_source vdd_driver 0 sg13g2_buf_8
+xclocks vdd_driver 0 clock_pin phc trk trk_b eq rimtrip_clocks
 
-* sampler
-* The switch opens about 0.2 ns before clk rises and closes 0.1 to 0.3 ns after it falls, so held floats
-* through the evaluation. The dummy takes back the switch charge and leaves held within 1 mV of the source.
-vtrack track 0 pulse({boost} 0 1n 50p 50p {period/2+400p} {period})
-vtrack_b track_b 0 pulse(0 {boost} 1n 50p 50p {period/2+400p} {period})
-vheld held_source 0 {center+shift}
-xsource held_source sampled 0 rppd w=1u l=1.5u b=0
-xswitch sampled track held 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xdummy held track_b held 0 sg13_hv_nmos w=2.3u l=0.45u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
-* rest of the held node, 4/31 of 1.4 pF with the four comparators
-xheld_load held 0 cparasitic c=25f
+* the rest of the converter on phc and eq: six more slices, the top segment and 27 comparators
+.include $ROOT/benches/clock_load.spice
+xrest vdd_driver 0 phc eq rimtrip_clock_load slices=6.75 comparators=27
 
-xdut vdd 0 clk eq held bottom top q1 q2 q3 q4 rimtrip_slice
+* steady input through about 50 Ohm of board and pin
+* A pwl source, as in the decision testbench: as a dc source the operating point failed at ss, -40 C.
+vinput input_source 0 pwl(0 {nominal+shift} 1 {nominal+shift})
+xsource input_source vin 0 rppd w=4u l=0.5u b=0
+
+* sampler, ramp parked at vdd by its reset switch as while converting
+xsampler vdd_driver 0 vin ramp held 0 trk trk_b rimtrip_sampler
+xramp_reset ramp 0 vdd_driver vdd_driver sg13_hv_pmos w=80u l=0.45u as=27.2p ad=27.2p ps=160.7u pd=160.7u
+xramp_cap ramp 0 cap_cmim w=115.4u l=115.4u
+xramp_wire ramp 0 cparasitic c=70f
+
+* the rest of held
+* 27 first stages, each near its least capacitance (about 18 fF) with held far below its tap, six
+* slices' drawn held wiring (71.6 fF each) and the converter's held wire (90 fF)
+xheld_rest held 0 cparasitic c=1.01p
+
+xdut vdd 0 phc eq held bottom top q1 q2 q3 q4 rimtrip_slice
 
 * next stage and route, 100 um at 0.1 fF/um
 xnext1 d1 q1 vdd_driver 0 sg13g2_buf_1
@@ -82,52 +84,64 @@ xroute2 q2 0 cparasitic c=10f
 xroute3 q3 0 cparasitic c=10f
 xroute4 q4 0 cparasitic c=10f
 
-.ic v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0
+* operating point in the track phase
+* The pump starts near its running level and its floating nodes are set as in the track phase, with
+* a 1 TOhm shunt on every node, or the operating point fails at ss and -40 C.
+.option rshunt=1e12 noopiter
+.ic v(xsampler.vmid)={1.8*vdd} v(xsampler.vbst)={2.3*vdd} v(xsampler.pa)={1.8*vdd} v(xsampler.pb)={vdd}
++ v(xsampler.qa)={2.3*vdd} v(xsampler.qb)={1.8*vdd} v(xsampler.gate)={2.3*vdd} v(xsampler.gated)=0
++ v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0
 
 .control
-save clk q1 held xdut.tap1
+save phc held q1 xdut.tap1
 
-* centre the search on the simulated tap 1
-op
-let centre = v(xdut.tap1) - nominal
-set centre = "$&centre"
+* the tap as the ladder sets it, from the initial solution of a short transient: with one sample's
+* mismatch a plain op failed at ss, -40 C, where the transient's start under the .ic above converged
+tran 20p 100p
+meas tran tap_level find v(xdut.tap1) at=0
+set tap_level = "$&tap_level"
 setplot const
+let tap_level = $tap_level
 
-* bisection on the held source over 51.2 mV, one clock cycle a trial
-let low = $centre - 0.0256
-let high = $centre + 0.0256
+* Bisection on a steady input over 51.2 mV around the tap, three cycles a trial: the third decision
+* follows two eq pulses, as every decision in the converter does, and is read as phc falls. The trip
+* is held at phc's rise, midway between the last trials decided low and high, minus the tap; seven
+* steps leave 0.4 mV between them.
+let low = tap_level - nominal - 0.0256
+let high = tap_level - nominal + 0.0256
+let held_low = 0
+let held_high = 0
 let seen_low = 0
 let seen_high = 0
-let difference_low = 0
-let difference_high = 0
 let step = 0
-while step < 10
+let stop = 3 * period + 2.5n
+while step lt 7
   let middle = (low + high) / 2
   alterparam shift = $&middle
   reset
-  tran 10p 4.25n 0 40p
-  meas tran decided find v(q1) at=4.2n
-  meas tran held_edge find v(held) when v(clk)=$&half rise=1
-  meas tran tap_edge find v(xdut.tap1) when v(clk)=$&half rise=1
-  let difference = held_edge - tap_edge
-  if decided > half
+  tran 20p $&stop
+  meas tran sampled when v(phc)=$&half rise=3
+  meas tran released when v(phc)=$&half fall=3
+  meas tran held_trial find v(held) at=$&sampled
+  meas tran q_trial find v(q1) at=$&released
+  if q_trial gt half
     let high = middle
-    let difference_high = difference
+    let held_high = held_trial
     let seen_high = 1
   else
     let low = middle
-    let difference_low = difference
+    let held_low = held_trial
     let seen_low = 1
   end
   let step = step + 1
 end
 
-* a trip outside the search range leaves one side unseen
+* a trip outside the search leaves one side unseen
 if seen_low * seen_high = 0
-  echo "error: comparator 1 did not trip within 25 mV of tap 1"
+  echo "error: comparator 1 did not trip within 25.6 mV of tap 1"
   quit 1
 end
-let offset_mv = (difference_low + difference_high) / 2 * 1000
+let offset_mv = ((held_low + held_high) / 2 - tap_level) * 1000
 echo "offset_mv = $&offset_mv"
 .endc
 .end

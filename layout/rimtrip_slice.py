@@ -484,11 +484,11 @@ def comparator_column(top, cells, devices, x0, y0):
     column.keep_out["vss"] = NAND_WIDTH + INVERTER_WIDTH + 0.7
     column.y = nand_y + NAND_TOP + 1.2
 
-    # pmos row in a well ring, the equalizing switches on the axis as parallel halves
+    # pmos row in a well ring, the equalizing switch on the axis as parallel halves
     bottom = column.y
     column.y += RING + 0.4
     pmos = pick("xreset_xp", "xreset_op", "xlatch_pp")
-    equalizers = [halves(device) for device in pick("xeq_amp", "xeq_pre")]
+    equalizers = [halves(device) for device in pick("xeq_pre")]
     column.row([dummy(pmos[0], "vdd"), *pmos, *equalizers], cells)
     column.ring("n", bottom, column.y + 0.2 + RING)
     column.y += 0.2 + RING + 1.2
@@ -571,7 +571,7 @@ def main():
 
     kit = [device for device in [*comparator.values(), *slice_devices.values()] if device["model"] in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh")]
     kit += centroid(comparator["xinput/xpre_inp"], comparator["xinput/xpre_inn"])
-    kit += [halves(comparator[name]) for name in ("xamp_tail", "xinput/xpre_tail", "xtail", "xeq_amp", "xeq_pre")]
+    kit += [halves(comparator[name]) for name in ("xamp_tail", "xinput/xpre_tail", "xtail", "xeq_pre")]
     cells = draw_pcells(kit)
     standard = {cell.name: cell for cell in gdstk.read_gds(str(STDCELLS)).cells}
     for name in ("sg13g2_nand2_1", "sg13g2_inv_1"):

@@ -1,6 +1,6 @@
 * rimtrip_clocks
 * phc: comparators evaluate while high; trk: the sampler tracks while high
-* eq: preamplifier outputs shorted while high, from phc's fall into the track phase
+* eq: first-stage outputs shorted while high, from phc's fall into the track phase
 .subckt rimtrip_clocks vdd vss clk phc trk trk_b eq
 
 * input buffer

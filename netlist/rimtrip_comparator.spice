@@ -32,8 +32,7 @@ xinput vdd vss inp inn pre_p pre_n bias rimtrip_comparator_input
 
 * second stage, keeps the strongarm kick off the first stage
 * pair: 4 um2 for 2.8 mV pair sigma, half the share at the input that 2 um2 had at ff 1.08 V 85 C
-* (offset split by stage). Its gates load the first stage more, which slowed the step recovery before the
-* outputs were equalized.
+* (offset split by stage). Its gates are most of the first stage's load, about 1.5 ns with the loads.
 xamp_inp amp_n pre_p amp_tail vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xamp_inn amp_p pre_n amp_tail vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * tail: as the bias diode, 6.2/8.5/11.2 uA at ss/tt/ff
@@ -44,13 +43,16 @@ xamp_tail amp_tail bias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps
 xamp_load_p vdd amp_p vss rppd w=0.5u l=19u b=3
 xamp_load_n vdd amp_n vss rppd w=0.5u l=19u b=3
 
-* equalizing switches
-* Both stages' outputs sit 0.1 to 0.25 V below vdd, where an nmos has no overdrive, so each pair is
+* equalizing switch, first stage only
+* The first stage's outputs sit 0.1 to 0.25 V below vdd, where an nmos has no overdrive, so they are
 * shorted by a pmos whose gate is the local complement of eq. 2u at l 0.13u is 1.2 to 1.8 kOhm near
 * 0.95 V (switch table), under a twentieth of the 50 to 60 kOhm between the loads, and adds 1 fF a node.
+* Each stage takes about 1.5 ns to build its gain again after a short (extracted slice, ss), and eq ends
+* only 1.6 ns before phc rises there; with the second stage shorted too the offset in operation was 5.35
+* mV at ss. The second stage runs on through eq: its input is shorted, so it loses part of its output
+* but keeps the rest, and the first stage, which holds most of the last sample, is still cleared.
 xeq_inv eq_b eq vdd vss sg13g2_inv_1
 xeq_pre pre_p eq_b pre_n vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xeq_amp amp_p eq_b amp_n vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * strongarm
 * input pair: L 0.26u, vth 0.39 V at ss (threshold table) under a 1.0 to 1.2 V input level; 1.04 um2 is

@@ -25,7 +25,7 @@ xcomp4 vdd vss clk eq held top q4 bias rimtrip_comparator
 * clk and eq carry the drawn slice's extracted wiring. held, bias and the taps keep their estimates of
 * about 40 um at 0.1 fF/um and 10 um a tap, where the drawn slice has 70 fF on held and 117 fF on bias.
 xw_held held vss cparasitic c=4f
-xw_clk clk vss cparasitic c=75.7f
+xw_clk clk vss cparasitic c=71.2f
 xw_eq eq vss cparasitic c=20f
 xw_bias bias vss cparasitic c=4f
 xw_tap1 tap1 vss cparasitic c=1f

@@ -1,4 +1,4 @@
-"""The measurements of the heldcap and startup decks, run on circuits with known answers.
+"""The measurements of the testbench decks, run on circuits with known answers.
 
 Each test keeps a deck's .control section as it is and puts a small circuit of ideal
 elements in place of the design, so the figures it prints can be checked exactly.
@@ -216,3 +216,33 @@ def test_decision_counts_a_late_decision_as_wrong(tmp_path):
 def test_decision_fails_without_a_balance_point(tmp_path):
     with pytest.raises(RuntimeError):
         run("decision.sp", decision_circuit(threshold=0.7), tmp_path)
+
+
+# the offset deck's input line and parameters, phc as an ideal pulse, held the input plus a pedestal,
+# and comparator 1 as an ideal one that is high while held lies above its threshold
+def offset_circuit(threshold, pedestal=-5e-3, tap=0.54):
+    deck = (BENCHES / "offset.sp").read_text().splitlines()
+    params = [line for line in deck if line.startswith((".param", ".csparam"))]
+    source = [line for line in deck if line.startswith("vinput")]
+    return "\n".join([
+        ".param vdd=1.2 fclk=200e6 refp=1.0 refn=0.52", *params, *source,
+        "vphc phc 0 pulse(0 1.2 3.5n 50p 50p 2.0n 5n)",
+        f"vtap xdut.tap1 0 {tap}",
+        "eheld held pedestal input_source 0 1", f"vpedestal pedestal 0 {pedestal}",
+        f"bcompare q1 0 v = v(held) > {threshold} ? 1.2 : 0"])
+
+
+@pytest.mark.parametrize("threshold, expected", [(0.545, 5.0), (0.532, -8.0)])
+def test_offset_is_the_trip_of_held_minus_the_tap(threshold, expected, tmp_path):
+    figures = run("offset.sp", offset_circuit(threshold), tmp_path)
+    assert figures["offset_mv"] == pytest.approx(expected, abs=0.25)
+
+
+def test_offset_is_read_on_held_not_on_the_source(tmp_path):
+    figures = run("offset.sp", offset_circuit(0.545, pedestal=-12e-3), tmp_path)
+    assert figures["offset_mv"] == pytest.approx(5.0, abs=0.25)
+
+
+def test_offset_fails_without_a_trip_in_the_search(tmp_path):
+    with pytest.raises(RuntimeError):
+        run("offset.sp", offset_circuit(0.58), tmp_path)

@@ -1,6 +1,6 @@
 # Comparator and slice
 
-rimtrip_comparator is a two-stage static preamplifier followed by an NMOS-input StrongARM latch and a NAND SR latch. The preamplifier runs continuously, so the held node only sees the gate of an input pair that is always on, and the StrongARM draws its kick from the second stage, two gate-drain capacitances away from held. The StrongARM evaluates while clk is high and resets while clk is low, and the SR latch holds the decision through the reset phase. Both preamplifier stages have their output pairs shorted while eq is high, early in the reset phase, so every decision starts from the same state and not from the last sample. q is high when inp is above inn.
+rimtrip_comparator is a two-stage static preamplifier followed by an NMOS-input StrongARM latch and a NAND SR latch. The preamplifier runs continuously, so the held node only sees the gate of an input pair that is always on, and the StrongARM draws its kick from the second stage, two gate-drain capacitances away from held. The StrongARM evaluates while clk is high and resets while clk is low, and the SR latch holds the decision through the reset phase. The first stage has its outputs shorted while eq is high, early in the reset phase, which clears most of what the preamplifier keeps of the last sample; the second stage runs on through eq, so that it keeps its gain for a steady input. q is high when inp is above inn.
 
 rimtrip_slice holds four comparators, four rppd ladder units and the bias generator of its preamplifiers, with comparator k on the tap above unit k, so that seven slices and a top segment of the same units make up the 31 taps.
 
@@ -8,7 +8,7 @@ rimtrip_slice holds four comparators, four rppd ladder units and the bias genera
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | clk | in | evaluate while high, reset while low |
-| eq | in | preamplifier outputs shorted while high; high only while clk is low |
+| eq | in | first-stage outputs shorted while high; high only while clk is low |
 | inp | in | held node |
 | inn | in | ladder tap |
 | q | out | high when inp is above inn, valid 1.5 ns after the rising edge of clk until the next rising edge |
@@ -30,7 +30,7 @@ The StrongARM input pair (xinp, xinn) sits on amp_p and amp_n and shares a tail 
 
 The SR latch is two sg13g2_nand2_1 gates. out_p sets q and out_n clears it. The fed-back input of each gate is on pin A, next to the output, because it is the last input to arrive. Both outputs are precharged high during reset, so the latch holds.
 
-Two PMOS switches (xeq_pre across pre_p and pre_n, xeq_amp across amp_p and amp_n) short the preamplifier outputs while eq is high. Their gates are driven by a local sg13g2_inv_1 (eq_b), because the outputs sit 0.1 to 0.25 V below vdd, where an NMOS switch would have almost no overdrive. A switch can not remove what the tail node keeps, so the tail of the first stage still slews after a large step of held. The switches inject their channel charge equally into both outputs of a pair, so a release moves the common level and not the difference.
+A PMOS switch (xeq_pre) shorts pre_p and pre_n while eq is high. Its gate is driven by a local sg13g2_inv_1 (eq_b), because the outputs sit 0.1 to 0.25 V below vdd, where an NMOS switch would have almost no overdrive. A switch can not remove what the tail node keeps, so the tail of the first stage still slews after a large step of held. The switch injects its channel charge equally into both outputs, so a release moves the common level and not the difference. The second stage has no switch: on the drawn slice each stage takes about 1.5 ns to build its gain again after a short, and at ss eq ends only 1.6 ns before phc rises, so with both stages shorted the two stages had a gain of only 1.24 at phc's rise and the offset in operation was 5.35 mV at ss. With its input shorted, the second stage loses part of its output during eq and keeps the rest (failure note "Comparator offset in operation: eq leaves the preamplifier little gain at phc's rise").
 
 The slice connects the ladder units in series from bottom to top. Comparator 1 sits on tap1 (top of unit 1) and comparator 4 on top. held goes to every inp, and each tap to its comparator's inn. The bulk terminal of each rppd unit is vss. Any comparator placed outside a slice needs a generator of its own, made of the same two devices.
 
@@ -57,7 +57,7 @@ Lengths and thresholds come from the project's gm/ID and threshold tables of the
 | xpre_inp, xpre_inn | 3 um / 2 um (2) | L = 2 um gives a threshold of 0.28 V at ss and -40 C (0.30 V at 0.2 V source bias), so the tail keeps 0.14 V at tap 1. 1.5 uA/um is gm/ID 16. 6 um2 gives a pair sigma of 1.7 mV. Each gate loads held, so the area is kept near the offset budget's least. |
 | xpre_tail | 3 um / 1 um (2) | 1.5 times the diode, 3.1 uA/um at ss is gm/ID 15 and saturates near 0.13 V |
 | xpre_load_p, xpre_load_n | rppd 0.5 um, 14 um with 3 bends | 25 kOhm at tt, gain 1.72 to 1.85, pairs match to 0.4 % (rhigh of the same value gives 3 %), the whole tail drops at most about 0.3 V at ff, 1.08 V and 85 C |
-| xamp_inp, xamp_inn | 4 um / 1 um (2) | 4 um2 gives 2.8 mV pair sigma, half the share at the input that 2 um2 had at ff, 1.08 V and 85 C. The gates are most of the first stage's load; with eq in place the first stage no longer keeps the last sample on them. |
+| xamp_inp, xamp_inn | 4 um / 1 um (2) | 4 um2 gives 2.8 mV pair sigma, half the share at the input that 2 um2 had at ff, 1.08 V and 85 C. The gates are most of the first stage's load. |
 | xamp_tail | 2 um / 1 um | as the diode |
 | xamp_load_p, xamp_load_n | rppd 0.5 um, 19 um with 3 bends | tracks the bias resistor, so drop and gain hold over the corners (2.9 at ss, 2.2 at ff, 1.08 V and 85 C) |
 | xinp, xinn | 4 um / 0.26 um (2) | threshold 0.39 V at ss under a 1.0 to 1.2 V input level. 1.04 um2 gives 4.3 mV pair sigma, about 1 mV at the input. |
@@ -65,8 +65,8 @@ Lengths and thresholds come from the project's gm/ID and threshold tables of the
 | xlatch_np, xlatch_nn | 4 um / 0.26 um (2) | 1.04 um2, so their mismatch adds under 1 mV at the input. ft of 33 GHz at gm/ID 8 at ss. Twice the width of the first design, for the drawn outputs' wire. |
 | xlatch_pp, xlatch_pn | 2 um / 0.13 um (2) | 20 uA/um at gm/ID 8 at ss, restores the winning output against the drawn outputs' wire |
 | xreset_op, xreset_on, xreset_xp, xreset_xn | 0.6 um / 0.13 um | 2.2 to 2.6 kOhm um near vdd, recharges its node well within the 2.5 ns reset phase |
-| xeq_pre, xeq_amp | 2 um / 0.13 um | 1.2 to 1.8 kOhm near 0.95 V (switch table), under a twentieth of the 50 to 60 kOhm between the loads, so the pair is shorted to within a few percent; about 1 fF on each output |
-| xeq_inv | sg13g2_inv_1 | local complement of eq for the PMOS switches, about 3 fF on the eq net |
+| xeq_pre | 2 um / 0.13 um | 1.2 to 1.8 kOhm near 0.95 V (switch table), under a twentieth of the 50 to 60 kOhm between the loads, so the pair is shorted to within a few percent; about 1 fF on each output |
+| xeq_inv | sg13g2_inv_1 | local complement of eq for the PMOS switch, about 3 fF on the eq net |
 | xset, xclear | sg13g2_nand2_1 | kit gate, drives q, its route and one gate input |
 | xbias_res | rppd 0.5 um, 6 x 30 um | 93 kOhm at tt, 6.2 to 11.2 uA over the corners |
 | xbias_diode | 2 um / 1 um | same length as the tails, gm/ID 11 at tt |
@@ -74,17 +74,15 @@ Lengths and thresholds come from the project's gm/ID and threshold tables of the
 
 The gain from held to the StrongARM inputs is 3.7 at tt, 5.2 at ss and 2.5 at ff (AC at the balance point, schematic). Each comparator loads held with 18 to 38 fF, most where its own input pair turns over.
 
-The slice is drawn (reference page "Slice layout"), and signoff/rimtrip_slice.toml simulates its extracted netlist. signoff/rimtrip.toml simulates the comparators as schematics, with wire loads estimated with the kit's cparasitic at 0.1 fF/um: 1 fF on each preamplifier output, on each StrongARM output and on q and qb (about 10 um), and 0.5 fF on each inner node. The slice's schematic carries the drawn slice's extracted clk and eq wiring (75.7 and 20.0 fF), and keeps estimates on held and bias. The extracted StrongARM outputs carry about 23 fF of wire each, which sets most of the decision time of the drawn slice, and the preamplifier outputs carry 8 fF (first stage) and 5.6 fF (second stage) between the two nets of each pair, which slows both stages on the drawn slice (failure note "Equalized preamplifier: full-scale step").
+The slice is drawn (reference page "Slice layout"), and signoff/rimtrip_slice.toml simulates its extracted netlist. signoff/rimtrip.toml simulates the comparators as schematics, with wire loads estimated with the kit's cparasitic at 0.1 fF/um: 1 fF on each preamplifier output, on each StrongARM output and on q and qb (about 10 um), and 0.5 fF on each inner node. The slice's schematic carries the drawn slice's extracted clk and eq wiring (71.2 and 20.0 fF), and keeps estimates on held and bias. The extracted StrongARM outputs carry about 20 fF of wire each, which sets most of the decision time of the drawn slice, and the first stage's outputs carry 8 fF between them, which slows that stage on the drawn slice (failure note "Equalized preamplifier: full-scale step").
 
 ## Testbenches
 
 Both testbenches drive the lowest slice with the other 28 ladder units above it. refn and refp reach the ladder through rppd resistors of about 10 Ohm. Each q drives an sg13g2_buf_1 and 10 fF of route to the logic. The latches start from q = 0 through .ic.
 
-The offset testbench clocks the slice through sg13g2_buf_2, sg13g2_buf_8 and rimtrip_clocks, with 120 fF on phc and 40 fF on eq. held is sampled by a thick-oxide switch (sg13_hv_nmos, 4 um / 0.45 um) whose gate is driven from 0 to 2 vdd, behind a 0.5 kOhm rppd resistor from the source, with a 2.3 um dummy on the opposite level, and carries 25 fF besides the four comparators.
+The offset and decision testbenches build the converter's front end around the slice. The clock comes from a pulse source with 50 ps edges through sg13g2_buf_8 into rimtrip_clocks, and phc and eq carry the rest of the converter (benches/clock_load.spice): 6.75 times the drawn slice's clk and eq wiring for six more slices and the top segment, the StrongARM tails and reset gates of 27 comparators on phc, and on eq the devices of 27 sg13g2_inv_1 with the switch gates and wire they drive. held comes from rimtrip_sampler, its input from a source through 50 Ohm of rppd with sel_ramp low and the ramp parked at vdd, and held carries 1.01 pF for the other 27 first stages near their least capacitance, six slices' drawn held wiring and the converter's held wire. Every block but the slice runs from a supply of its own.
 
-The decision testbench builds the converter's front end around the slice. The clock comes from a pulse source with 50 ps edges through sg13g2_buf_8 into rimtrip_clocks, and phc and eq carry the rest of the converter (benches/clock_load.spice): 6.75 times the drawn slice's clk and eq wiring for six more slices and the top segment, the StrongARM tails and reset gates of 27 comparators on phc, and on eq the devices of 27 sg13g2_inv_1 with the switch gates and wire they drive. held comes from rimtrip_sampler, its input from a source through 50 Ohm of rppd with sel_ramp low and the ramp parked at vdd, and held carries 1.01 pF for the other 27 first stages near their least capacitance, six slices' drawn held wiring and the converter's held wire. Every block but the slice runs from a supply of its own.
-
-The offset testbench finds the trip point of comparator 1 by bisection on the held source, 10 steps over plus and minus 25.6 mV around the simulated tap 1, which resolves 0.05 mV. Each step is a transient of one clock cycle from the operating point, and the decision is read 3.2 ns after the source clock's rising edge, where the SR latch holds it. A trial of two cycles, whose second cycle starts from periodic operation, puts the trip 0.8 mV higher at tt and 0.6 mV higher at ss, and takes 40 to 70 % more time. The offset is the held voltage minus the simulated tap 1 voltage at the rising edge of clk, averaged over the last bracketing pair. A trip outside the search range stops the run with an error.
+The offset testbench reads comparator 1's trip in operation. It bisects a steady input in seven steps over plus and minus 25.6 mV around the simulated tap 1, three cycles at 200 MS/s a trial, so that the decision read follows two eq pulses as every decision in the converter does; the decision is read as phc falls. The trip is held at phc's rise, midway between the last trials decided low and high (0.4 mV apart), minus tap 1 as the ladder sets it, read at the start of the first transient. A trip outside the search stops the run with an error. An earlier testbench bisected on one clock cycle from the operating point, where eq has not pulsed and both stages have settled with their full gain; it gave 2.67 mV on the drawn slice whose offset in operation was 5.35 mV.
 
 The decision testbench first finds comparator 1's balance point, by six steps of bisection on a steady input over 32 mV around the simulated tap 1, three cycles a trial, reading the third decision as phc falls. The balance point is held at phc's rise, the mean of the last bracketing pair. It lies below tap 1 by about the pedestal (balance_mv), because the preamplifier follows the input while the switch tracks and has only a few hundred picoseconds after the switch opens. The testbench then runs 26 samples, each placed by the input 10 mV above or below the balance point: two below, four above, four below and twelve that alternate, then four at 200 mV either side. Each input edge ends as clk falls, so held tracks each sample for a whole low phase.
 
@@ -103,26 +101,24 @@ The project row decision_errors holds the count at 0 in both configurations.
 
 ## Measured figures
 
-The extracted figures at tt, ss and ff are from the slice run (`signoff run signoff/rimtrip_slice.toml`) inside the whole CI run on a clean clone of f7a2f24 here (2026-12-24), read from its run folders; those with ss devices at 1.08 V and 85 C are from `signoff sim` runs of the same design on the same day, because that run hit signoff's 30-minute limit inside the CI run. The schematic figures at the crossings are from `signoff sim` runs on the design before the StrongARM's tail and latch were enlarged and phc was delayed, and were not run again. The earlier comparator, with rhigh second-stage loads, a 2 um2 second-stage pair and no eq, gave 3.49 mV at ss and 7.57 mV at ff, 1.08 V, 85 C on the extracted slice.
+The extracted figures are from `signoff sim signoff/rimtrip_slice.toml` runs of the design as built (2026-12-25), one ngspice thread a run. The schematic figures at the crossings are from `signoff sim` runs on the design before the StrongARM's tail and latch were enlarged and phc was delayed, with the offset testbench of one cycle from the operating point, and were not run again.
 
 | Figure | Value | Testbench | Corner, netlist |
 |---|---|---|---|
-| offset, 30 mismatch samples | sigma 2.67 mV (limit 4 mV, stretch 3 mV) | offset | ss, 1.08 V, -40 C, extracted |
-| offset, 30 mismatch samples | sigma 3.24 mV (design before) | offset | ff devices, 1.08 V, 85 C, extracted |
-| offset, 30 mismatch samples | sigma 2.92 and 3.10 mV (design before) | offset | ss devices with fast passives, ff devices with slow passives, schematic |
+| offset in operation, 30 mismatch samples | sigma 3.41 mV, mean -4.91 mV, -12.6 to +0.9 mV (limit 4 mV, stretch 3 mV) | offset | ss, 1.08 V, -40 C, extracted |
+| offset from the operating point, 30 mismatch samples | sigma 3.24 mV (design before, earlier testbench) | offset | ff devices, 1.08 V, 85 C, extracted |
+| offset from the operating point, 30 mismatch samples | sigma 2.92 and 3.10 mV (design before, earlier testbench) | offset | ss devices with fast passives, ff devices with slow passives, schematic |
 | wrong decisions at 10 mV, of 20 | 0, 0 and 0; 0 at ss devices, 1.08 V, 85 C | decision | tt, ss and ff, extracted |
-| decision at 10 mV | 0.581, 1.054 and 0.408 ns; 1.140 ns at ss devices, 1.08 V, 85 C | decision | tt, ss and ff, extracted |
-| clk's fall at the pin after the last decision at 10 mV | 1.16, 0.27 and 1.55 ns; 0.16 ns at ss devices, 1.08 V, 85 C | decision | tt, ss and ff, extracted |
-| decision at 200 mV | 0.328, 0.575 and 0.222 ns | decision | tt, ss and ff, extracted |
-| held kick until the decision | 1.19, 1.00 and 1.72 mV | decision | tt, ss and ff, extracted |
-| phc after clk; eq above half the supply | 0.76, 1.18 and 0.55 ns; 0.78, 1.03 and 0.66 ns | decision | tt, ss and ff, extracted |
-| supply energy a comparator and cycle | 314, 216 and 446 fJ | decision | tt, ss and ff, extracted |
-| CPU time a run | 5.2 minutes at tt (a copy of the `signoff sim` deck run by ngspice alone beside other runs) | decision | extracted, one thread |
-
-The extracted offset at ss was 2.39 mV before the larger tail and latch, 2.88 mV with them on the slice drawn before the clk and eq buses moved to its foot (CI run of da5e99e), and is 2.67 mV now. With 30 samples a sigma is known to about 13 %, so these differences lie within the spread of the estimate; the split by stage was not run again.
+| decision at 10 mV | 0.568, 1.018 and 0.403 ns; 1.091 ns at ss devices, 1.08 V, 85 C | decision | tt, ss and ff, extracted |
+| clk's fall at the pin after the last decision at 10 mV | 1.18, 0.32 and 1.56 ns; 0.22 ns at ss devices, 1.08 V, 85 C | decision | tt, ss and ff, extracted |
+| decision at 200 mV | 0.319, 0.561 and 0.216 ns | decision | tt, ss and ff, extracted |
+| held kick until the decision | 1.15, 0.94 and 1.68 mV | decision | tt, ss and ff, extracted |
+| phc after clk; eq above half the supply | 0.76, 1.17 and 0.54 ns; 0.78, 1.03 and 0.66 ns | decision | tt, ss and ff, extracted |
+| supply energy a comparator and cycle | 298, 203 and 426 fJ | decision | tt, ss and ff, extracted |
+| CPU time | offset 100 CPU s for the sample without mismatch run alone, 63.7 CPU minutes for the 30 samples beside other runs; decision 4.0 to 4.4 CPU minutes a run beside other runs | offset, decision | ss (offset), tt, ss and ff (decision), extracted, one thread a run |
 
 The split of the offset by stage, which led to the second stage's rppd loads and larger pair, is in the reference page "Comparator offset split by stage".
 
 ## Open items
 
-Comparator 1 still decides wrong after a full-scale step in 3 of 13 cases at every corner, and its trip after a sample 60 mV lower lies 0.49 mV (tt) and 0.85 mV (ss) above its trip after one 15 mV lower (history testbench, schematic) against 0.1 mV. Part of the step errors come from held, which is 13 to 50 mV short of its settled level when phc rises (reference page "Full-scale step testbench", failure note "Equalized preamplifier: full-scale step").
+Comparator 1 still decides wrong after a full-scale step in 3 of 13 cases at every corner, and its trip after a sample 60 mV lower lies 2.26, 1.85 and 2.81 mV at tt, ss and ff above its trip after one 15 mV lower (history testbench, schematic, `signoff sim` 2026-12-25) against 0.1 mV; it was 0.94 to 1.56 mV while the second stage was shorted too. The offset in operation meets its row with 0.6 mV to spare and misses the 3 mV stretch. Part of the step errors come from held, which is 13 to 50 mV short of its settled level when phc rises (reference page "Full-scale step testbench", failure note "Equalized preamplifier: full-scale step").

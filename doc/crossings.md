@@ -37,4 +37,4 @@ Two blocks miss at the crossings. The offset sigma exceeds 4 mV at three of the 
 | pedestal deck, largest voltage across a thick oxide | 3.3 V | 3.33 V | 2.59 V | 2.74 V | 3.09 V |
 | offset sigma, 30 samples (`signoff sim benches/crossings.toml offset --samples 30`) | 4 mV at ss and 1.08 V | | | 2.92 mV | 3.10 mV |
 
-The offset at ff devices, 1.08 V and 85 C was run on the extracted slice as a row of the slice's configuration (`signoff run signoff/rimtrip_slice.toml` of 2026-12-22, 3.24 mV over 30 samples); the row was then taken out again, because its 30 extracted samples lengthen a CI run that is already near its time limit, and the figure is listed here instead. The pedestal deck ran through a copy of the sign-off configuration that adds it as a bench, 170 to 197 CPU seconds a run. With ss devices at 1.32 V a thick oxide sees 3.33 V, above its 3.3 V rating, because the clamp that holds vbst at ff and 1.32 V leaves it higher in the cold (failure note "Sampler: the NMOS-only switch on a clamped tripler"). The remaining crossings are listed on signoff/pending.
+The offset at ff devices, 1.08 V and 85 C was run on the extracted slice as a row of the slice's configuration (`signoff run signoff/rimtrip_slice.toml` of 2026-12-22, 3.24 mV over 30 samples); the row was then taken out again, because its 30 extracted samples lengthen a CI run that is already near its time limit, and the figure is listed here instead. The pedestal deck ran through a copy of the sign-off configuration that adds it as a bench, 170 to 197 CPU seconds a run. With ss devices at 1.32 V a thick oxide sees 3.33 V, above its 3.3 V rating, because the clamp that holds vbst at ff and 1.32 V leaves it higher in the cold (failure note "Sampler: the NMOS-only switch on a clamped tripler"). The remaining crossings are listed on signoff/pending. Every offset figure on this page comes from the earlier offset testbench, which bisected one cycle from the operating point, where eq has not pulsed; the testbench that reads the trip in operation has not run at the crossings (signoff/pending, crossing_benches).

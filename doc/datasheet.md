@@ -22,7 +22,7 @@ The macro is the analog block rimtrip_adc (netlist/rimtrip_adc.spice) and the lo
 | rimtrip_sampler | static mux of the input and the ramp, thick-oxide NMOS sampling switch with a dummy, clamped two-stage charge pump for its gate level | "Sampler and clocks" |
 | rimtrip_clocks | comparator clock phc, track phases trk, trk_b and the equalizing phase eq from clk | "Sampler and clocks" |
 | rimtrip_ramp | 20 pF ramp capacitor, cascoded sink with a 4-bit trim, fast and slow settings, 0.6 pF step capacitor for alpha | "Ramp generator" |
-| rimtrip_comparator | two-stage static preamplifier whose outputs are shorted while eq is high, StrongARM, SR latch | "Comparator and slice" |
+| rimtrip_comparator | two-stage static preamplifier whose first stage's outputs are shorted while eq is high, StrongARM, SR latch | "Comparator and slice" |
 | rimtrip_slice | four comparators, four rppd ladder units, preamplifier bias | "Comparator and slice", "Slice layout" |
 | rimtrip_logic | bubble-tolerant encoder, self-test sequencer, two 32-bin histograms | "rimtrip_logic" |
 
@@ -95,16 +95,16 @@ The trim sets the ramp current. It must be chosen, once per part and setting, so
 
 ## Figures
 
-Every figure names its run and its netlist. "CI" is the whole CI run on a clean clone of commit 6092c99 (2026-12-21), schematic; later commits changed the front end (eq, the NMOS-only sampler, the clocks for the drawn slices), so the rows from that run describe the design of then, and the README's results give the later figures. "sim" is a `signoff sim` run of the same day at tt, schematic, and "sim 2026-12-24" one of the design as built. The model rows use the real-number model in model/, which takes the swept trip points and the held-node curves of the same bench run.
+Every figure names its run and its netlist. "CI" is the whole CI run on a clean clone of commit 6092c99 (2026-12-21), schematic; later commits changed the front end (eq, the NMOS-only sampler, the clocks for the drawn slices), so the rows from that run describe the design of then, and the README's results give the later figures. "sim" is a `signoff sim` run of the same day at tt, schematic, and "sim 2026-12-24" and "sim 2026-12-25" those of the design of those days; the design as built is that of 2026-12-25, whose second preamplifier stage is no longer shorted while eq is high. The model rows use the real-number model in model/, which takes the swept trip points and the held-node curves of the same bench run.
 
 | Figure | Limit | tt (1.20 V, 27 C) | ss (1.08 V, -40 C) | ff (1.32 V, 85 C) | Run, netlist |
 |---|---|---|---|---|---|
-| offset sigma, lowest tap, 30 samples | 4 mV (3 mV stretch) | | 3.58 mV | | offset, CI, schematic |
+| offset sigma in operation, lowest tap, 30 samples | 4 mV (3 mV stretch) | | 3.41 mV | | offset, sim 2026-12-25, extracted slice, trip read after two eq pulses at 200 MS/s |
 | decision time at 10 mV | 1.5 ns | 0.414 ns | 0.674 ns | 0.310 ns | decision, CI, schematic |
-| decision time at 10 mV, under the converter's phc and eq loads | 1.5 ns | 0.581 ns | 1.054 ns | 0.408 ns | decision, sim 2026-12-24, extracted slice, no wrong decision of 20 (reference page "Comparator and slice") |
+| decision time at 10 mV, under the converter's phc and eq loads | 1.5 ns | 0.568 ns | 1.018 ns | 0.403 ns | decision, sim 2026-12-25, extracted slice, no wrong decision of 20 (reference page "Comparator and slice") |
 | fastest decision, 200 mV | | 0.265 ns | 0.440 ns | 0.192 ns | decision, CI, schematic |
 | held capacitance swing over the span | 1.5 % of the ramp node | 1.10 % | 0.79 % | 1.27 % | heldcap, CI, schematic |
-| wrong decisions of comparator 1 after a full-scale step (in the whole converter the comparators nearest the new sample also keep the last sample's sign, so the code can be several LSB off) | 0 | 3 | 3 | 3 | step, sim 2026-12-24, schematic |
+| wrong decisions of comparator 1 after a full-scale step (in the whole converter the comparators nearest the new sample also keep the last sample's sign, so the code can be several LSB off) | 0 | 3 | 3 | 3 | step, sim 2026-12-25, schematic |
 | pump start-up from 0 V | 1000 ns | 38.8 ns | 64.6 ns | 28.7 ns | startup, CI, schematic |
 | codes seen, both fast ramps | all 32 | 32 | 32 | 32 | converter, CI, schematic |
 | code reversals | 0 | 0 | 0 | 0 | converter, CI, schematic |

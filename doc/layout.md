@@ -45,57 +45,57 @@ Horizontal Metal5 buses run above the columns: vdd, held, vss and bias, and one 
 
 `make layout` also writes the two netlists without their estimated wire loads to `build/layout/schematic/`, because LVS refuses the cparasitic elements as ideal capacitors, and signoff/rimtrip_slice.toml matches the layout against those copies.
 
-The checks below are from `signoff run signoff/rimtrip_slice.toml --only drc,lvs` and `--only faults` on this machine on 2026-12-23, on the drawing with clk and eq at the foot (SIGNOFF PARTIAL, because only these checks were run).
+The checks below are from `signoff run signoff/rimtrip_slice.toml --only drc,lvs,pex` on this machine on 2026-12-25, on the drawing as built, and `--only faults` on 2026-12-23, on the drawing before the second-stage equalizing switches were removed (SIGNOFF PARTIAL, because only these checks were run).
 
 | Check | Result |
 |---|---|
 | DRC, kit KLayout deck | no violation (density and antenna rules not run) |
-| LVS | match, 138 devices and 11 ports |
-| area | 20335 um2 (180.15 um by 112.88 um) |
+| LVS | match, 134 devices and 11 ports |
+| area | 19874 um2 (180.2 um by 110.3 um) |
 | planted fault ladder_tap_via_missing | caught by LVS |
 
 ## Wiring
 
-The figures below are from `signoff extract signoff/rimtrip_slice.toml` on 2026-12-23. The wiring of a net is the sum of every extracted capacitor that touches it. The previous drawing, with clk and eq among the buses above the columns (commit 8bf6fa4), was extracted by the same command on the same day. The four comparators give the same couplings, so one is listed.
+The figures below are from `signoff extract signoff/rimtrip_slice.toml` on 2026-12-25 for the drawing as built, and on 2026-12-23 for the previous drawing. The wiring of a net is the sum of every extracted capacitor that touches it. The previous drawing, with clk and eq among the buses above the columns (commit 8bf6fa4), was extracted by the same command on the same day. The four comparators give the same couplings, so one is listed.
 
 | Net or pair | Buses at the foot | Buses above (8bf6fa4) |
 |---|---|---|
-| clk | 75.7 fF (32.1 to vss, 25.2 to vdd, 4.9 to eq) | 161.8 fF (105.4 to vss, 22.4 to vdd, 19.0 to eq) |
-| eq | 20.0 fF (8.6 to vss, 5.5 to the four eq_b, 4.9 to clk) | 210.6 fF (116.0 to vdd, 20.7 to vss, 19.0 to clk) |
-| held | 70.4 fF | 71.6 fF |
-| bias | 117.3 fF | 118.5 fF |
+| clk | 71.2 fF (30.6 to vss, 23.1 to vdd, 4.9 to eq) | 161.8 fF (105.4 to vss, 22.4 to vdd, 19.0 to eq) |
+| eq | 19.9 fF (8.6 to vss, 5.5 to the four eq_b, 4.9 to clk) | 210.6 fF (116.0 to vdd, 20.7 to vss, 19.0 to clk) |
+| held | 74.5 fF | 71.6 fF |
+| bias | 116.8 fF | 118.5 fF |
 | clk to held, eq to held | 0.00 fF, 0.00 fF | 0.35 fF, 2.01 fF |
-| clk to amp_p, amp_n | 0.16 fF, 0.15 fF | 0.17 fF, 0.15 fF |
-| clk to out_p, out_n | 0.32 fF, 0.32 fF | 0.31 fF, 0.31 fF |
+| clk to amp_p, amp_n | 0.11 fF, 0.11 fF | 0.17 fF, 0.15 fF |
+| clk to out_p, out_n | 0.33 fF, 0.33 fF | 0.31 fF, 0.31 fF |
 | eq to amp_p, amp_n | 0.00 fF, 0.00 fF | 0.02 fF, 0.02 fF |
-| eq to out_p, out_n | 0.05 fF, 0.00 fF | 0.19 fF, 0.15 fF |
+| eq to out_p, out_n | 0.05 fF, 0.01 fF | 0.19 fF, 0.15 fF |
 | eq to outer_p, outer_n | 0.00 fF, 0.00 fF | 3.50 fF, 3.50 fF |
-| amp_p to amp_n | 5.62 fF | 5.62 fF |
-| out_p to out_n | 5.98 fF | 5.98 fF |
+| amp_p to amp_n | 0.01 fF | 5.62 fF |
+| out_p to out_n | 5.55 fF | 5.98 fF |
 
 The difference between eq's couplings to out_p and out_n comes from the Metal2 drop of the inverter's input, which crosses the out_p track below the latch. The two slots left empty beside clk's trunks take 32 fF off clk against a trunk next to the vss trunk, and a 2 um pitch of the foot buses takes 6 fF off clk to eq against a 1 um pitch (extractions of trial drawings on the same day).
 
 ## Figures on the extracted netlist
 
-The offset and decision testbenches run on the extracted slice, clocked through the schematic rimtrip_clocks, which the configuration includes; the decision testbench also samples through the schematic rimtrip_sampler and loads phc and eq as the converter does (reference page "Comparator and slice"). decision_ns is the slowest of the 10 mV decisions, and held kick is the largest excursion of held from phc's rise to the decision. The figures are from the slice run (`signoff run signoff/rimtrip_slice.toml`) inside the whole CI run on a clean clone of f7a2f24 here (2026-12-24), read from its run folders, except the CPU time, from a copy of the tt deck run by ngspice alone.
+The offset and decision testbenches run on the extracted slice, clocked through the schematic rimtrip_clocks, which the configuration includes; the decision testbench also samples through the schematic rimtrip_sampler and loads phc and eq as the converter does (reference page "Comparator and slice"). decision_ns is the slowest of the 10 mV decisions, and held kick is the largest excursion of held from phc's rise to the decision. The figures are from `signoff sim signoff/rimtrip_slice.toml` runs of the drawing as built (2026-12-25), whose columns have no second-stage equalizing switch, one ngspice thread a run beside other runs.
 
-| Corner | decision_ns at 10 mV | decision at 200 mV | wrong decisions of 20 | held kick | Energy a decision | CPU time |
+| Corner | decision_ns at 10 mV | decision at 200 mV | wrong decisions of 20 | held kick | Energy a decision | CPU time a run |
 |---|---|---|---|---|---|---|
-| tt, 1.20 V, 27 C | 0.581 ns | 0.328 ns | 0 | 1.19 mV | 314 fJ | 314 s |
-| ss, 1.08 V, -40 C | 1.054 ns | 0.575 ns | 0 | 1.00 mV | 216 fJ | |
-| ff, 1.32 V, 85 C | 0.408 ns | 0.222 ns | 0 | 1.72 mV | 446 fJ | |
+| tt, 1.20 V, 27 C | 0.568 ns | 0.319 ns | 0 | 1.15 mV | 298 fJ | 4.3 minutes |
+| ss, 1.08 V, -40 C | 1.018 ns | 0.561 ns | 0 | 0.94 mV | 203 fJ | 4.0 minutes |
+| ff, 1.32 V, 85 C | 0.403 ns | 0.216 ns | 0 | 1.68 mV | 426 fJ | 4.4 minutes |
 
-| Offset sigma, lowest tap, 30 samples | Value | Limit |
+| Offset sigma in operation, lowest tap, 30 samples | Value | Limit |
 |---|---|---|
-| ss, 1.08 V, -40 C (offset_sigma, locked) | 2.67 mV | 4 mV, 3 mV stretch |
+| ss, 1.08 V, -40 C (offset_sigma, locked) | 3.41 mV (mean -4.91 mV) | 4 mV, 3 mV stretch |
 
-The specification's limit on the decision is 1.5 ns at the worst corner, so ss leaves 0.45 ns, and ss devices at 1.08 V and 85 C leave 0.36 ns (1.140 ns, `signoff sim`, 2026-12-24). The energy counts the slice's own supply over two cycles, eq's local inverters included.
+The offset testbench reads the trip after two eq pulses at 200 MS/s (reference page "Comparator and slice"); 63.7 CPU minutes for the 30 samples. The specification's limit on the decision is 1.5 ns at the worst corner, so ss leaves 0.48 ns, and ss devices at 1.08 V and 85 C leave 0.41 ns (1.091 ns). The energy counts the slice's own supply over two cycles, eq's local inverters included.
 
-On the previous drawing (8bf6fa4), whose clk and eq buses ran above the columns, the decision testbench of that commit (phc and eq with 120 and 40 fF, the older clocks) gave 0.512 and 0.875 ns at tt and ss, and the offset sigma at ss was 2.88 mV. The extracted netlists of the two drawings list the devices in a different order, so the offset runs do not draw the same mismatch on the same devices, and 30 samples give a sigma to about 13 %. The offset at ff devices and 1.08 V was not run on this drawing.
+On the previous drawing (8bf6fa4), whose clk and eq buses ran above the columns, the decision testbench of that commit (phc and eq with 120 and 40 fF, the older clocks) gave 0.512 and 0.875 ns at tt and ss, and the offset sigma at ss was 2.88 mV with the earlier offset testbench, which bisected one cycle from the operating point; on the drawing with both stages' switches it gave 2.67 mV, where the offset in operation was 5.35 mV (failure note "Comparator offset in operation: eq leaves the preamplifier little gain at phc's rise"). The extracted netlists of the two drawings list the devices in a different order, so the offset runs do not draw the same mismatch on the same devices, and 30 samples give a sigma to about 13 %. The offset at ff devices and 1.08 V was not run on this drawing.
 
 ## Sensitivity
 
-The comparator decides on a held node that steps by 20 mV every cycle, and its preamplifier does not settle within one cycle, so each decision carries some memory of the last one. Extraction adds enough capacitance to make that memory decide the outcome unless the layout keeps it small. In one-off runs of the testbench at ss with the schematic, 4 fF more on each second-stage output cut the second stage's difference before the clock edge from about 10 mV to 1 to 3 mV. Extracted layouts that failed the testbench had heavier amp_p and amp_n wiring, or unequal coupling of the two sides to a tail node or to clk. The drawn column gives amp_p and amp_n the same neighbours on both sides, with 15.5 and 15.7 fF of wiring each in the extraction above. The StrongARM outputs (out_p, out_n) carry 22.9 and 22.4 fF and set most of the extracted decision time.
+The comparator decides on a held node that steps by 20 mV every cycle, and its preamplifier does not settle within one cycle, so each decision carries some memory of the last one. Extraction adds enough capacitance to make that memory decide the outcome unless the layout keeps it small. In one-off runs of the testbench at ss with the schematic, 4 fF more on each second-stage output cut the second stage's difference before the clock edge from about 10 mV to 1 to 3 mV. Extracted layouts that failed the testbench had heavier amp_p and amp_n wiring, or unequal coupling of the two sides to a tail node or to clk. The drawn column gives amp_p and amp_n the same neighbours on both sides, with 6.2 fF of wiring each in the extraction above; with the second stage's equalizing switch between them they carried 15.5 and 15.7 fF, 5.6 fF of it from one to the other. The StrongARM outputs (out_p, out_n) carry 19.9 and 19.4 fF and set most of the extracted decision time.
 
 ## Not done
 

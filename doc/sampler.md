@@ -18,7 +18,7 @@ The sampling switch is a single thick-oxide NMOS whose gate swings between groun
 | clk | 200 MHz clock |
 | phc | comparators evaluate while high |
 | trk, trk_b | sampler tracks while trk is high |
-| eq | preamplifier outputs shorted while high |
+| eq | first-stage outputs shorted while high |
 
 ## Boosted level
 

@@ -50,16 +50,16 @@ The track phase ends where trk starts to fall, because the switch's gate starts 
 
 ## Results
 
-`signoff sim signoff/rimtrip.toml step` on the design as built (2026-12-24), schematic, one ngspice thread a run, with phc and eq loaded as the converter loads them with the drawn slices' clk and eq wiring:
+`signoff sim signoff/rimtrip.toml step` on the design as built (2026-12-25, the first preamplifier stage alone shorted while eq is high), schematic, about 2 CPU minutes a run beside other runs, one ngspice thread a run, with phc and eq loaded as the converter loads them with the drawn slices' clk and eq wiring:
 
 | Figure | tt, 1.20 V, 27 C | ss, 1.08 V, -40 C | ff, 1.32 V, 85 C |
 |---|---|---|---|
 | step_errors | 3 | 3 | 3 |
-| held_track_mv | 0.69 | 3.67 | 0.45 |
-| held_eq_down_mv | 95.5 | 86.6 | 116.9 |
-| held_edge_down_mv | -8.03 | -5.33 | -8.65 |
-| held_edge_up_mv | -7.08 | -4.56 | -7.68 |
-| stage_edge_down_mv | 1.25 | -2.97 | 9.83 |
-| stage_edge_up_mv | 8.48 | 5.04 | 11.07 |
+| held_track_mv | 0.68 | 3.48 | 0.44 |
+| held_eq_down_mv | 95.5 | 86.7 | 117.0 |
+| held_edge_down_mv | -8.04 | -5.34 | -8.68 |
+| held_edge_up_mv | -7.11 | -4.57 | -7.74 |
+| stage_edge_down_mv | 4.50 | -0.52 | 13.72 |
+| stage_edge_up_mv | 7.83 | 4.59 | 10.36 |
 
 Held settles within 3.75 mV at trk's fall at every corner, with the least margin at ss, and the project row held_settling holds held_track_mv (the larger of held_track_down_mv and held_track_up_mv, either sign) at 3.75 mV. The step row is missed at every corner. It counts comparator 1 alone; in the whole converter the comparators nearest the new sample also keep the last sample's sign, so a code after a full-scale step can be several LSB off. The three wrong decisions come from the preamplifier: eq ends while held is still 87 to 117 mV from the new sample, and after a step down the first stage still carries the old sign when phc rises at tt and ff. Ending eq when clk rises removes the errors on the schematic, but leaves the drawn slice too little time to decide (failure note "Equalized preamplifier: full-scale step"), and the row stands on signoff/pending.
