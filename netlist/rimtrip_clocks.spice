@@ -29,10 +29,10 @@ xbt trk nt vdd vss sg13g2_buf_4
 xit trk_b trk vdd vss sg13g2_inv_8
 
 * equalizing pulse
-* eq is low while phc is high and rises only once phc itself has fallen, so it never shorts a
-* preamplifier under a deciding strongarm. It falls two delay gates after phc, inside the track phase
+* eq is low while phc is high and rises only once phc itself has fallen, so it never shorts the
+* first stage under a deciding strongarm. It falls two delay gates after phc, inside the track phase
 * at every corner, or at the latest when clk rises at 300 MS/s. Its fall kicks held through the
-* preamplifiers, so it must come while the switch still holds held: with a third delay gate it fell
+* first stage, so it must come while the switch still holds held: with a third delay gate it fell
 * as clk rose at ss, and the extracted slice lost its decisions at 10 mV in the decision testbench.
 xde1 eqd1 phcd vdd vss sg13g2_dlygate4sd3_1
 xde2 eqd2 eqd1 vdd vss sg13g2_dlygate4sd3_1

@@ -126,7 +126,7 @@ Every figure names its run and its netlist. "CI" is the whole CI run on a clean 
 | comparator noise, input-referred, estimate from .noise | | 0.67 mV | 0.50 mV | 0.93 mV | model bench, CI, schematic |
 | power of the analog macro converting | | 1.80 mW | 1.28 mW | 2.47 mW | converter, CI, schematic, without the drawn slices' clk and eq wiring; with all seven slices drawn and extracted it exceeds 3.2 mW at tt (below) |
 | power of the routed logic converting | | 1.34 mW | | | flow, CI, routed netlist with extracted parasitics |
-| total power converting, missed | 3.2 mW | 4.13 mW (2.80 mW analog macro, schematic, and 1.32 mW routed logic) | | | goal total_power_mw, open; whole CI run on a clean clone of 48e0429 (README's results) |
+| total power converting, missed | 3.2 mW | 4.11 mW (2.78 mW analog macro, schematic, and 1.32 mW routed logic) | | | goal total_power_mw, open; whole CI run on a clean clone of 0e136f8 (README's results) |
 | logic: route violations, setup and hold slack (slow and fast, 5 % derate) | 0, 0, 0 | 0, 0.413 ns, 0.105 ns | | | flow, CI |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, CI, Icarus |
 

@@ -15,7 +15,7 @@ Each comparator is a column, and the four columns stand side by side with the bi
 | Row | Contents |
 |---|---|
 | SR latch | two nand2 cells back to back on the column's axis, and eq's inverter abutting the left one |
-| PMOS | latch and reset PMOS, and the two equalizing switches on the axis as parallel halves, in an n+ well-tie ring |
+| PMOS | latch and reset PMOS, and the first stage's equalizing switch on the axis as parallel halves, in an n+ well-tie ring |
 | StrongARM | second-stage loads (rppd) at the row's ends, second-stage pair and tail, StrongARM input pair, latch NMOS and tail, in the substrate-tie ring |
 | first-stage tail | the tail in two halves |
 | input pair | the two first-stage input devices as single-finger units in ABBA order, common centroid |

@@ -54,3 +54,7 @@ On this machine that evening the step testbench of 8bf6fa4 took 78 CPU s at tt (
 The whole CI run on a clean clone of 84f195e was stopped by hand after 90 minutes, with the converter bench at ff and every other spec bench ended and the planted faults not yet run, because its trips at ss were wrong (failure note "Trip sweep: the first trial before the sampler's pump had started"). CPU a run in it: the converter's ramps 28.3 and 29.5 CPU minutes at tt, 23.8 and 25.3 at ss, 35.2 and 36.8 at ff (280 and 294 cycles), the plain ramp at 300 MS/s 18.9; the copy sweeps 2.2 to 3.6 each; the three-tap sweeps 9.3, 8.9 and 10.3; the slow ramps 19.4 and 20.5 at tt, 13.3 and 14.6 at ss (each with its stop at gear and its run with the trapezoidal rule), 22.2 and 23.8 at ff. The converter bench at ff set the end: its trim search ended about 10 minutes into the run, and its ramps then shared the cores with some twelve other runs.
 
 The whole CI run on a clean clone of 48e0429 took 94 minutes (20:30 to 22:04) and ended green: `signoff run signoff/rimtrip.toml` SIGNOFF OPEN with only the rows of signoff/pending open, its planted faults 5 of 5 in 968 s, the slice run SIGNOFF PASS. Its copy sweeps of taps 1 to 4 and 5 to 8 at ss and the model bench's slow ramps at ss stopped once with gear and ran through with the trapezoidal rule. The converter bench at ff again set the end of the spec check.
+
+## The CI run of 0e136f8 (2026-12-25)
+
+The offset testbench now reads the trip in operation: seven trials of three cycles a sample where it took ten of one cycle. In `signoff sim` runs of the same day its 30 samples took 42.2 CPU minutes on the schematic and 63.7 on the extracted slice, beside other runs, against about 5 minutes on the schematic before. The whole CI run on a clean clone of 0e136f8 took 121 minutes (03:39 to 05:40): the rimtrip configuration's spec check 6265 s and its planted faults 961 s (5 of 5), SIGNOFF OPEN with only the rows of signoff/pending open, and the slice run SIGNOFF PASS. The converter ramps at ff were the last spec runs to end, at 43 CPU minutes or more each. The speed of the machine that morning was not measured on the step testbench of 8bf6fa4, so the run can not be set against the 94 minutes of 48e0429 bench by bench. It is over the 120 minutes.
