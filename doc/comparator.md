@@ -80,7 +80,7 @@ The slice is drawn (reference page "Slice layout"), and signoff/rimtrip_slice.to
 
 Both testbenches drive the lowest slice with the other 28 ladder units above it. refn and refp reach the ladder through rppd resistors of about 10 Ohm. Each q drives an sg13g2_buf_1 and 10 fF of route to the logic. The latches start from q = 0 through .ic.
 
-The offset and decision testbenches build the converter's front end around the slice. The clock comes from a pulse source with 50 ps edges through sg13g2_buf_8 into rimtrip_clocks, and phc and eq carry the rest of the converter (benches/clock_load.spice): 6.75 times the drawn slice's clk and eq wiring for six more slices and the top segment, the StrongARM tails and reset gates of 27 comparators on phc, and on eq the devices of 27 sg13g2_inv_1 with the switch gates and wire they drive. held comes from rimtrip_sampler, its input from a source through 50 Ohm of rppd with sel_ramp low and the ramp parked at vdd, and held carries 1.01 pF for the other 27 first stages near their least capacitance, six slices' drawn held wiring and the converter's held wire. Every block but the slice runs from a supply of its own.
+The offset and decision testbenches build the converter's front end around the slice, from one netlist that both include (benches/front_end.spice). The clock comes from a pulse source with 50 ps edges through sg13g2_buf_8 into rimtrip_clocks, and phc and eq carry the rest of the converter (benches/clock_load.spice): 6.75 times the drawn slice's clk and eq wiring for six more slices and the top segment, the StrongARM tails and reset gates of 27 comparators on phc, and on eq the devices of 27 sg13g2_inv_1 with the switch gates and wire they drive. held comes from rimtrip_sampler, its input from a source through 50 Ohm of rppd with sel_ramp low and the ramp parked at vdd, and held carries 1.01 pF for the other 27 first stages near their least capacitance, six slices' drawn held wiring and the converter's held wire. Every block but the slice runs from a supply of its own.
 
 The offset testbench reads comparator 1's trip in operation. It bisects a steady input in seven steps over plus and minus 25.6 mV around the simulated tap 1, three cycles at 200 MS/s a trial, so that the decision read follows two eq pulses as every decision in the converter does; the decision is read as phc falls. The trip is held at phc's rise, midway between the last trials decided low and high (0.4 mV apart), minus tap 1 as the ladder sets it, read at the start of the first transient. A trip outside the search stops the run with an error. An earlier testbench bisected on one clock cycle from the operating point, where eq has not pulsed and both stages have settled with their full gain; it gave 2.67 mV on the drawn slice whose offset in operation was 5.35 mV.
 
